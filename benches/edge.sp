@@ -1,0 +1,47 @@
+* sawdem envelope edge delay, 50 ohm carrier source at the pads
+.param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
+.param low={(1-depth)/(1+depth)} set_step=3u fall_step=9u rise_step=17u stop=23u
+
+.include ../spice/sawdem.spice
+
+* Supply and bias
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vbias_rail bias_rail 0 {vdd}
+ibias_source bias_rail ibias 10u
+
+* Carrier, stepped at zero crossings: up to set data high, then down and up
+vamp amp 0 pwl(0 {low} {set_step} {low} {set_step+1n} 1 {fall_step} 1 {fall_step+1n} {low}
++ {rise_step} {low} {rise_step+1n} 1)
+bsource1 source1 0 v={vin_pk}*v(amp)*sin({2*pi*fc}*time)
+bsource2 source2 0 v={-vin_pk}*v(amp)*sin({2*pi*fc}*time)
+rsource1 source1 ac1 50
+rsource2 source2 ac2 50
+
+* Trim at mid-code, hysteresis on, hold for the first 2 us
+vtrim4 trim4_logic 0 {vdd}
+vtrim3 trim3_logic 0 0
+vtrim2 trim2_logic 0 0
+vtrim1 trim1_logic 0 0
+vtrim0 trim0_logic 0 0
+vhold hold_logic 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vhyst hyst_en_logic 0 {vdd}
+
+xdut ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
++ hold_logic hyst_en_logic ibias vdd 0 sawdem
+cdata data 0 20f
+cclk clk_logic 0 5f
+ccomp comp_logic 0 5f
+
+.save v(data) v(amp) v(xdut.hp)
+.tran 1n {stop} 0 1n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata edge.txt v(data) v(amp) v(xdut.hp)
+.endc
+.end

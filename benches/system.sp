@@ -1,0 +1,4 @@
+* sawdem whole circuit and trim logic, 20 MHz carrier
+.param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
+.include system.spice
+.end

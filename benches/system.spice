@@ -1,0 +1,51 @@
+* Whole-circuit bench body
+* Shared by system and system_40m. Supply up in 1 us, reset released 5 us
+* later, and the chips 1 0 0 1 0 1 1 0 sent 12 us after release.
+
+.include ../spice/sawdem.spice
+.include ../spice/sawdem_logic.spice
+.include coil.spice
+
+.param release=6u start={release+12u} chip=2u low={(1-depth)/(1+depth)}
+.param stop={start+8*chip+1u}
+
+* Supply and bias
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 0.5
+vbias_rail bias_rail 0 {vdd}
+ibias_source bias_rail ibias 10u
+
+* Coil and its amplitude, stepped at carrier zero crossings
+vamp amp 0 pwl(0 1 {start+1*chip} 1 {start+1*chip+1n} {low} {start+3*chip} {low} {start+3*chip+1n} 1
++ {start+4*chip} 1 {start+4*chip+1n} {low} {start+5*chip} {low} {start+5*chip+1n} 1
++ {start+7*chip} 1 {start+7*chip+1n} {low} {start+8*chip} {low} {start+8*chip+1n} 1)
+xcoil ac1 ac2 amp bench_coil fc={fc} vpk={vin_pk}
+
+* Pattern start marker for the measurement
+vmark mark 0 pwl(0 0 {start} 0 {start+1n} 1)
+
+* Reset through a stiff driver
+vreset reset 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+rreset reset rst_n 100
+
+* Circuit and logic
+xdut ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
++ hold_logic hyst_en_logic ibias vdd 0 sawdem
+xlogic clk_logic rst_n comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
++ hold_logic hyst_en_logic cal_done sawdem_logic
+cdata data 0 20f
+
+.save v(data) v(xdut.hp) v(xdut.vref) v(cal_done) v(rst_n) v(mark) v(amp) i(vsupply) i(vbias_rail)
++ v(trim4_logic) v(trim3_logic) v(trim2_logic) v(trim1_logic) v(trim0_logic)
+
+.tran 1n {stop} 0 1n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata system.txt v(data) v(xdut.hp) v(xdut.vref) v(cal_done) v(rst_n) v(mark) v(amp) i(vsupply) i(vbias_rail)
++ v(trim4_logic) v(trim3_logic) v(trim2_logic) v(trim1_logic) v(trim0_logic)
+.endc

@@ -1,0 +1,292 @@
+# Waveform measurements
+package provide sawdem::measure 1.0
+
+namespace eval measure {
+    namespace export *
+}
+
+# Read a wrdata file written with wr_vecnames and wr_singlescale
+proc measure::load {path} {
+    if {![file exists $path]} {
+        error "measure: no waveform file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 3} {
+        error "measure: $path holds no waveform (fewer than two rows)"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $path has no header line of vector names"
+        }
+        dict set waves $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "measure: $path line $row has [llength $values] values for [llength $names] columns"
+        }
+        foreach name $names value $values {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "measure: $path line $row has a value that is not a number: $value"
+            }
+            dict lappend waves $name $value
+        }
+    }
+    return $waves
+}
+
+# Look up a column by its name, with or without v()
+proc measure::column {waves name} {
+    set lower [string tolower $name]
+    set keys [list $name "v($name)" $lower "v($lower)"]
+    if {[regexp {^i\((.*)\)$} $lower -> source]} {
+        lappend keys "$source#branch"
+    }
+    foreach key $keys {
+        if {[dict exists $waves $key]} {
+            return [dict get $waves $key]
+        }
+    }
+    error "measure: no vector $name among [dict keys $waves]"
+}
+
+# Find every crossing of a level, by linear interpolation
+proc measure::crossings {xs ys level edge} {
+    if {$edge ni {rise fall either}} {
+        error "measure: edge must be rise, fall or either, not $edge"
+    }
+    set found {}
+    set x0 [lindex $xs 0]
+    set y0 [lindex $ys 0]
+    foreach x1 [lrange $xs 1 end] y1 [lrange $ys 1 end] {
+        set rising [expr {$y0 < $level && $y1 >= $level}]
+        set falling [expr {$y0 > $level && $y1 <= $level}]
+        if {$rising && $edge ne "fall" || $falling && $edge ne "rise"} {
+            lappend found [expr {$x0 + ($level - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+        set x0 $x1
+        set y0 $y1
+    }
+    return $found
+}
+
+proc measure::first_crossing {xs ys level edge after} {
+    foreach x [crossings $xs $ys $level $edge] {
+        if {$x > $after} {
+            return $x
+        }
+    }
+    error "measure: no $edge crossing of $level after $after"
+}
+
+proc measure::value_at {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "measure: $x lies outside the waveform ([lindex $xs 0] to [lindex $xs end])"
+    }
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Cut a waveform to a window, with interpolated end points
+proc measure::window {xs ys from to} {
+    if {$to <= $from} {
+        error "measure: empty window $from to $to"
+    }
+    set wx [list $from]
+    set wy [list [value_at $xs $ys $from]]
+    foreach x $xs y $ys {
+        if {$x > $from && $x < $to} {
+            lappend wx $x
+            lappend wy $y
+        }
+    }
+    lappend wx $to
+    lappend wy [value_at $xs $ys $to]
+    return [list $wx $wy]
+}
+
+proc measure::mean {xs ys from to} {
+    lassign [window $xs $ys $from $to] wx wy
+    set area 0.0
+    foreach x0 [lrange $wx 0 end-1] x1 [lrange $wx 1 end] y0 [lrange $wy 0 end-1] y1 [lrange $wy 1 end] {
+        set area [expr {$area + 0.5 * ($y0 + $y1) * ($x1 - $x0)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+proc measure::extreme {xs ys from to which} {
+    lassign [window $xs $ys $from $to] wx wy
+    switch -- $which {
+        max {return [tcl::mathfunc::max {*}$wy]}
+        min {return [tcl::mathfunc::min {*}$wy]}
+        default {error "measure: extreme takes max or min, not $which"}
+    }
+}
+
+# List whole periods between two times as {start period duty_pct}
+proc measure::periods {xs ys level from to} {
+    set rises {}
+    foreach x [crossings $xs $ys $level rise] {
+        if {$x >= $from && $x <= $to} {
+            lappend rises $x
+        }
+    }
+    set falls [crossings $xs $ys $level fall]
+    set found {}
+    foreach start [lrange $rises 0 end-1] end [lrange $rises 1 end] {
+        set high {}
+        foreach x $falls {
+            if {$x > $start && $x < $end} {
+                lappend high $x
+            }
+        }
+        if {[llength $high] != 1} {
+            error "measure: [llength $high] falling crossings in the period from $start to $end"
+        }
+        set period [expr {$end - $start}]
+        lappend found [list $start $period [expr {100.0 * ([lindex $high 0] - $start) / $period}]]
+    }
+    return $found
+}
+
+proc measure::duty {xs ys level from to} {
+    set periods [periods $xs $ys $level $from $to]
+    if {[llength $periods] < 2} {
+        error "measure: fewer than two whole periods between $from and $to"
+    }
+    set high 0.0
+    set total 0.0
+    foreach entry $periods {
+        lassign $entry start period percent
+        set high [expr {$high + $period * $percent / 100.0}]
+        set total [expr {$total + $period}]
+    }
+    return [expr {100.0 * $high / $total}]
+}
+
+# Find the input at the output's upward and downward switching points
+proc measure::thresholds {xs input output level from to} {
+    lassign [window $xs $output $from $to] wx wy
+    set result {}
+    foreach edge {rise fall} {
+        set times [crossings $wx $wy $level $edge]
+        if {![llength $times]} {
+            error "measure: the output never crosses $level on a $edge between $from and $to"
+        }
+        dict set result $edge [value_at $xs $input [lindex $times 0]]
+    }
+    return $result
+}
+
+# Count wrong chips, each sampled at its centre plus a fixed delay
+proc measure::chip_errors {xs data chips start chip_time delay vdd} {
+    set errors 0
+    set index 0
+    foreach chip $chips {
+        set time [expr {$start + ($index + 0.5) * $chip_time + $delay}]
+        set value [value_at $xs $data $time]
+        if {$value > 0.3 * $vdd && $value < 0.7 * $vdd} {
+            incr errors
+        } elseif {($value >= 0.7 * $vdd) != ($chip == 1)} {
+            incr errors
+        }
+        incr index
+    }
+    return $errors
+}
+
+# Find the smallest excursion of an envelope edge past the threshold
+#
+# The thresholds are the input values at which the output switched, the
+# widest of each direction. Returns an empty string when the output did not
+# switch both ways.
+proc measure::hp_margin {xs input output chips start chip_time level} {
+    set stop [expr {$start + [llength $chips] * $chip_time}]
+    foreach edge {rise fall} {
+        set seen {}
+        foreach x [crossings $xs $output $level $edge] {
+            if {$x > $start && $x < $stop} {
+                lappend seen [value_at $xs $input $x]
+            }
+        }
+        if {![llength $seen]} {
+            return ""
+        }
+        set threshold($edge) [expr {$edge eq "rise" ? [tcl::mathfunc::max {*}$seen] : [tcl::mathfunc::min {*}$seen]}]
+    }
+    set margins {}
+    for {set index 1} {$index < [llength $chips]} {incr index} {
+        set before [lindex $chips [expr {$index - 1}]]
+        set chip [lindex $chips $index]
+        if {$chip == $before} {
+            continue
+        }
+        set from [expr {$start + $index * $chip_time}]
+        set to [expr {min($from + $chip_time, [lindex $xs end])}]
+        if {$chip == 1} {
+            lappend margins [expr {[extreme $xs $input $from $to max] - $threshold(rise)}]
+        } else {
+            lappend margins [expr {$threshold(fall) - [extreme $xs $input $from $to min]}]
+        }
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# Peak-to-peak ripple about the straight line through a window's end points
+proc measure::ripple {xs ys from to} {
+    lassign [window $xs $ys $from $to] wx wy
+    set first [lindex $wy 0]
+    set slope [expr {([lindex $wy end] - $first) / ($to - $from)}]
+    set residues [lmap x $wx y $wy {expr {$y - $first - $slope * ($x - $from)}}]
+    return [expr {[tcl::mathfunc::max {*}$residues] - [tcl::mathfunc::min {*}$residues]}]
+}
+
+# Take the slower edge and the difference between the two
+proc measure::edge_figures {rise fall} {
+    return [dict create delay [expr {max($rise, $fall)}] asymmetry [expr {abs($rise - $fall)}]]
+}
+
+proc measure::report {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "measure: $name is not a finite number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Run a post script body; any error ends it with a message and a non-zero exit
+proc measure::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+}
+
+proc measure::run_folder {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $env(SIGNOFF_DIR)
+}

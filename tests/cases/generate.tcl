@@ -1,0 +1,147 @@
+# Waveforms with known answers
+#
+# Writes the measurement library's test waveforms into the folder given as the
+# only argument, in the layout of ngspice's wrdata with wr_vecnames and
+# wr_singlescale. The answers are stated in tests/measure.test.
+
+proc write_waves {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {format %.7e $value}] {  }]"
+    }
+    close $channel
+}
+
+# Return a trapezoid pulse train: 20 MHz, 30% high, 1 ns edges, 0 to 1.8 V
+proc square_rows {} {
+    set period 50e-9
+    set edge 1e-9
+    set high [expr {0.3 * $period}]
+    set rows {}
+    for {set cycle 0} {$cycle < 10} {incr cycle} {
+        set start [expr {$cycle * $period}]
+        foreach {offset value} [list 0 0.0 $edge 1.8 [expr {$high}] 1.8 [expr {$high + $edge}] 0.0] {
+            lappend rows [list [expr {$start + $offset}] $value]
+        }
+    }
+    lappend rows [list [expr {10 * $period}] 0.0]
+    return $rows
+}
+
+# Return a triangle at hp with an output that switches at +6 mV and -4 mV
+proc triangle_rows {} {
+    set vref 0.9
+    set rows {}
+    set out 0.0
+    for {set step 0} {$step <= 8000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set phase [expr {fmod($time, 8e-6)}]
+        if {$phase < 4e-6} {
+            set offset [expr {-0.02 + 0.01e6 * $phase}]
+        } else {
+            set offset [expr {0.02 - 0.01e6 * ($phase - 4e-6)}]
+        }
+        if {$offset >= 0.006} {
+            set out 1.8
+        } elseif {$offset <= -0.004} {
+            set out 0.0
+        }
+        lappend rows [list $time [expr {$vref + $offset}] $vref $out]
+    }
+    return $rows
+}
+
+# Return a data waveform for chips 1 0 0 1 0 1 1 0, each edge 0.6 us late
+proc chip_rows {chips {middle -1}} {
+    set rows {}
+    set index 0
+    foreach chip $chips {
+        set start [expr {$index * 2e-6}]
+        set value [expr {$chip ? 1.8 : 0.0}]
+        if {$index == $middle} {
+            set value 0.9
+        }
+        lappend rows [list [expr {$start + 0.6e-6}] $value] [list [expr {$start + 2.6e-6 - 1e-9}] $value]
+        incr index
+    }
+    return [linsert $rows 0 [list 0.0 1.8]]
+}
+
+# Return a sine of 1 MHz over 3 us
+proc sine_rows {} {
+    set rows {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend rows [list $time [expr {sin(2 * acos(-1) * 1e6 * $time)}]]
+    }
+    return $rows
+}
+
+# Return hp pulses of given peaks at the chip edges, and data switching at +-5 mV
+proc edge_rows {peaks} {
+    set chips {1 0 0 1 0 1 1 0}
+    set rows {}
+    set data 1.8
+    for {set step 0} {$step <= 16000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set index [expr {int($time / 2e-6)}]
+        set since [expr {$time - $index * 2e-6}]
+        set peak [expr {[dict exists $peaks $index] ? [dict get $peaks $index] : 0.0}]
+        if {$since < 0.3e-6} {
+            set offset [expr {$peak * $since / 0.3e-6}]
+        } elseif {$since < 1.5e-6} {
+            set offset [expr {$peak * (1.5e-6 - $since) / 1.2e-6}]
+        } else {
+            set offset 0.0
+        }
+        if {$offset >= 0.005} {
+            set data 1.8
+        } elseif {$offset <= -0.005} {
+            set data 0.0
+        }
+        lappend rows [list $time $offset $data]
+    }
+    return $rows
+}
+
+# Return a 0.1 mV sine of 20 MHz on a 1 mV/us ramp
+proc ripple_rows {} {
+    set rows {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend rows [list $time [expr {0.9 + 1e3 * $time + 1e-4 * sin(2 * acos(-1) * 20e6 * $time)}]]
+    }
+    return $rows
+}
+
+set folder [lindex $argv 0]
+file mkdir $folder
+puts "generate: waveforms in $folder"
+
+write_waves [file join $folder square.txt] {time v(clk)} [square_rows]
+write_waves [file join $folder triangle.txt] {time v(hp) v(vref) v(out)} [triangle_rows]
+write_waves [file join $folder chips.txt] {time v(data)} [chip_rows {1 0 0 1 0 1 1 0}]
+write_waves [file join $folder chips_flipped.txt] {time v(data)} [chip_rows {1 0 0 1 1 1 1 0}]
+write_waves [file join $folder chips_middle.txt] {time v(data)} [chip_rows {1 0 0 1 0 1 1 0} 6]
+write_waves [file join $folder sine.txt] {time v(sig)} [sine_rows]
+write_waves [file join $folder edges_fall_small.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 3 0.014 4 -0.012 5 0.020 7 -0.018}]
+write_waves [file join $folder edges_rise_small.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 3 0.012 4 -0.014 5 0.020 7 -0.018}]
+write_waves [file join $folder edges_one_way.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 4 -0.012 7 -0.018}]
+write_waves [file join $folder ripple.txt] {time v(hp)} [ripple_rows]
+write_waves [file join $folder ramp.txt] {time v(ramp)} {{0 0} {0.5 0.5} {1 1}}
+write_waves [file join $folder peaks_first.txt] {time v(sig)} {{0 0} {1 3} {2 0} {3 2} {4 0}}
+write_waves [file join $folder peaks_second.txt] {time v(sig)} {{0 0} {1 2} {2 0} {3 3} {4 0}}
+
+# Broken files
+close [open [file join $folder empty.txt] w]
+write_waves [file join $folder header_only.txt] {time v(sig)} {}
+set channel [open [file join $folder garbled.txt] w]
+puts $channel " time  v(sig)\n 0.0  1.0\n 1e-9  abc\n 2e-9  0.5"
+close $channel
+set channel [open [file join $folder short_row.txt] w]
+puts $channel " time  v(a)  v(b)\n 0.0  1.0  2.0\n 1e-9  1.5\n 2e-9  0.5  0.1"
+close $channel
+set channel [open [file join $folder no_header.txt] w]
+puts $channel " 0.0  1.0\n 1e-9  1.5\n 2e-9  0.5"
+close $channel

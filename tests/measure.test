@@ -1,0 +1,251 @@
+# Measurement library tests
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests]
+
+# Generate the waveforms
+set cases [makeDirectory measure_cases]
+exec tclsh [file join $root tests cases generate.tcl] $cases >@ stdout
+
+proc waves {name} {
+    return [measure::load [file join $::cases $name]]
+}
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance}
+}}}
+
+# Reading
+test load-columns {header names become columns} -body {
+    dict keys [waves triangle.txt]
+} -result {time v(hp) v(vref) v(out)}
+
+test load-missing {a missing file fails} -body {
+    measure::load [file join $cases nothing.txt]
+} -returnCodes error -match glob -result {measure: no waveform file*}
+
+test load-empty {an empty file fails} -body {
+    waves empty.txt
+} -returnCodes error -match glob -result {*holds no waveform*}
+
+test load-header-only {a header with no rows fails} -body {
+    waves header_only.txt
+} -returnCodes error -match glob -result {*holds no waveform*}
+
+test load-garbled {a value that is no number fails} -body {
+    waves garbled.txt
+} -returnCodes error -match glob -result {*line 3 has a value that is not a number: abc}
+
+test load-short-row {a row with a missing value fails} -body {
+    waves short_row.txt
+} -returnCodes error -match glob -result {*line 3 has 2 values for 3 columns}
+
+test load-no-header {numbers in place of names fail} -body {
+    waves no_header.txt
+} -returnCodes error -match glob -result {*no header line*}
+
+test column-plain-name {a node is found with or without v()} -body {
+    set w [waves triangle.txt]
+    expr {[measure::column $w hp] eq [measure::column $w v(hp)]}
+} -result 1
+
+test column-current {a source current is found by i()} -body {
+    measure::column {time {0 1} vsupply#branch {2 3}} i(vsupply)
+} -result {2 3}
+
+test column-absent {an absent vector fails} -body {
+    measure::column [waves triangle.txt] data
+} -returnCodes error -match glob -result {measure: no vector data*}
+
+# Crossings
+test crossing-rise {a 1 MHz sine rises through zero at 1 us} -body {
+    set w [waves sine.txt]
+    measure::first_crossing [dict get $w time] [measure::column $w sig] 0.0 rise 0.1e-6
+} -match near -result {1e-6 1e-12}
+
+test crossing-fall {the same sine falls through zero at 0.5 us} -body {
+    set w [waves sine.txt]
+    measure::first_crossing [dict get $w time] [measure::column $w sig] 0.0 fall 0.0
+} -match near -result {0.5e-6 1e-12}
+
+test crossing-level {it crosses 0.5 on the rise at 1/12 us} -body {
+    set w [waves sine.txt]
+    measure::first_crossing [dict get $w time] [measure::column $w sig] 0.5 rise 0.0
+} -match near -result {83.333e-9 0.5e-9}
+
+test crossing-none {no crossing after the end fails} -body {
+    set w [waves sine.txt]
+    measure::first_crossing [dict get $w time] [measure::column $w sig] 0.0 rise 2.5e-6
+} -returnCodes error -match glob -result {measure: no rise crossing*}
+
+test crossing-bad-edge {an unknown edge fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*edge must be*}
+
+test crossing-either {either edge counts both} -body {
+    set w [waves sine.txt]
+    llength [measure::crossings [dict get $w time] [measure::column $w sig] 0.5 either]
+} -result 6
+
+# Values and windows
+test value-interpolated {a ramp reads 0.25 at 0.25} -body {
+    set w [waves ramp.txt]
+    measure::value_at [dict get $w time] [measure::column $w ramp] 0.25
+} -match near -result {0.25 1e-12}
+
+test value-outside {a time past the end fails} -body {
+    set w [waves ramp.txt]
+    measure::value_at [dict get $w time] [measure::column $w ramp] 1.5
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test mean-whole {a ramp from 0 to 1 averages 0.5} -body {
+    set w [waves ramp.txt]
+    measure::mean [dict get $w time] [measure::column $w ramp] 0 1
+} -match near -result {0.5 1e-12}
+
+test mean-window {its second half averages 0.75} -body {
+    set w [waves ramp.txt]
+    measure::mean [dict get $w time] [measure::column $w ramp] 0.5 1
+} -match near -result {0.75 1e-12}
+
+test extreme-first {the larger peak is found when it comes first} -body {
+    set w [waves peaks_first.txt]
+    measure::extreme [dict get $w time] [measure::column $w sig] 0 4 max
+} -result 3.0000000e+00
+
+test extreme-second {the larger peak is found when it comes second} -body {
+    set w [waves peaks_second.txt]
+    measure::extreme [dict get $w time] [measure::column $w sig] 0 4 max
+} -result 3.0000000e+00
+
+test extreme-min {the smallest value of a window} -body {
+    set w [waves peaks_second.txt]
+    measure::extreme [dict get $w time] [measure::column $w sig] 0.5 3.5 min
+} -result 0.0000000e+00
+
+# Duty cycle
+test duty-known {a 30% pulse train reads 30%} -body {
+    set w [waves square.txt]
+    measure::duty [dict get $w time] [measure::column $w clk] 0.9 0 500e-9
+} -match near -result {30.0 0.01}
+
+test duty-inverted {the complement reads 70%} -body {
+    set w [waves square.txt]
+    set inverted [lmap value [measure::column $w clk] {expr {1.8 - $value}}]
+    measure::duty [dict get $w time] $inverted 0.9 0 500e-9
+} -match near -result {70.0 0.01}
+
+test duty-periods {each whole period is listed with its duty} -body {
+    set w [waves square.txt]
+    set periods [measure::periods [dict get $w time] [measure::column $w clk] 0.9 0 500e-9]
+    list [llength $periods] [format %.3g [lindex $periods 0 1]] [format %.3g [lindex $periods 0 2]]
+} -result {9 5e-08 30}
+
+test duty-too-short {one period is not enough} -body {
+    set w [waves square.txt]
+    measure::duty [dict get $w time] [measure::column $w clk] 0.9 0 60e-9
+} -returnCodes error -match glob -result {*fewer than two whole periods*}
+
+# Thresholds
+proc triangle_thresholds {} {
+    set w [waves triangle.txt]
+    set input [lmap hp [measure::column $w hp] vref [measure::column $w vref] {expr {$hp - $vref}}]
+    measure::thresholds [dict get $w time] $input [measure::column $w out] 0.9 0 8e-6
+}
+
+test thresholds-rise {the output rises at +6 mV} -body {
+    dict get [triangle_thresholds] rise
+} -match near -result {0.006 0.0001}
+
+test thresholds-fall {the output falls at -4 mV} -body {
+    dict get [triangle_thresholds] fall
+} -match near -result {-0.004 0.0001}
+
+test thresholds-missing {an output that never falls fails} -body {
+    set w [waves triangle.txt]
+    measure::thresholds [dict get $w time] [measure::column $w hp] [measure::column $w out] 0.9 0 3.5e-6
+} -returnCodes error -match glob -result {*never crosses 0.9 on a fall*}
+
+# Chips
+proc chips_of {name} {
+    set w [waves $name]
+    measure::chip_errors [dict get $w time] [measure::column $w data] {1 0 0 1 0 1 1 0} 0 2e-6 0.5e-6 1.8
+}
+
+test chips-clean {the pattern as sent has no error} -body {
+    chips_of chips.txt
+} -result 0
+
+test chips-flipped {one flipped chip is one error} -body {
+    chips_of chips_flipped.txt
+} -result 1
+
+test chips-middle {a chip at mid-rail is an error} -body {
+    chips_of chips_middle.txt
+} -result 1
+
+test chips-swapped {the pattern sent in reverse gives errors} -body {
+    set w [waves chips.txt]
+    measure::chip_errors [dict get $w time] [measure::column $w data] {0 1 1 0 1 0 0 1} 0 2e-6 0.5e-6 1.8
+} -result 8
+
+test ripple-on-ramp {a 0.1 mV sine on a ramp has 0.2 mV of ripple} -body {
+    set w [waves ripple.txt]
+    measure::ripple [dict get $w time] [measure::column $w hp] 0 1e-6
+} -match near -result {0.2e-3 0.005e-3}
+
+test ripple-flat {a straight ramp has none} -body {
+    measure::ripple {0 1 2} {0 1 2} 0 2
+} -match near -result {0 1e-12}
+
+# Margin at hp
+proc margin_of {name} {
+    set w [waves $name]
+    measure::hp_margin [dict get $w time] [measure::column $w offset] [measure::column $w data] {1 0 0 1 0 1 1 0} 0 2e-6 0.9
+}
+
+test margin-falling-smallest {a weak falling edge sets the margin} -body {
+    margin_of edges_fall_small.txt
+} -match near -result {0.007 0.0002}
+
+test margin-rising-smallest {a weak rising edge sets the margin} -body {
+    margin_of edges_rise_small.txt
+} -match near -result {0.007 0.0002}
+
+test margin-one-way {an output that never rises gives no margin} -body {
+    margin_of edges_one_way.txt
+} -result {}
+
+# Edge figures
+test edges-rise-slower {a slower rise sets the delay} -body {
+    set figures [measure::edge_figures 300e-9 250e-9]
+    list [format %.4g [dict get $figures delay]] [format %.4g [dict get $figures asymmetry]]
+} -result {3e-07 5e-08}
+
+test edges-fall-slower {a slower fall sets the delay} -body {
+    format %.4g [dict get [measure::edge_figures 250e-9 300e-9] delay]
+} -result 3e-07
+
+test edges-asymmetry-sign {asymmetry is a magnitude in both orders} -body {
+    expr {[dict get [measure::edge_figures 250e-9 300e-9] asymmetry] == [dict get [measure::edge_figures 300e-9 250e-9] asymmetry]}
+} -result 1
+
+# Reports
+test report-format {a figure prints as name = value} -body {
+    measure::report delay_ns 312.5
+} -output "delay_ns = 312.5\n"
+
+test report-nan {a figure that is no number fails} -body {
+    measure::report delay_ns nan
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test report-empty {an empty figure fails} -body {
+    measure::report delay_ns {}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+cleanupTests

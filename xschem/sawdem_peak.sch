@@ -1,0 +1,63 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Full-wave peak detector} 0 -200 0 0 0.5 0.5 {}
+C {devices/ipin.sym} 0 -100 0 0 {name=p1 lab=a1}
+C {devices/ipin.sym} 120 -100 0 0 {name=p2 lab=a2}
+C {devices/opin.sym} 240 -100 0 0 {name=p3 lab=env}
+C {devices/iopin.sym} 360 -100 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 480 -100 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l0d sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l0g sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l0s sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l0b sig_type=std_logic lab=hold}
+T {followers: isolated p-well in deep n-well, tied to the source for a step gain near 1} -40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 100 0 0 {name=M2 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 70 0 0 {name=l1d sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 100 0 0 {name=l1g sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 340 130 0 0 {name=l1s sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 340 100 0 0 {name=l1b sig_type=std_logic lab=hold}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 70 0 0 {name=l2top sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 640 130 0 0 {name=l2bot sig_type=std_logic lab=vss}
+T {hold} 600 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 100 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 70 0 0 {name=l3top sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 960 130 0 0 {name=l3bot sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1280 100 0 0 {name=R1 W=1 L=194 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 70 0 0 {name=l4p sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1280 130 0 0 {name=l4m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 100 0 0 {name=l4b sig_type=std_logic lab=vss}
+T {bleed: 0.5 us with all three nodes} 1240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 340 0 0 {name=R2 W=1 L=85 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 310 0 0 {name=l5p sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l5m sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -20 340 0 0 {name=l5b sig_type=std_logic lab=vss}
+T {low-pass: 30 k} -40 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 340 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 310 0 0 {name=l6top sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l6bot sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 640 340 0 0 {name=R3 W=1 L=113 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 310 0 0 {name=l7p sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 640 370 0 0 {name=l7m sig_type=std_logic lab=env}
+C {devices/lab_pin.sym} 620 340 0 0 {name=l7b sig_type=std_logic lab=vss}
+T {low-pass: 40 k, small against the 1.1 M high-pass load} 600 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 340 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 310 0 0 {name=l8top sig_type=std_logic lab=env}
+C {devices/lab_pin.sym} 960 370 0 0 {name=l8bot sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1280 340 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1280 310 0 0 {name=l9p sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1280 370 0 0 {name=l9m sig_type=std_logic lab=vss}
+T {wire load} 1240 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 580 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 550 0 0 {name=l10p sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 0 610 0 0 {name=l10m sig_type=std_logic lab=vss}
+T {wire load} -40 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 320 580 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 320 550 0 0 {name=l11p sig_type=std_logic lab=env}
+C {devices/lab_pin.sym} 320 610 0 0 {name=l11m sig_type=std_logic lab=vss}
+T {wire load} 280 630 0 0 0.2 0.2 {}
