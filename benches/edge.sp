@@ -13,8 +13,8 @@ ibias_source bias_rail ibias 10u
 * Carrier, stepped at zero crossings: up to set data high, then down and up
 vamp amp 0 pwl(0 {low} {set_step} {low} {set_step+1n} 1 {fall_step} 1 {fall_step+1n} {low}
 + {rise_step} {low} {rise_step+1n} 1)
-bsource1 source1 0 v={vin_pk}*v(amp)*sin({2*pi*fc}*time)
-bsource2 source2 0 v={-vin_pk}*v(amp)*sin({2*pi*fc}*time)
+bsource1 source1 0 v={vin_pk}*v(amp)*sin({2*3.141592653589793*fc}*time)
+bsource2 source2 0 v={-vin_pk}*v(amp)*sin({2*3.141592653589793*fc}*time)
 rsource1 source1 ac1 50
 rsource2 source2 ac2 50
 

@@ -19,7 +19,7 @@ ibias_source bias_rail ibias 10u
 vamp amp 0 pwl(0 1 {start+1*chip} 1 {start+1*chip+1n} {low} {start+3*chip} {low} {start+3*chip+1n} 1
 + {start+4*chip} 1 {start+4*chip+1n} {low} {start+5*chip} {low} {start+5*chip+1n} 1
 + {start+7*chip} 1 {start+7*chip+1n} {low} {start+8*chip} {low} {start+8*chip+1n} 1)
-xcoil ac1 ac2 amp bench_coil fc={fc} vpk={vin_pk}
+xcoil ac1 ac2 amp bench_coil carrier={fc} peak={vin_pk}
 
 * Pattern start marker for the measurement
 vmark mark 0 pwl(0 0 {start} 0 {start+1n} 1)

@@ -32,11 +32,11 @@ C {devices/lab_pin.sym} 0 310 0 0 {name=l5p sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l5m sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l5b sig_type=std_logic lab=vss}
 T {mid node to vbias, where its parasitic is decoupled} -40 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 340 0 0 {name=R2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 340 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 310 0 0 {name=l6p sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l6m sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 300 340 0 0 {name=l6b sig_type=std_logic lab=vss}
-T {DC level, 130 kHz corner} 280 390 0 0 0.2 0.2 {}
+T {DC level, 0.5 MHz corner so a1 settles in about 0.3 us after power-up} 280 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 340 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 660 310 0 0 {name=l7d sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 620 340 0 0 {name=l7g sig_type=std_logic lab=vss}

@@ -23,11 +23,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 640 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 640 70 0 0 {name=l2top sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 640 130 0 0 {name=l2bot sig_type=std_logic lab=vss}
 T {tap decoupling} 600 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 100 0 0 {name=R3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 70 0 0 {name=l3p sig_type=std_logic lab=tap}
+C {sky130_fd_pr/res_high_po.sym} 960 100 0 0 {name=R3 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 70 0 0 {name=l3p sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 960 130 0 0 {name=l3m sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 940 100 0 0 {name=l3b sig_type=std_logic lab=vss}
-T {keeps attenuator carrier off the OTA input} 920 150 0 0 0.2 0.2 {}
+T {vbias fed from the OTA output, so charging the attenuators at power-up leaves the tap alone} 920 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 100 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 70 0 0 {name=l4top sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1280 130 0 0 {name=l4bot sig_type=std_logic lab=vss}
