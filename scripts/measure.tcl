@@ -268,6 +268,16 @@ proc measure::edge_figures {rise fall} {
     return [dict create delay [expr {max($rise, $fall)}] asymmetry [expr {abs($rise - $fall)}]]
 }
 
+# Take the smaller trim excursion from mid-code and the step per code
+#
+# Trip points are input-referred. A higher code must lower the trip point, so
+# both excursions are positive when the DAC acts the right way.
+proc measure::trim_figures {trip_bottom trip_middle trip_top} {
+    set down [expr {$trip_middle - $trip_top}]
+    set up [expr {$trip_bottom - $trip_middle}]
+    return [dict create halfrange [expr {min($down, $up)}] lsb [expr {($trip_bottom - $trip_top) / 31.0}]]
+}
+
 proc measure::report {name value} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         error "measure: $name is not a finite number: $value"

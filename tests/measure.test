@@ -235,6 +235,24 @@ test edges-asymmetry-sign {asymmetry is a magnitude in both orders} -body {
     expr {[dict get [measure::edge_figures 250e-9 300e-9] asymmetry] == [dict get [measure::edge_figures 300e-9 250e-9] asymmetry]}
 } -result 1
 
+# Trim figures
+test trim-top-smaller {the smaller excursion is taken when code 31 moves less} -body {
+    dict get [measure::trim_figures 12.0 0.5 -10.0] halfrange
+} -match near -result {10.5 1e-9}
+
+test trim-bottom-smaller {the smaller excursion is taken when code 0 moves less} -body {
+    dict get [measure::trim_figures 9.0 0.5 -12.0] halfrange
+} -match near -result {8.5 1e-9}
+
+test trim-wrong-way {a DAC that acts the wrong way gives a negative range} -body {
+    set figures [measure::trim_figures -12.0 0.0 12.0]
+    list [expr {[dict get $figures halfrange] < 0}] [expr {[dict get $figures lsb] < 0}]
+} -result {1 1}
+
+test trim-lsb {31 steps over 24.8 mV are 0.8 mV} -body {
+    dict get [measure::trim_figures 12.4 0.0 -12.4] lsb
+} -match near -result {0.8 1e-9}
+
 # Reports
 test report-format {a figure prints as name = value} -body {
     measure::report delay_ns 312.5

@@ -1,0 +1,52 @@
+* sawdem trim DAC range, codes 0, 16 and 31 with hysteresis off
+.param vdd=1.8
+.param span=40m settle=1u ramp=8u segment={settle+2*ramp}
+.param start1={segment} start2={2*segment} stop={3*segment}
+
+* Supply and bias
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vbias_rail bias_rail 0 {vdd}
+ibias_source bias_rail ibias 10u
+
+* One triangle of 10 mV/us about vref for each code, from a 10 kohm source
+vtriangle drive vref pwl(0 {-span} {settle} {-span} {settle+ramp} {span} {segment} {-span}
++ {start1+settle} {-span} {start1+settle+ramp} {span} {start2} {-span}
++ {start2+settle} {-span} {start2+settle+ramp} {span} {stop} {-span})
+rdrive drive hp 10k
+
+* Codes 0, 16 and 31 in turn, changed while out is low
+vmsb msb 0 pwl(0 0 {start1} 0 {start1+1n} {vdd})
+vlsbs lsbs 0 pwl(0 0 {start2} 0 {start2+1n} {vdd})
+xtrim4 msb 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xtrim3 lsbs 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xtrim2 lsbs 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xtrim1 lsbs 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xtrim0 lsbs 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+
+* Hysteresis off, hold low
+xhyst 0 0 0 vdd vdd hyst_en sky130_fd_sc_hd__buf_1
+xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
+
+* Reference, comparator and DAC
+xref vref vbias ibias vdd 0 sawdem_ref
+xcomp hp vref hold hyst_en tp tn out ibias vdd 0 sawdem_comp
+xdac trim4 trim3 trim2 trim1 trim0 tp tn ibias vdd 0 sawdem_trimdac
+
+* Output load: one buf_2 and its wire
+xload out 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
+cwire out 0 5f
+cdata data 0 5f
+
+.save v(hp) v(vref) v(out)
+.tran 5n {stop} 0 5n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata trim.txt v(hp) v(vref) v(out)
+.endc
+.end
