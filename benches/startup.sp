@@ -1,0 +1,35 @@
+* sawdem clock squarer start-up with the carrier present
+.param vdd=1.8 vin_pk=1.0 fc=2.0e7
+.param ramp=1u stop=7u
+
+* Supply ramped from zero, bias current from the start
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vbias_rail bias_rail 0 {vdd}
+ibias_source bias_rail ibias 10u
+xref vref vbias ibias vdd 0 sawdem_ref
+
+* Antiphase carrier through 50 ohm at each pad
+vcarrier1 source1 0 sin(0 {vin_pk} {fc})
+vcarrier2 source2 0 sin(0 {-vin_pk} {fc})
+rsource1 source1 pad1 50
+rsource2 source2 pad2 50
+xatten1 pad1 a1 vbias vdd 0 sawdem_atten
+xatten2 pad2 a2 vbias vdd 0 sawdem_atten
+
+* Squarer and its logic load
+xclock a1 a2 clk vdd 0 sawdem_clksq
+xload clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__buf_2
+cwire clk_logic 0 5f
+
+.save v(clk) v(vdd)
+.tran 0.1n {stop} 0 0.1n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata startup.txt v(clk) v(vdd)
+.endc
+.end
