@@ -9,7 +9,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 RTL := rtl/sawdem_cal.sv
 COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
-.PHONY: all netlists cosim lint test test-measure test-logic signoff check demo clean
+.PHONY: all netlists cosim lint test test-measure test-logic signoff check demo plots clean
 
 all: netlists cosim
 
@@ -65,6 +65,10 @@ check: all test signoff
 # Whole circuit at the typical corner
 demo: all
 	signoff sim signoff/sawdem.toml system --corner tt --out $(BUILD)/demo
+
+# Datasheet plot from the typical whole-circuit run (needs gnuplot)
+plots: demo
+	tclsh scripts/plot_system.tcl $(BUILD)/demo/spec/system/tt doc/system_tt.png
 
 clean:
 	rm -rf $(BUILD)

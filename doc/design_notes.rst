@@ -5,8 +5,19 @@ Each entry is a failure met while the design was built, with its cause and
 the fix that was kept. Figures come from schematic simulations with
 ``signoff sim`` at the corner named.
 
-Reference and attenuators
--------------------------
+Envelope path and reference
+---------------------------
+
+Envelope step short at 1 V
+   The envelope step at env is 31 to 34 mV at 1 V peak over the corners
+   (0.64 to 0.71 of the step at a1) against the 43 mV in the plan, and 205
+   to 210 mV at 5 V. The followers lose a nearly fixed 7 mV to the
+   conduction angle and about 5 mV more to moderate inversion and droop,
+   which weighs most at 1 V. Follower widths of 15 to 80 um, lengths of
+   0.25 to 2 um and a 1 us bleed each gained 3% or less. This is not fixed.
+   It leaves the smallest edge at hp 0.9 mV past the widest threshold seen
+   at data in the ``system`` run at ss_hot (schematic, no mismatch), and is
+   the first thing to improve for the margin that R1 asks for.
 
 vref settled over 20 us after power-up
    In the first whole-circuit run (``system``, tt) vref was still 25 mV low
@@ -70,6 +81,41 @@ DC sweeps understate hysteresis
    DC sweeps gave about half the transient figure because the solver jumps
    branches near the switching point. Hysteresis is measured on a transient
    ramp only.
+
+Clock squarer
+-------------
+
+Regular-Vt first inverter nearly off
+   With pfet_01v8 the first inverter's trip point sat at 0.53 to 0.57 V at
+   ss_cold with 0.2 uA. The pfet is lvt.
+
+Duty cycle followed the trip point
+   The self-bias resistor makes the average of the first inverter's output
+   equal its input, so the duty cycle is about the trip point over VDD. With
+   lvt devices on both sides the trip point moved -66 to +40 mV across
+   corners. A regular nfet of L = 0.5 against an lvt pfet of L = 1 keeps it
+   within -24 to +13 mV, for 48.7 to 51.8% duty.
+
+Slow start-up at ss_cold
+   With 0.54 pF and 1 Mohm at the input, the a1 level settling after
+   power-up held the duty near 56% for microseconds (3.7 us at ss_cold and
+   40 MHz). The bias resistor is 0.5 Mohm, which still clocks at about
+   14 mV at a1.
+
+Dummy load too light
+   With only the coupling capacitor and resistor copied, a2 saw 21 fF
+   against 52 to 66 fF on a1. The dummy now copies the first inverter's
+   gates too, and the a1 and a2 amplitudes match within 0.1%.
+
+Schmitt stage rests half-way in a DC solve
+   With no carrier the first inverter rests at the centre of the Schmitt
+   window, and the operating point puts the Schmitt output near mid-rail.
+   The benches that idle ramp the supply instead of starting from an
+   operating point.
+
+Noise results discarded
+   A ``.save`` line in the deck dropped the ``.noise`` vectors. The
+   ``clock_late`` deck saves inside ``.control`` after the noise run.
 
 Logic and benches
 -----------------

@@ -26,8 +26,11 @@ the test or run of this project that covers it. No limit was eased.
        the offset stays at 9 mV or less. The followers sit in an isolated
        p-well, which raises the step gain to 0.9.
      - ``system`` at every corner, printing ``hp_margin_mv`` beside
-       ``chip_errors``. The runs with the trim forced 3 mV off null and the
-       model sweep are not built yet (listed in signoff/pending).
+       ``chip_errors``. The schematic run gives 0 chip errors at every
+       corner, but a margin of only 0.9 mV at ss_hot, because the envelope
+       step is short of the plan (see the design notes). The runs with the
+       trim forced 3 mV off null and the model sweep are not built yet
+       (listed in signoff/pending).
    * - R2
      - During the search the first stage has diode loads only, so the
        second-stage offset is trimmed out at low gain and comes back when

@@ -1,0 +1,110 @@
+# sawdem
+
+sawdem is the in-band data demodulator of a wireless-power receiver on SKY130. It recovers 250 kb/s Manchester ASK at a modulation index of 20% from a coil carrying a 20 to 40 MHz carrier of 1 to 5 V peak at each terminal, and squares the carrier into a clock for the trim logic. After power-on reset the logic trims the comparator offset by a successive-approximation search during the first unmodulated carrier interval.
+
+```
+ ac1 ─┬─ atten ── a1 ──┐                                   trim[4:0], hold, hyst_en
+      │                ├─ peak ── env ── hpf ── hp ── comp ─┬──────── data
+ ac2 ─┼─ atten ── a2 ──┘   (SF x2, bleed,      │      │     │
+      │                     2 x RC low-pass)  vref ─ ref    └─ comp_out ─┐
+      └── a1 ── clksq ── clk ──────────────────────────────────────── cal (SV logic, /16)
+```
+
+Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follower peak detector and two RC low-pass sections give the envelope. An AC-coupling high-pass turns each envelope edge into a pulse about a buffered mid-rail reference, and a comparator with hysteresis holds the chip level between pulses. A 5-bit current DAC trims the comparator offset. The carrier squarer is a self-biased inverter with a Schmitt stage, so it stays still until a carrier arrives.
+
+## Results
+
+Figures come from `signoff run signoff/sawdem.toml` on the schematic (every block as transistors, with estimated wire loads), at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Nothing is extracted yet. The last column gives the worst corner or the range over the runs.
+
+| row | limit | result | where |
+|---|---|---|---|
+| chip errors, 20 MHz, 1 V peak (function_tt, decode_20m) | 0 | 0 | every corner |
+| calibration time, 20 MHz | 10 us at most | 6.46 us | ss_cold |
+| chip errors, 40 MHz, 5 V peak (decode_40m) | 0 | 0 | tt |
+| supply current, 40 MHz, bias included (power) | 260 uA at most | 108 uA | tt, 1 V peak (98 uA at 5 V) |
+| edge delay | 700 ns at most | 294 ns | ss_hot, 20 MHz, 1 V |
+| edge asymmetry | 200 ns at most | 59 ns | ss_hot, 40 MHz, 5 V |
+| offset after trim, 30 mismatch samples | 3 mV at most | 1.22 mV | tt, sample 21 |
+| untrimmed offset sigma (stretch) | none | 1.61 mV | tt, 30 samples |
+| trim half-range | 0 at least | 10.6 mV | ss_cold |
+| trim range over untrimmed sigma (goal) | 4 at least | 6.6 | tt |
+| hysteresis | 8 to 24 mV | 9.4 to 12.4 mV | ff_hot to ss_hot |
+| clock duty cycle | 45 to 55% | 48.7 to 51.8% | ff_hot to ss_cold |
+| clock start-up | 5 us at most | 2.40 us | ss_cold |
+| reference buffer phase margin | 45 deg at least | 96.6 deg | ss_cold |
+| largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.42 V | ff_hot |
+| clock edges before a late carrier, with injected noise (own row) | 0 | 0 | every corner |
+| model agreement, logic bench, logic reset, logic route and slack | | not built yet | |
+
+Some of the project's own figures from the same run, which are not rows:
+
+| figure | result | note |
+|---|---|---|
+| hp_margin_mv | 0.93 mV at ss_hot, 1.77 mV at tt | smallest envelope edge past the widest threshold seen at data, 20 MHz, 1 V, no mismatch |
+| ripple_mv | 0.52 mV at ff_hot, 20 MHz, 5 V | carrier ripple at hp |
+| lsb_mv | 0.71 (ss_cold) to 0.87 mV (ff_hot) | trim step, input-referred |
+| nohyst_mv | -2.62 to 3.93 mV over the 30 samples | trip point after trim with hysteresis off, tt |
+
+![Whole circuit at tt: carrier amplitude, hp less vref, and data](doc/system_tt.png)
+
+The plot shows the `system` run at tt from the same sign-off run (schematic), made with `make plots`.
+
+Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), with their reasons. CI prints that list on every run.
+
+## Getting started
+
+You need the machine's EDA tools on PATH (ngspice 45 with vlnggen, xschem, Verilator, Icarus Verilog, tclsh with tcltest) and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Run the whole circuit at the typical corner, which prints its chip errors and calibration time:
+
+```
+make demo
+```
+
+Run every test and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+`.ci/run` installs the Debian packages it needs, runs `make check`, and prints `signoff/pending` and the time of each bench.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells: sawdem_atten, sawdem_peak, sawdem_hpf, sawdem_ref, sawdem_comp, sawdem_trimdac, sawdem_clksq |
+| spice/ | sawdem_core (peak, hpf, comp, trimdac), sawdem (whole circuit with its interface cells), sawdem_logic (d_cosim) |
+| rtl/ | sawdem_cal trim sequencer and its d_cosim wrapper |
+| benches/ | ngspice decks, one per bench, and the coil model |
+| scripts/ | Tcl measurement library and the post scripts of the benches |
+| signoff/ | locked limits copy, configuration, pending list |
+| tests/ | tcltest tests of the measurement library, logic testbench, planted faults |
+| doc/ | design review, design notes |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| ac1, ac2 | in | coil terminals, 1 to 5 V peak, 5.5 V at most |
+| data | out | recovered chips, high for the unmodulated carrier |
+| clk_logic | out | squared carrier through a kit buffer, to the logic |
+| comp_logic | out | comparator output through a kit buffer, to the logic |
+| trim4_logic to trim0_logic, hold_logic, hyst_en_logic | in | logic outputs, buffered by kit cells into the analog blocks |
+| ibias | in | 10 uA bias current into a diode-connected NMOS |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Trim sequence
+
+The logic runs on the recovered clock divided by 16 (one tick is 0.8 us at 20 MHz). comp_out passes two synchronising flops.
+
+| state | hold | hyst_en | trim | leaves when |
+|---|---|---|---|---|
+| reset | 0 | 1 | 16 | rst_n rises |
+| settle | 1 | 0 | 16 | next tick |
+| search, bit 4 to 0 | 1 | 0 | bit set, kept if comp_out is low | one tick each |
+| push | 1 | 0 | 31 | next tick |
+| latch | 1 | 1 | 31 | next tick |
+| release | 0 | 1 | result | cal_done rises and stays |
+
+A result of 0 or 31 means the offset was out of range. The part still decodes if it can.
