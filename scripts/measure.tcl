@@ -186,6 +186,44 @@ proc measure::duty {xs ys level from to} {
     return [expr {100.0 * $high / $total}]
 }
 
+# Find where the first run of good periods ends
+#
+# A period runs from one rising crossing to the next and is good when it
+# holds exactly one falling crossing, its duty lies within the limits and its
+# length is within 10% of the carrier period, so that a burst of glitches
+# never counts as a clock. Returns an empty string if no run is complete.
+proc measure::good_run_end {xs ys level from count low high period} {
+    set rises [lmap x [crossings $xs $ys $level rise] {expr {$x >= $from ? $x : [continue]}}]
+    set falls [crossings $xs $ys $level fall]
+    set run 0
+    foreach start [lrange $rises 0 end-1] end [lrange $rises 1 end] {
+        set inside [lmap x $falls {expr {$x > $start && $x < $end ? $x : [continue]}}]
+        set length [expr {$end - $start}]
+        set good 0
+        if {[llength $inside] == 1 && abs($length - $period) <= 0.1 * $period} {
+            set duty [expr {100.0 * ([lindex $inside 0] - $start) / $length}]
+            set good [expr {$duty >= $low && $duty <= $high}]
+        }
+        set run [expr {$good ? $run + 1 : 0}]
+        if {$run == $count} {
+            return $end
+        }
+    }
+    return ""
+}
+
+# Root-mean-square deviation from the mean over a window
+proc measure::rms {xs ys from to} {
+    set mean [mean $xs $ys $from $to]
+    set square [lmap value $ys {expr {($value - $mean) ** 2}}]
+    return [expr {sqrt([mean $xs $square $from $to])}]
+}
+
+# Largest magnitude of a waveform over a window, either sign
+proc measure::peak_magnitude {xs ys from to} {
+    return [expr {max(abs([extreme $xs $ys $from $to max]), abs([extreme $xs $ys $from $to min]))}]
+}
+
 # Find the input at the output's upward and downward switching points
 proc measure::thresholds {xs input output level from to} {
     lassign [window $xs $output $from $to] wx wy

@@ -151,6 +151,42 @@ test duty-too-short {one period is not enough} -body {
     measure::duty [dict get $w time] [measure::column $w clk] 0.9 0 60e-9
 } -returnCodes error -match glob -result {*fewer than two whole periods*}
 
+# Start-up runs
+proc startup_end {args} {
+    set w [waves startup.txt]
+    measure::good_run_end [dict get $w time] [measure::column $w clk] 0.9 0 {*}$args
+}
+
+test startup-run {sixteen good periods after five bad ones end at 1.05 us} -body {
+    startup_end 16 45 55 50e-9
+} -match near -result {1.05025e-6 1e-12}
+
+test startup-too-few {twenty good periods hold no run of twenty-one} -body {
+    startup_end 21 45 55 50e-9
+} -result {}
+
+test startup-wrong-period {periods of the wrong length never count} -body {
+    startup_end 16 45 55 25e-9
+} -result {}
+
+test startup-duty-limits {a 70% clock counts only when the limits allow it} -body {
+    startup_end 4 65 75 50e-9
+} -match near -result {0.20025e-6 1e-12}
+
+# Noise and peaks
+test rms-sine {a 1 MHz sine of amplitude 1 has an rms of 0.707} -body {
+    set w [waves sine.txt]
+    measure::rms [dict get $w time] [measure::column $w sig] 0 3e-6
+} -match near -result {0.70711 0.001}
+
+test peak-negative {a larger negative swing sets the peak} -body {
+    measure::peak_magnitude {0 1 2 3} {0 2 -3 0} 0 3
+} -result 3
+
+test peak-positive {a larger positive swing sets the peak} -body {
+    measure::peak_magnitude {0 1 2 3} {0 3 -2 0} 0 3
+} -result 3
+
 # Thresholds
 proc triangle_thresholds {} {
     set w [waves triangle.txt]

@@ -29,9 +29,7 @@ measure::main {
     # Compare the noise at n1 with the estimate, over the last 3 us of the
     # idle time, because n1 still follows the settling of vbias before that
     set settled [expr {$carrier - 3e-6}]
-    set mean [measure::mean $time $n1 $settled $carrier]
-    set square [lmap value $n1 {expr {($value - $mean) ** 2}}]
-    set rms [expr {sqrt([measure::mean $time $square $settled $carrier])}]
+    set rms [measure::rms $time $n1 $settled $carrier]
     measure::report noise_mv [expr {$estimate * 1e3}]
     measure::report idle_noise_mv [expr {$rms * 1e3}]
 

@@ -20,9 +20,7 @@ measure::main {
             lappend lower [expr {$m - $o}]
         }
         foreach {unit wave} [list C1A $upper C1B $lower C2 $out] {
-            set high [measure::extreme $time $wave $from $to max]
-            set low [measure::extreme $time $wave $from $to min]
-            set peak [expr {max(abs($high), abs($low))}]
+            set peak [measure::peak_magnitude $time $wave $from $to]
             puts "attenuator $side $unit: [format %.3f $peak] V"
             set largest [expr {max($largest, $peak)}]
         }

@@ -115,6 +115,19 @@ proc ripple_rows {} {
     return $rows
 }
 
+# Return a 20 MHz clock: five periods at 70% high, then twenty at 50%
+proc startup_rows {} {
+    set rows {}
+    for {set cycle 0} {$cycle < 25} {incr cycle} {
+        set start [expr {$cycle * 50e-9}]
+        set high [expr {$cycle < 5 ? 35e-9 : 25e-9}]
+        lappend rows [list $start 0.0] [list [expr {$start + 0.5e-9}] 1.8]
+        lappend rows [list [expr {$start + $high}] 1.8] [list [expr {$start + $high + 0.5e-9}] 0.0]
+    }
+    lappend rows [list 1.25e-6 0.0]
+    return $rows
+}
+
 set folder [lindex $argv 0]
 file mkdir $folder
 puts "generate: waveforms in $folder"
@@ -129,6 +142,7 @@ write_waves [file join $folder edges_fall_small.txt] {time v(offset) v(data)} [e
 write_waves [file join $folder edges_rise_small.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 3 0.012 4 -0.014 5 0.020 7 -0.018}]
 write_waves [file join $folder edges_one_way.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 4 -0.012 7 -0.018}]
 write_waves [file join $folder ripple.txt] {time v(hp)} [ripple_rows]
+write_waves [file join $folder startup.txt] {time v(clk)} [startup_rows]
 write_waves [file join $folder ramp.txt] {time v(ramp)} {{0 0} {0.5 0.5} {1 1}}
 write_waves [file join $folder peaks_first.txt] {time v(sig)} {{0 0} {1 3} {2 0} {3 2} {4 0}}
 write_waves [file join $folder peaks_second.txt] {time v(sig)} {{0 0} {1 2} {2 0} {3 3} {4 0}}
