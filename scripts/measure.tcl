@@ -56,6 +56,11 @@ proc measure::column {waves name} {
     error "measure: no vector $name among [dict keys $waves]"
 }
 
+# Subtract one column from another, as hp less vref
+proc measure::difference {waves name reference} {
+    return [lmap value [column $waves $name] base [column $waves $reference] {expr {$value - $base}}]
+}
+
 # Find every crossing of a level, by linear interpolation
 proc measure::crossings {xs ys level edge} {
     if {$edge ni {rise fall either}} {

@@ -190,7 +190,7 @@ test peak-positive {a larger positive swing sets the peak} -body {
 # Thresholds
 proc triangle_thresholds {} {
     set w [waves triangle.txt]
-    set input [lmap hp [measure::column $w hp] vref [measure::column $w vref] {expr {$hp - $vref}}]
+    set input [measure::difference $w hp vref]
     measure::thresholds [dict get $w time] $input [measure::column $w out] 0.9 0 8e-6
 }
 

@@ -6,7 +6,7 @@ measure::main {
     set waves [measure::load [file join [measure::run_folder] hyst.txt]]
     set time [measure::column $waves time]
     set out [measure::column $waves out]
-    set input [lmap hp [measure::column $waves hp] vref [measure::column $waves vref] {expr {$hp - $vref}}]
+    set input [measure::difference $waves hp vref]
 
     # Find both thresholds on the triangle, after the start has settled
     puts "hyst: thresholds of hp less vref against out at [expr {$vdd / 2}] V"

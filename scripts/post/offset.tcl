@@ -11,7 +11,7 @@ measure::main {
     set waves [measure::load [file join [measure::run_folder] offset.txt]]
     set time [measure::column $waves time]
     set data [measure::column $waves data]
-    set input [lmap hp [measure::column $waves hp] vref [measure::column $waves vref] {expr {$hp - $vref}}]
+    set input [measure::difference $waves hp vref]
     set half [expr {$vdd / 2}]
 
     # Check that the search ended before the second ramps

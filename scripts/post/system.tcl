@@ -29,7 +29,7 @@ measure::main {
     measure::report supply_ua [expr {-($supply + $bias) * 1e6}]
 
     # Compare each edge at hp with the thresholds seen at data
-    set offset [lmap hp [measure::column $waves xdut.hp] vref [measure::column $waves xdut.vref] {expr {$hp - $vref}}]
+    set offset [measure::difference $waves xdut.hp xdut.vref]
     set margin [measure::hp_margin $time $offset $data $chips $start $chip_time $half]
     if {$margin eq ""} {
         puts "note: data never switched both ways, so hp_margin_mv is not printed"

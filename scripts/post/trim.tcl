@@ -10,7 +10,7 @@ measure::main {
     set waves [measure::load [file join [measure::run_folder] trim.txt]]
     set time [measure::column $waves time]
     set out [measure::column $waves out]
-    set input [lmap hp [measure::column $waves hp] vref [measure::column $waves vref] {expr {$hp - $vref}}]
+    set input [measure::difference $waves hp vref]
 
     # Take each trip point as the midpoint of the rising and falling thresholds
     foreach code $codes index {0 1 2} {
