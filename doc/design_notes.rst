@@ -64,8 +64,8 @@ Hysteresis too large and slow
 Hysteresis depends on the ramp rate
    About half of the hysteresis measured at 10 mV/us comes from the latch
    deciding slowly near the threshold. At 1 mV/us it is 4.3 to 6.0 mV. The
-   ``hyst`` bench ramps at 10 mV/us, the rate the specification's table is
-   judged at, and the whole-circuit benches show the effect on decoding.
+   ``hyst`` bench ramps at 10 mV/us, as the ``offset`` bench does, and
+   the whole-circuit benches show the effect on decoding.
 
 Offset left after trim
    With L = 2 loads, the hysteresis and search segments left 0.93 mV sigma
