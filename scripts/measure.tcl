@@ -243,6 +243,11 @@ proc measure::thresholds {xs input output level from to} {
     return $result
 }
 
+# Midpoint of the two switching points, the offset of a comparator
+proc measure::midpoint {thresholds} {
+    return [expr {([dict get $thresholds rise] + [dict get $thresholds fall]) / 2.0}]
+}
+
 # Count wrong chips, each sampled at its centre plus a fixed delay
 proc measure::chip_errors {xs data chips start chip_time delay vdd} {
     set errors 0

@@ -202,6 +202,10 @@ test thresholds-fall {the output falls at -4 mV} -body {
     dict get [triangle_thresholds] fall
 } -match near -result {-0.004 0.0001}
 
+test thresholds-midpoint {the thresholds centre on +1 mV} -body {
+    measure::midpoint [triangle_thresholds]
+} -match near -result {0.001 0.0001}
+
 test thresholds-missing {an output that never falls fails} -body {
     set w [waves triangle.txt]
     measure::thresholds [dict get $w time] [measure::column $w hp] [measure::column $w out] 0.9 0 3.5e-6

@@ -24,7 +24,7 @@ measure::main {
     # Take the threshold midpoints
     foreach {name window} [list before_mv $before after_mv $after nohyst_mv $nohyst] {
         set thresholds [measure::thresholds $time $input $data $half {*}$window]
-        set midpoint($name) [expr {([dict get $thresholds rise] + [dict get $thresholds fall]) / 2 * 1e3}]
+        set midpoint($name) [expr {[measure::midpoint $thresholds] * 1e3}]
     }
     measure::report before_mv $midpoint(before_mv)
     measure::report after_mv $midpoint(after_mv)

@@ -17,7 +17,7 @@ measure::main {
         set from [expr {$index * $segment + 0.5e-6}]
         set to [expr {($index + 1) * $segment}]
         set thresholds [measure::thresholds $time $input $out [expr {$vdd / 2}] $from $to]
-        set trip($code) [expr {([dict get $thresholds rise] + [dict get $thresholds fall]) / 2 * 1e3}]
+        set trip($code) [expr {[measure::midpoint $thresholds] * 1e3}]
         puts [format "trim: code %2d trips at %.3f mV" $code $trip($code)]
     }
 
