@@ -1,6 +1,11 @@
 * sawdem comparator hysteresis, trim DAC at mid-code
 .param vdd=1.8
-.param span=40m settle=2u ramp=8u stop={settle+2*ramp}
+.param span=20m rate=0.1 settle=5u
+.param ramp={2*span/(rate*1e3)} slow={2*ramp}
+.param turn1={settle+ramp} end1={settle+2*ramp}
+.param turn2={end1+slow} stop={end1+2*slow}
+
+.include ../spice/sawdem_core.spice
 
 * Supply and bias
 vsupply supply 0 {vdd}
@@ -8,8 +13,8 @@ rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
-* Triangle of 10 mV/us about vref, from a 10 kohm source
-vtriangle drive vref pwl(0 {-span} {settle} {-span} {settle+ramp} {span} {stop} {-span})
+* Two triangles about vref from a 10 kohm source, the second at half the rate
+vtriangle drive vref pwl(0 {-span} {settle} {-span} {turn1} {span} {end1} {-span} {turn2} {span} {stop} {-span})
 rdrive drive hp 10k
 
 * Control from kit cells: hysteresis on, hold low, code 16
@@ -22,10 +27,9 @@ xtrim2 0 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
 xtrim1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xtrim0 0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 
-* Reference, comparator and DAC
+* Reference and core, with the envelope inputs at rest
 xref vref vbias ibias vdd 0 sawdem_ref
-xcomp hp vref hold hyst_en tp tn out ibias vdd 0 sawdem_comp
-xdac trim4 trim3 trim2 trim1 trim0 tp tn ibias vdd 0 sawdem_trimdac
+xcore vbias vbias hp vref hold hyst_en trim4 trim3 trim2 trim1 trim0 out ibias vdd 0 sawdem_core
 
 * Output load: one buf_2 and its wire
 xload out 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
@@ -33,7 +37,7 @@ cwire out 0 5f
 cdata data 0 5f
 
 .save v(hp) v(vref) v(out)
-.tran 5n {stop} 0 5n
+.tran 20n {stop} 0 50n
 
 .control
 set num_threads=1

@@ -3,6 +3,8 @@
 .param span=40m settle=1u ramp=8u segment={settle+2*ramp}
 .param start1={segment} start2={2*segment} stop={3*segment}
 
+.include ../spice/sawdem_core.spice
+
 * Supply and bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -28,10 +30,9 @@ xtrim0 lsbs 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 xhyst 0 0 0 vdd vdd hyst_en sky130_fd_sc_hd__buf_1
 xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
 
-* Reference, comparator and DAC
+* Reference and core, with the envelope inputs at rest
 xref vref vbias ibias vdd 0 sawdem_ref
-xcomp hp vref hold hyst_en tp tn out ibias vdd 0 sawdem_comp
-xdac trim4 trim3 trim2 trim1 trim0 tp tn ibias vdd 0 sawdem_trimdac
+xcore vbias vbias hp vref hold hyst_en trim4 trim3 trim2 trim1 trim0 out ibias vdd 0 sawdem_core
 
 * Output load: one buf_2 and its wire
 xload out 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
