@@ -9,7 +9,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 RTL := rtl/sawdem_cal.sv
 COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
-.PHONY: all netlists cosim lint test test-measure test-logic signoff check demo plots clean
+.PHONY: all netlists cosim lint test test-measure test-logic signoff check demo plots crossings mismatch clean
 
 all: netlists cosim
 
@@ -69,6 +69,13 @@ demo: all
 # Datasheet plot from the typical whole-circuit run (needs gnuplot)
 plots: demo
 	tclsh scripts/plot_system.tcl $(BUILD)/demo/spec/system/tt doc/system_tt.png
+
+# Runs outside CI, recorded in doc/
+crossings: all
+	tclsh scripts/crossings.tcl
+
+mismatch: all
+	tclsh scripts/mismatch.tcl
 
 clean:
 	rm -rf $(BUILD)
