@@ -253,32 +253,3 @@ C {devices/lab_pin.sym} 920 1990 0 0 {name=l169 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 1960 0 0 {name=l170 sig_type=std_logic lab=stage3}
 C {devices/lab_pin.sym} 920 1930 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1960 0 0 {name=l172 sig_type=std_logic lab=vdd}
-T {wire loads} -60 2120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 2220 0 0 {name=C1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2190 0 0 {name=l173 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 0 2250 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {wire load} -50 2265 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2220 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 2190 0 0 {name=l175 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 300 2250 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {wire load} 250 2265 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 2220 0 0 {name=C3 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 2190 0 0 {name=l177 sig_type=std_logic lab=tp}
-C {devices/lab_pin.sym} 600 2250 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {wire load} 550 2265 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 2220 0 0 {name=C4 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 2190 0 0 {name=l179 sig_type=std_logic lab=tn}
-C {devices/lab_pin.sym} 900 2250 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {wire load} 850 2265 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2220 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 2190 0 0 {name=l181 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1200 2250 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {wire load} 1150 2265 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 2220 0 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 2190 0 0 {name=l183 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 1500 2250 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {wire load} 1450 2265 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 2220 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 2190 0 0 {name=l185 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1800 2250 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {wire load} 1750 2265 0 0 0.2 0.2 {}
