@@ -2,17 +2,17 @@
 
 namespace eval sawdem_compdac {
     # load widths (um), each drawn as load_units parallel halves placed ABBA
-    variable load_w {18 5.4 19 5.4 20 6.2 21 6.2 28 4.6 29 4.6 36 2 37 2}
+    variable load_w {18 5.4 19 5.4 20 6.7 21 6.7 28 4.6 29 4.6 36 2 37 2}
     variable load_units 2
     variable load_l 4
 
     # pad centres (um, lower-left corner of the cell at 0 0)
     variable pins {
-        vss {1.0 112.135} vdd {3.6 112.135}
-        ibias {70.2 112.135} trim0 {73.2 112.135} trim1 {76.2 112.135}
-        trim2 {79.2 112.135} trim3 {82.2 112.135} trim4 {85.2 112.135}
-        vref {96.2 112.135} hp {99.2 112.135} hold {102.2 112.135}
-        hyst_en {105.2 112.135} data {108.2 112.135}
+        vss {1.0 99.175} vdd {3.6 99.175}
+        ibias {70.2 99.175} trim0 {73.2 99.175} trim1 {76.2 99.175}
+        trim2 {79.2 99.175} trim3 {82.2 99.175} trim4 {85.2 99.175}
+        vref {96.2 99.175} hp {99.2 99.175} hold {102.2 99.175}
+        hyst_en {105.2 99.175} data {108.2 99.175}
     }
 
     variable cell sawdem_compdac
@@ -46,10 +46,8 @@ proc sawdem_compdac::via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Tap ring 0.5 um wide on li and metal1; kind p ties vss, kind n ties vdd in its own n-well
+# Draw a tap ring 0.5 um wide on li and metal1; kind p ties vss, kind n ties vdd in its own n-well
 proc sawdem_compdac::ring {kind x1 y1 x2 y2} {
-    variable ringy
-    dict lappend ringy $kind $y1 $y2
     if {$kind eq "n"} {
         rect nwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
     }
@@ -60,7 +58,7 @@ proc sawdem_compdac::ring {kind x1 y1 x2 y2} {
     }
 }
 
-# One side of a tap ring
+# Draw one side of a tap ring, or a tap strip
 proc sawdem_compdac::strip {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     rect $diff $x1 $y1 $x2 $y2
@@ -74,7 +72,7 @@ proc sawdem_compdac::strip {kind x1 y1 x2 y2} {
     rect mcon $a $b $c $d
 }
 
-# Kit device: one cell for each size, measured once for its channel and gate contact
+# Make one kit cell for each size, and measure its channel and gate contact once
 proc sawdem_compdac::device {model w l {both 0}} {
     variable devs
     variable cell
@@ -137,7 +135,7 @@ proc sawdem_compdac::channel {name nets y0} {
     return [expr {$y - 0.5}]
 }
 
-# Stub from a terminal down or up to its track, with the via on the track
+# Run a stub from a terminal down or up to its track, with the via on the track
 proc sawdem_compdac::tap {chan net x y} {
     variable tracky
     variable use
@@ -175,7 +173,7 @@ proc sawdem_compdac::tracks {columns} {
     return $reach
 }
 
-# Row of kit devices in one block: each entry is {model w l left gate right},
+# Place a row of kit devices: each entry is {model w l left gate right},
 # {dummy model w l} or {gap um}; diffusions sit on y
 proc sawdem_compdac::row {devices x y sd gates rail} {
     foreach entry $devices {
@@ -212,6 +210,7 @@ proc sawdem_compdac::row {devices x y sd gates rail} {
     return $x
 }
 
+# Measure the width of a row
 proc sawdem_compdac::span {devices} {
     set x 0.0
     foreach entry $devices {
@@ -224,7 +223,7 @@ proc sawdem_compdac::span {devices} {
     return [expr {$x - 0.7}]
 }
 
-# Tallest gate contact above the diffusion in a row
+# Find the tallest gate contact above the diffusion in a row
 proc sawdem_compdac::height {devices} {
     set top 0.0
     foreach entry $devices {
@@ -239,20 +238,33 @@ proc sawdem_compdac::height {devices} {
     return $top
 }
 
-# Block: ring, source-drain channel, row, gate channel; returns its top edge
-proc sawdem_compdac::block {name kind y devices sd gates xc {x1 0} {x2 0}} {
-    set rail [expr {$kind eq "p" ? "vss" : "vdd"}]
+# Draw a tier: source-drain channel, one row of devices, gate channel; each half of the row is
+# {kind devices x1 x2} in its own tap ring, tied where its rail's track crosses the ring
+proc sawdem_compdac::tier {name y sd gates halves} {
+    variable tracky
+    variable use
     set top [channel ${name}s $sd [expr {$y + 1.43}]]
     set ydev [expr {$top + 1.0}]
-    set gy [expr {$ydev + [height $devices] + 1.0}]
-    set top [channel ${name}g $gates $gy]
+    set high 0.0
+    foreach half $halves {
+        set high [expr {max($high, [height [lindex $half 1]])}]
+    }
+    set top [channel ${name}g $gates [expr {$ydev + $high + 1.0}]]
     set ytop [expr {$top + 1.43}]
-    ring $kind $x1 $y $x2 $ytop
-    row $devices [expr {$xc - [span $devices] / 2.0}] $ydev ${name}s ${name}g $rail
+    foreach half $halves {
+        lassign $half kind devices x1 x2
+        set rail [expr {$kind eq "p" ? "vss" : "vdd"}]
+        ring $kind $x1 $y $x2 $ytop
+        row $devices [expr {($x1 + $x2 - [span $devices]) / 2.0}] $ydev ${name}s ${name}g $rail
+        foreach x [list [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]] {
+            via1 $x [dict get $tracky ${name}s $rail]
+            dict lappend use ${name}s/$rail $x
+        }
+    }
     return $ytop
 }
 
-# Trim DAC array: 2 x 16 unit stacks of three W 1 L 14 devices in series, ringed by
+# Draw the trim DAC array, 2 x 16 unit stacks of three W 1 L 14 devices in series, ringed by
 # dummy stacks; devices of a stack share diffusion, so the array has no inner wiring
 proc sawdem_compdac::dac {} {
     variable width
@@ -262,7 +274,7 @@ proc sawdem_compdac::dac {} {
     set half [expr {[dict get $d l] / 2.0}]
     set pitch [expr {2 * $half + 0.29}]
 
-    # columns of devices: dummy stack and stack A, sink columns, stack B and dummy stack
+    # place columns of devices: dummy stack and stack A, sink columns, stack B and dummy stack
     set c {}
     for {set i 0} {$i < 6} {incr i} {
         lappend c [expr {1.3 + $half + 0.29 + $i * $pitch}]
@@ -278,7 +290,7 @@ proc sawdem_compdac::dac {} {
     }
     set width [expr {[lindex $c 11] + $half + 0.29 + 1.3}]
 
-    # common-centroid map of rows 0 to 7 (stack A, stack B); rows 8 to 15 mirror it
+    # map rows 0 to 7 common-centroid (stack A, stack B); rows 8 to 15 mirror it
     # through the centre, where bit 0 faces the fixed unit
     set map {{sink4 sink4} {sink3 sink4} {sink4 sink2} {sink3 sink4}
              {sink4 sink3} {sink2 sink4} {sink4 sink3} {sink0 sink1}}
@@ -293,7 +305,7 @@ proc sawdem_compdac::dac {} {
     }
     lset rows 8 1 sink_fixed
 
-    # rows of stacks, dummy rows at the bottom and top; a tap strip across the centre
+    # draw rows of stacks, dummy rows at the bottom and top; a tap strip across the centre
     # keeps every diffusion within 15 um of a tap
     set y0 [expr {1.3 + [dict get $d w] / 2.0 + 0.44}]
     set ys {}
@@ -316,7 +328,7 @@ proc sawdem_compdac::dac {} {
         rect metal1 [expr {[lindex $c 9] - $half - 0.03}] [expr {$y - 0.89}] \
             [expr {$width - 0.25}] [expr {$y + 0.89}]
 
-        # sink jogs: stack A above the row centre, stack B below it
+        # jog the sinks to their columns, stack A above the row centre and stack B below it
         lassign [lindex $rows [expr {$r - 1}]] neta netb
         set xa [dict get $sinkx $neta]
         set xb [dict get $sinkx $netb]
@@ -328,7 +340,7 @@ proc sawdem_compdac::dac {} {
             dict lappend dacy $net $yv
         }
 
-        # gate bars between active rows, joined by the ibias straps
+        # join the gates of active rows by bars and the ibias straps
         if {$r < 16 && $r != 8} {
             set ya [expr {$y + 0.66}]
             set yb [expr {[lindex $ys [expr {$r + 1}]] - 0.66}]
@@ -343,7 +355,7 @@ proc sawdem_compdac::dac {} {
     set height [expr {[lindex $ys 17] + [dict get $d w] / 2.0 + 0.44 + 1.3}]
     ring p 0 0 $width $height
 
-    # ibias straps up to the bus above the ring
+    # run the ibias straps up to the bus above the ring
     variable tracky
     variable use
     set bus [expr {$height + 0.6}]
@@ -356,6 +368,7 @@ proc sawdem_compdac::dac {} {
     return [expr {$bus + 0.6}]
 }
 
+# Draw the cell in the running Magic session
 proc sawdem_compdac::draw {} {
     variable cell
     variable pins
@@ -364,7 +377,6 @@ proc sawdem_compdac::draw {} {
     variable dacy
     variable tracky {}
     variable use {}
-    variable ringy {}
     variable load_w
     variable load_units
     variable load_l
@@ -373,81 +385,90 @@ proc sawdem_compdac::draw {} {
     box values 0 0 1um 1um
     variable scale [lindex [box values] 2]
 
-    # trim DAC array
+    # draw the trim DAC array
     set y [dac]
+    set dactop [expr {$y - 1.2}]
     set xc [expr {$width / 2.0}]
 
-    # switches and logic, n-channel: DAC inverters and steering, then the comparator's
-    set row {}
+    # list the switches and logic: DAC inverters and steering, then the comparator's; in every
+    # channel a vdd track separates tp from tn, between neighbours that mirror each other
+    set rown {}
     foreach k {4 3 2 1 0} {
-        lappend row [list n 0.42 0.15 vss trim$k bit${k}_b]
+        lappend rown [list n 0.42 0.15 vss trim$k bit${k}_b]
     }
-    lappend row {n 0.42 0.15 vss hold hold_b} {n 0.42 0.15 vss hyst_en hyst_b} \
+    lappend rown {n 0.42 0.15 vss hold hold_b} {n 0.42 0.15 vss hyst_en hyst_b} \
         {n 0.42 0.15 vss stage2 stage3} {n 0.84 0.15 vss stage3 data} {gap 1.3}
     foreach k {4 3 2 1 0} {
-        lappend row [list n 0.42 0.5 sink$k trim$k tp] [list n 0.42 0.5 sink$k bit${k}_b tn]
+        lappend rown [list n 0.42 0.5 sink$k trim$k tp] [list n 0.42 0.5 sink$k bit${k}_b tn]
     }
-    lappend row {n 0.42 0.5 sink_fixed vdd tn} {gap 1.3} \
+    lappend rown {n 0.42 0.5 sink_fixed vdd tn} {gap 1.3} \
         {n 0.42 0.15 tn hyst_en hyst_p} {n 0.42 0.15 tp hyst_en hyst_n} \
         {n 0.42 0.15 tn hold gain_p} {n 0.42 0.15 tp hold gain_n} {gap 1.3} \
         {n 1 0.15 hp hold_b inp} {n 1 0.15 vref hold inp} {n 1 0.15 vref vdd inn}
-    set y [block b p $y $row \
-        {vss bit4_b bit3_b bit2_b bit1_b bit0_b hold_b hyst_b stage3 data sink4 sink3 sink2
-         sink1 sink0 sink_fixed tp tn hyst_p hyst_n gain_p gain_n hp vref inp inn} \
-        {trim4 trim3 trim2 trim1 trim0 bit4_b bit3_b bit2_b bit1_b bit0_b vdd hold hyst_en
-         hold_b stage2 stage3} $xc 0 $width]
 
-    # input pair ABBA between dummies, tail and second-stage mirror beside it
-    set pair {nl 10 1}
-    set row [list {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {gap 1.3} \
-        [list dummy {*}$pair] [list {*}$pair tail inp tp] [list {*}$pair tail inn tn] \
-        [list {*}$pair tail inn tn] [list {*}$pair tail inp tp] [list dummy {*}$pair] {gap 1.3} \
-        {n 2 2 vss mirror mirror} {n 2 2 vss mirror stage2} {gap 3.28}]
-    set y [block d p [expr {$y + 1.0}] $row {vss tail tp tn mirror stage2} \
-        {inp inn ibias mirror} $xc 0 $width]
-
-    # loads, each pair ABBA, dummies at the ends
-    set nets {18 {tp tp} 19 {tn tn} 20 {hyst_p tp} 21 {hyst_n tn} 28 {gain_p tp}
-              29 {gain_n tn} 36 {tn mirror} 37 {tp stage2}}
-    set row {}
-    foreach {a b} {36 37 18 19 20 21 28 29} {
-        for {set j 0} {$j < $load_units} {incr j} {
-            set order [expr {$j % 2 ? [list $b $a] : [list $a $b]}]
-            foreach m $order {
-                set w [expr {[dict get $load_w $m] / $load_units}]
-                if {[llength $row] == 0} {
-                    lappend row [list dummy pl $w $load_l]
-                }
-                lassign [dict get $nets $m] gate drain
-                lappend row [list pl $w $load_l vdd $gate $drain]
-            }
-        }
-    }
-    lappend row [list dummy pl [lindex [lindex $row end] 1] $load_l]
-    set ywell [expr {$y + 1.0}]
-    set y [block e n $ywell $row {vdd tp tn mirror stage2} \
-        {tp tn hyst_p hyst_n gain_p gain_n} $xc 2.6 [expr {$width - 2.6}]]
-
-    # switches and logic, p-channel; the lvt devices are grouped on the right
-    set row {}
+    # group the p-channel lvt devices on the right
+    set rowp {}
     foreach k {4 3 2 1 0} {
-        lappend row [list p 0.84 0.15 vdd trim$k bit${k}_b]
+        lappend rowp [list p 0.84 0.15 vdd trim$k bit${k}_b]
     }
-    lappend row {p 0.84 0.15 vdd hold hold_b} {p 0.84 0.15 vdd hyst_en hyst_b} \
+    lappend rowp {p 0.84 0.15 vdd hold hold_b} {p 0.84 0.15 vdd hyst_en hyst_b} \
         {p 0.84 0.15 vdd stage2 stage3} {p 1.68 0.15 vdd stage3 data} \
         {p 0.42 0.15 vdd hyst_en hyst_p} {p 0.42 0.15 vdd hyst_en hyst_n} \
         {p 0.42 0.15 vdd hold gain_p} {p 0.42 0.15 vdd hold gain_n} {gap 1.3} \
         {pl 0.42 0.35 tn hyst_b hyst_p} {pl 0.42 0.35 tp hyst_b hyst_n} \
         {pl 0.42 0.35 tn hold_b gain_p} {pl 0.42 0.35 tp hold_b gain_n} \
         {pl 1 0.35 hp hold inp} {pl 1 0.35 vref hold_b inp} {pl 1 0.35 vref vss inn}
-    set y [block c n [expr {$y + 1.0}] $row \
-        {vdd bit4_b bit3_b bit2_b bit1_b bit0_b hold_b hyst_b stage3 data tp tn hyst_p hyst_n
-         gain_p gain_n hp vref inp inn} \
-        {trim4 trim3 trim2 trim1 trim0 hold hyst_en hold_b hyst_b stage2 stage3 vss} \
-        $xc 2.6 [expr {$width - 2.6}]]
-    rect nwell 2.42 [expr {$ywell - 0.18}] [expr {$width - 2.42}] [expr {$y + 0.18}]
 
-    # columns: DAC sinks in the array's channel, tp and tn beside them, pads on the top edge
+    set p2 [expr {$width - 2.6}]
+    set p1 [expr {$p2 - [span $rowp] - 3.0}]
+    set n2 [expr {$p1 - 1.5}]
+    set n1 [expr {$n2 - [span $rown] - 3.0}]
+    set y [tier logic $y \
+        {vss bit4_b bit3_b bit2_b bit1_b bit0_b hold_b hyst_b stage3 data sink4 sink3 sink2
+         sink1 sink0 sink_fixed gain_p hyst_p tp vdd tn hyst_n gain_n hp vref inp inn} \
+        {trim4 trim3 trim2 trim1 trim0 bit4_b bit3_b bit2_b bit1_b bit0_b vdd vss hold hyst_en
+         hold_b hyst_b stage2 stage3} \
+        [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
+    set wellx $p1
+
+    # place the input pair ABBA between dummies, tail and second-stage mirror beside it
+    set pair {nl 10 1}
+    set rown [list {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {gap 1.3} \
+        [list dummy {*}$pair] [list {*}$pair tail inp tp] [list {*}$pair tail inn tn] \
+        [list {*}$pair tail inn tn] [list {*}$pair tail inp tp] [list dummy {*}$pair] {gap 1.3} \
+        {n 2 2 vss mirror mirror} {n 2 2 vss mirror stage2}]
+
+    # place the loads, each pair ABBA, dummies at the ends
+    set nets {18 {tp tp} 19 {tn tn} 20 {hyst_p tp} 21 {hyst_n tn} 28 {gain_p tp}
+              29 {gain_n tn} 36 {tn mirror} 37 {tp stage2}}
+    set rowp {}
+    foreach {a b} {36 37 18 19 20 21 28 29} {
+        for {set j 0} {$j < $load_units} {incr j} {
+            set order [expr {$j % 2 ? [list $b $a] : [list $a $b]}]
+            foreach m $order {
+                set w [expr {[dict get $load_w $m] / $load_units}]
+                if {[llength $rowp] == 0} {
+                    lappend rowp [list dummy pl $w $load_l]
+                }
+                lassign [dict get $nets $m] gate drain
+                lappend rowp [list pl $w $load_l vdd $gate $drain]
+            }
+        }
+    }
+    lappend rowp [list dummy pl [lindex [lindex $rowp end] 1] $load_l]
+
+    set p1 [expr {$p2 - [span $rowp] - 3.0}]
+    set n2 [expr {$p1 - 1.5}]
+    set n1 [expr {$n2 - [span $rown] - 3.0}]
+    set ywell $y
+    set y [tier analog [expr {$y + 1.0}] {stage2 mirror tail tp vdd tn vss} \
+        {inp mirror inn ibias gain_p hyst_p tp vdd tn hyst_n gain_n} \
+        [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
+
+    # join the n-wells across the gap between the two p-channel halves
+    rect nwell [expr {$wellx - 0.18}] [expr {$ywell - 0.5}] [expr {$p2 + 0.18}] [expr {$ywell + 1.5}]
+
+    # place columns: DAC sinks in the array's channel, tp and tn beside them, pads on the top edge
     set columns {}
     dict for {net x} $sinkx {
         dict set columns $net [list $x]
@@ -468,7 +489,7 @@ proc sawdem_compdac::draw {} {
         dict lappend reach $net {*}$ys
     }
 
-    # signal columns, from their lowest track to the top track or the pad
+    # draw signal columns from their lowest track to the top track or the pad
     dict for {net xs} $columns {
         if {$net in {vss vdd}} {continue}
         set ys [lsort -real [dict get $reach $net]]
@@ -478,22 +499,19 @@ proc sawdem_compdac::draw {} {
         rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
     }
 
-    # power columns over the ring sides, tied to every ring of their own rail
-    variable ringy
-    foreach {net kind x1 x2 xv} {vss p 0 2 0.25 vdd n 2.6 4.6 2.85} {
+    # draw power columns on both edges, the vss ones over the DAC ring's sides
+    foreach {x1 x2} {0 2 2.6 4.6} {
         rect metal3 $x1 0 $x2 $top
         rect metal3 [expr {$width - $x2}] 0 [expr {$width - $x1}] $top
-        foreach {y1 y2} [dict get $ringy $kind] {
-            for {set yv [expr {$y1 + 1.0}]} {$yv < $y2 - 1.0} {set yv [expr {$yv + 3.0}]} {
-                foreach x [list $xv [expr {$width - $xv}]] {
-                    via1 $x $yv
-                    via2 $x $yv
-                }
-            }
+    }
+    for {set yv 1.0} {$yv < $dactop - 1.0} {set yv [expr {$yv + 3.0}]} {
+        foreach x [list 0.25 [expr {$width - 0.25}]] {
+            via1 $x $yv
+            via2 $x $yv
         }
     }
 
-    # pads on the top edge, the first of each port made a port
+    # draw pads on the top edge and make the first of each a port
     set ports {hp vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd vss}
     set yv [expr {$top - 1.0}]
     set pads [concat $pins [list vss [list [expr {$width - 1.0}] $yv] vdd [list [expr {$width - 3.6}] $yv]]]
@@ -505,6 +523,9 @@ proc sawdem_compdac::draw {} {
         if {![dict exists $pins $net]} {
             port make [expr {[lsearch $ports $net] + 1}]
             dict set pins $net [list [q $x] [q $yv]]
+            if {[q $yv] != [q [lindex $at 1]]} {
+                puts "sawdem_compdac: pad $net is now at [q $x] [q $yv]; update pins"
+            }
         }
     }
     return $top

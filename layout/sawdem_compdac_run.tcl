@@ -11,6 +11,6 @@ select top cell
 catch {cellname delete (UNNAMED)}
 writeall force
 gds write sawdem_compdac.gds
-puts "sawdem_compdac: [box size] internal units"
+puts "sawdem_compdac: bounding box [box values] (internal units)"
 puts "sawdem_compdac pins: $sawdem_compdac::pins"
 quit -noprompt
