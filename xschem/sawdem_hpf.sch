@@ -42,11 +42,3 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l5d sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l5g sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l5s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 340 0 0 {name=l5b sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 320 340 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 310 0 0 {name=l6p sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 320 370 0 0 {name=l6m sig_type=std_logic lab=vss}
-T {wire load} 280 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 340 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 310 0 0 {name=l7p sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 640 370 0 0 {name=l7m sig_type=std_logic lab=vss}
-T {wire load} 600 390 0 0 0.2 0.2 {}

@@ -49,15 +49,3 @@ T {low-pass: 40 k, small against the 1.1 M high-pass load} 600 390 0 0 0.2 0.2 {
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 340 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 310 0 0 {name=l8top sig_type=std_logic lab=env}
 C {devices/lab_pin.sym} 960 370 0 0 {name=l8bot sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1280 340 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 310 0 0 {name=l9p sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1280 370 0 0 {name=l9m sig_type=std_logic lab=vss}
-T {wire load} 1240 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 580 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l10p sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 0 610 0 0 {name=l10m sig_type=std_logic lab=vss}
-T {wire load} -40 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 580 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l11p sig_type=std_logic lab=env}
-C {devices/lab_pin.sym} 320 610 0 0 {name=l11m sig_type=std_logic lab=vss}
-T {wire load} 280 630 0 0 0.2 0.2 {}

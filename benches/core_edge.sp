@@ -1,0 +1,52 @@
+* sawdem core edge delay, carrier through the attenuator's output impedance
+.param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
+.param low={(1-depth)/(1+depth)} set_step=3u fall_step=9u rise_step=17u stop=23u
+
+* Attenuator seen from a1: C1 (two units in series) over C1 || C2 (three short units)
+.param c_unit={30*30*2e-15 + 120*0.19e-15} c_short={30*28.9*2e-15 + 117.8*0.19e-15}
+.param c_series={c_unit/2} c_total={c_series + 3*c_short} ratio={c_series/c_total}
+
+.include ../spice/sawdem_core.spice
+
+* Supply and bias
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vbias_rail bias_rail 0 {vdd}
+ibias_source bias_rail ibias 10u
+xref vref vbias ibias vdd 0 sawdem_ref
+
+* Carrier, stepped at zero crossings, as the attenuators' open-circuit output
+vamp amp 0 pwl(0 {low} {set_step} {low} {set_step+1n} 1 {fall_step} 1 {fall_step+1n} {low}
++ {rise_step} {low} {rise_step+1n} 1)
+bsource1 source1 0 v={ratio*vin_pk}*v(amp)*sin({2*3.141592653589793*fc}*time)
+bsource2 source2 0 v={-ratio*vin_pk}*v(amp)*sin({2*3.141592653589793*fc}*time)
+csource1 source1 a1 {c_total}
+csource2 source2 a2 {c_total}
+xbias1 vbias a1 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1
+xbias2 vbias a2 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1
+
+* Trim at mid-code, hysteresis on, hold for the first 2 us from a logic output
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vhyst hyst_en 0 {vdd}
+vhold hold_logic 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
+rhold hold_logic hold 1k
+
+xdut a1 a2 hp vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
+cdata data 0 5f
+
+.save v(data) v(amp) v(hp) v(vref)
+.tran 1n {stop} 0 1n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata core_edge.txt v(data) v(amp) v(hp) v(vref)
+.endc
+.end
