@@ -12,7 +12,7 @@ COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
 .PHONY: all netlists cosim layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 CORE_CELLS := sawdem_peak sawdem_hpf sawdem_comp sawdem_trimdac
 CORE_NETLIST := $(BUILD)/xschem/sawdem_core.spice
