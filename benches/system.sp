@@ -1,4 +1,10 @@
 * sawdem whole circuit and trim logic, 20 MHz carrier
 .param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
+
+* Bits 1 0 0 1
+.control
+set chips = ( 1 0 0 1 0 1 1 0 )
+.endc
+
 .include system.spice
 .end

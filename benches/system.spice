@@ -1,13 +1,12 @@
 * Whole-circuit bench body
-* Shared by system and system_40m. Supply up in 1 us, reset released 5 us
-* later, and the chips 1 0 0 1 0 1 1 0 sent 12 us after release.
+* Shared by system, system_40m and system_long. Supply up in 1 us, reset
+* released 5 us later, and the deck's chips sent 12 us after release.
 
 .include ../spice/sawdem.spice
 .include ../spice/sawdem_logic.spice
 .include coil.spice
 
 .param release=6u start={release+12u} chip=2u low={(1-depth)/(1+depth)}
-.param stop={start+8*chip+1u}
 
 * Supply and bias
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -15,11 +14,10 @@ rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
-* Coil and its amplitude, stepped at carrier zero crossings
-vamp amp 0 pwl(0 1 {start+1*chip} 1 {start+1*chip+1n} {low} {start+3*chip} {low} {start+3*chip+1n} 1
-+ {start+4*chip} 1 {start+4*chip+1n} {low} {start+5*chip} {low} {start+5*chip+1n} 1
-+ {start+7*chip} 1 {start+7*chip+1n} {low} {start+8*chip} {low} {start+8*chip+1n} 1)
+* Coil, its amplitude set by the chip pattern
+vamp amp 0 pwl(0 1 1u 1)
 xcoil ac1 ac2 amp bench_coil carrier={fc} peak={vin_pk}
+.include chips.spice
 
 * Pattern start marker for the measurement
 vmark mark 0 pwl(0 0 {start} 0 {start+1n} 1)
@@ -38,11 +36,9 @@ cdata data 0 20f
 .save v(data) v(xdut.hp) v(xdut.vref) v(cal_done) v(rst_n) v(mark) v(amp) i(vsupply) i(vbias_rail)
 + v(trim4_logic) v(trim3_logic) v(trim2_logic) v(trim1_logic) v(trim0_logic)
 
-.tran 1n {stop} 0 1n
-
 .control
 set num_threads=1
-run
+tran 1n $&finish 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -41,6 +41,25 @@ proc measure::load {path} {
     return $waves
 }
 
+# Read a chip list written by a deck, such as 1 0 0 1
+proc measure::load_chips {path} {
+    if {![file exists $path]} {
+        error "measure: no chip list $path"
+    }
+    set channel [open $path r]
+    set chips [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {![llength $chips]} {
+        error "measure: $path holds no chips"
+    }
+    foreach chip $chips {
+        if {$chip ni {0 1}} {
+            error "measure: $path has a chip that is not 0 or 1: $chip"
+        }
+    }
+    return $chips
+}
+
 # Look up a column by its name, with or without v()
 proc measure::column {waves name} {
     set lower [string tolower $name]
@@ -265,41 +284,47 @@ proc measure::chip_errors {xs data chips start chip_time delay vdd} {
     return $errors
 }
 
-# Find the smallest excursion of an envelope edge past the threshold
+# Find the weakest excursion of hp past vref after a change of chip
 #
-# The thresholds are the input values at which the output switched, the
-# widest of each direction. Returns an empty string when the output did not
-# switch both ways.
-proc measure::hp_margin {xs input output chips start chip_time level} {
+# Into a 1 chip the excursion is the largest hp less vref within that chip,
+# into a 0 chip the largest vref less hp. The chip before the first is the
+# idle level. The waveform must cover every chip.
+proc measure::hp_edge {xs offset chips start chip_time idle} {
+    if {![llength $chips]} {
+        error "measure: no chips given"
+    }
+    if {[llength $xs] != [llength $offset]} {
+        error "measure: [llength $xs] times for [llength $offset] values"
+    }
+    foreach chip [linsert $chips 0 $idle] {
+        if {$chip ni {0 1}} {
+            error "measure: a chip must be 0 or 1, not $chip"
+        }
+    }
     set stop [expr {$start + [llength $chips] * $chip_time}]
-    foreach edge {rise fall} {
-        set seen {}
-        foreach x [crossings $xs $output $level $edge] {
-            if {$x > $start && $x < $stop} {
-                lappend seen [value_at $xs $input $x]
+    if {$start < [lindex $xs 0] || $stop > [lindex $xs end]} {
+        error "measure: the chips from $start to $stop lie outside the waveform ([lindex $xs 0] to [lindex $xs end])"
+    }
+    set excursions {}
+    set before $idle
+    set index 0
+    foreach chip $chips {
+        if {$chip != $before} {
+            set from [expr {$start + $index * $chip_time}]
+            set to [expr {$from + $chip_time}]
+            if {$chip == 1} {
+                lappend excursions [extreme $xs $offset $from $to max]
+            } else {
+                lappend excursions [expr {-[extreme $xs $offset $from $to min]}]
             }
         }
-        if {![llength $seen]} {
-            return ""
-        }
-        set threshold($edge) [expr {$edge eq "rise" ? [tcl::mathfunc::max {*}$seen] : [tcl::mathfunc::min {*}$seen]}]
+        set before $chip
+        incr index
     }
-    set margins {}
-    for {set index 1} {$index < [llength $chips]} {incr index} {
-        set before [lindex $chips [expr {$index - 1}]]
-        set chip [lindex $chips $index]
-        if {$chip == $before} {
-            continue
-        }
-        set from [expr {$start + $index * $chip_time}]
-        set to [expr {min($from + $chip_time, [lindex $xs end])}]
-        if {$chip == 1} {
-            lappend margins [expr {[extreme $xs $input $from $to max] - $threshold(rise)}]
-        } else {
-            lappend margins [expr {$threshold(fall) - [extreme $xs $input $from $to min]}]
-        }
+    if {![llength $excursions]} {
+        error "measure: the chips never change, so there is no edge"
     }
-    return [tcl::mathfunc::min {*}$margins]
+    return [tcl::mathfunc::min {*}$excursions]
 }
 
 # Peak-to-peak ripple about the straight line through a window's end points

@@ -62,6 +62,22 @@ test column-absent {an absent vector fails} -body {
     measure::column [waves triangle.txt] data
 } -returnCodes error -match glob -result {measure: no vector data*}
 
+test chips-read {a chip list is read in order} -body {
+    measure::load_chips [file join $cases chips_list.txt]
+} -result {0 1 1 0 1 0 0 1 1 0}
+
+test chips-missing {a missing chip list fails} -body {
+    measure::load_chips [file join $cases nothing.txt]
+} -returnCodes error -match glob -result {measure: no chip list*}
+
+test chips-empty {an empty chip list fails} -body {
+    measure::load_chips [file join $cases chips_empty.txt]
+} -returnCodes error -match glob -result {*holds no chips}
+
+test chips-garbled {a chip that is not 0 or 1 fails} -body {
+    measure::load_chips [file join $cases chips_garbled.txt]
+} -returnCodes error -match glob -result {*not 0 or 1: l}
+
 # Crossings
 test crossing-rise {a 1 MHz sine rises through zero at 1 us} -body {
     set w [waves sine.txt]
@@ -243,23 +259,56 @@ test ripple-flat {a straight ramp has none} -body {
     measure::ripple {0 1 2} {0 1 2} 0 2
 } -match near -result {0 1e-12}
 
-# Margin at hp
-proc margin_of {name} {
+# Edge excursions at hp
+proc edge_of {name {chips {1 0 0 1 0 1 1 0}} {idle 1}} {
     set w [waves $name]
-    measure::hp_margin [dict get $w time] [measure::column $w offset] [measure::column $w data] {1 0 0 1 0 1 1 0} 0 2e-6 0.9
+    measure::hp_edge [dict get $w time] [measure::difference $w hp vref] $chips 1e-6 2e-6 $idle
 }
 
-test margin-falling-smallest {a weak falling edge sets the margin} -body {
-    margin_of edges_fall_small.txt
-} -match near -result {0.007 0.0002}
+test edge-first-weak {a weak first falling edge is found} -body {
+    edge_of edges_first_weak.txt
+} -match near -result {0.011 1e-6}
 
-test margin-rising-smallest {a weak rising edge sets the margin} -body {
-    margin_of edges_rise_small.txt
-} -match near -result {0.007 0.0002}
+test edge-last-weak {a weak last falling edge is found} -body {
+    edge_of edges_last_weak.txt
+} -match near -result {0.011 1e-6}
 
-test margin-one-way {an output that never rises gives no margin} -body {
-    margin_of edges_one_way.txt
-} -result {}
+test edge-rise-weak {a weak rising edge is found} -body {
+    edge_of edges_rise_weak.txt
+} -match near -result {0.012 1e-6}
+
+test edge-wrong-sign {a pulse the wrong way into a 1 chip gives the tail left before it} -body {
+    edge_of edges_wrong_sign.txt
+} -match near -result {-0.001 1e-6}
+
+test edge-from-idle {leaving the idle level is an edge} -body {
+    edge_of edges_from_idle.txt {0 1 1 0 1 0 0 1} 1
+} -match near -result {0.009 1e-6}
+
+test edge-idle-low {with a low idle level the first chip is no edge} -body {
+    edge_of edges_from_idle.txt {0 1 1 0 1 0 0 1} 0
+} -match near -result {0.014 1e-6}
+
+test edge-no-chips {an empty chip list fails} -body {
+    edge_of edges_first_weak.txt {}
+} -returnCodes error -match glob -result {*no chips given}
+
+test edge-garbled-chip {a chip that is not 0 or 1 fails} -body {
+    edge_of edges_first_weak.txt {1 0 x 1 0 1 1 0}
+} -returnCodes error -match glob -result {*a chip must be 0 or 1, not x}
+
+test edge-no-change {a pattern that never changes fails} -body {
+    edge_of edges_first_weak.txt {1 1 1 1}
+} -returnCodes error -match glob -result {*never change*}
+
+test edge-too-long {chips past the end of the waveform fail} -body {
+    edge_of edges_first_weak.txt {1 0 0 1 0 1 1 0 1}
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test edge-short-column {a column shorter than time fails} -body {
+    set w [waves edges_first_weak.txt]
+    measure::hp_edge [dict get $w time] [lrange [measure::column $w hp] 1 end] {1 0} 1e-6 2e-6 1
+} -returnCodes error -match glob -result {*times for*values}
 
 # Edge figures
 test edges-rise-slower {a slower rise sets the delay} -body {

@@ -1,16 +1,18 @@
 # Whole-circuit figures
 source [file join [file dirname [info script]] .. measure.tcl]
 
-set chips {1 0 0 1 0 1 1 0}
 set chip_time 2e-6
 set sample_delay 0.5e-6
 
 measure::main {
     set vdd $env(SIGNOFF_VDD)
-    set waves [measure::load [file join [measure::run_folder] system.txt]]
+    set folder [measure::run_folder]
+    set chips [measure::load_chips [file join $folder chips.txt]]
+    set waves [measure::load [file join $folder system.txt]]
     set time [measure::column $waves time]
     set data [measure::column $waves data]
     set half [expr {$vdd / 2}]
+    puts "system: [llength $chips] chips: $chips"
 
     # Time the calibration from reset release
     set release [measure::first_crossing $time [measure::column $waves rst_n] $half rise 0]
@@ -28,12 +30,8 @@ measure::main {
     set bias [measure::mean $time [measure::column $waves i(vbias_rail)] $start $stop]
     measure::report supply_ua [expr {-($supply + $bias) * 1e6}]
 
-    # Compare each edge at hp with the thresholds seen at data
+    # Take the weakest excursion of hp past vref after a change of chip
     set offset [measure::difference $waves xdut.hp xdut.vref]
-    set margin [measure::hp_margin $time $offset $data $chips $start $chip_time $half]
-    if {$margin eq ""} {
-        puts "note: data never switched both ways, so hp_margin_mv is not printed"
-    } else {
-        measure::report hp_margin_mv [expr {$margin * 1e3}]
-    }
+    set edge [measure::hp_edge $time $offset $chips $start $chip_time 1]
+    measure::report hp_edge_mv [expr {$edge * 1e3}]
 }

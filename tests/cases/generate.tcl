@@ -78,30 +78,32 @@ proc sine_rows {} {
     return $rows
 }
 
-# Return hp pulses of given peaks at the chip edges, and data switching at +-5 mV
-proc edge_rows {peaks} {
-    set chips {1 0 0 1 0 1 1 0}
-    set rows {}
-    set data 1.8
-    for {set step 0} {$step <= 16000} {incr step} {
-        set time [expr {$step * 1e-9}]
-        set index [expr {int($time / 2e-6)}]
-        set since [expr {$time - $index * 2e-6}]
-        set peak [expr {[dict exists $peaks $index] ? [dict get $peaks $index] : 0.0}]
-        if {$since < 0.3e-6} {
-            set offset [expr {$peak * $since / 0.3e-6}]
-        } elseif {$since < 1.5e-6} {
-            set offset [expr {$peak * (1.5e-6 - $since) / 1.2e-6}]
+# Return hp and vref for chips from 1 us on, with a pulse at each change
+#
+# Each pulse peaks 0.3 us into its chip at the value given for that chip
+# index and falls to a quarter of it by the chip's end. A chip with no change
+# decays to a quarter of where it began.
+proc pulse_rows {chips idle peaks} {
+    set vref 0.9
+    set start 1e-6
+    set rows [list [list 0.0 $vref $vref] [list $start $vref $vref]]
+    set offset 0.0
+    set before $idle
+    set index 0
+    foreach chip $chips {
+        set from [expr {$start + $index * 2e-6}]
+        if {$chip != $before} {
+            set peak [dict get $peaks $index]
+            lappend rows [list [expr {$from + 0.3e-6}] [expr {$vref + $peak}] $vref]
+            set offset [expr {$peak / 4}]
         } else {
-            set offset 0.0
+            set offset [expr {$offset / 4}]
         }
-        if {$offset >= 0.005} {
-            set data 1.8
-        } elseif {$offset <= -0.005} {
-            set data 0.0
-        }
-        lappend rows [list $time $offset $data]
+        lappend rows [list [expr {$from + 2e-6}] [expr {$vref + $offset}] $vref]
+        set before $chip
+        incr index
     }
+    lappend rows [list [expr {$start + $index * 2e-6 + 0.5e-6}] [expr {$vref + $offset / 4}] $vref]
     return $rows
 }
 
@@ -138,9 +140,12 @@ write_waves [file join $folder chips.txt] {time v(data)} [chip_rows {1 0 0 1 0 1
 write_waves [file join $folder chips_flipped.txt] {time v(data)} [chip_rows {1 0 0 1 1 1 1 0}]
 write_waves [file join $folder chips_middle.txt] {time v(data)} [chip_rows {1 0 0 1 0 1 1 0} 6]
 write_waves [file join $folder sine.txt] {time v(sig)} [sine_rows]
-write_waves [file join $folder edges_fall_small.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 3 0.014 4 -0.012 5 0.020 7 -0.018}]
-write_waves [file join $folder edges_rise_small.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 3 0.012 4 -0.014 5 0.020 7 -0.018}]
-write_waves [file join $folder edges_one_way.txt] {time v(offset) v(data)} [edge_rows {1 -0.016 4 -0.012 7 -0.018}]
+set pattern {1 0 0 1 0 1 1 0}
+write_waves [file join $folder edges_first_weak.txt] {time v(hp) v(vref)} [pulse_rows $pattern 1 {1 -0.011 3 0.014 4 -0.016 5 0.020 7 -0.018}]
+write_waves [file join $folder edges_last_weak.txt] {time v(hp) v(vref)} [pulse_rows $pattern 1 {1 -0.018 3 0.014 4 -0.016 5 0.020 7 -0.011}]
+write_waves [file join $folder edges_rise_weak.txt] {time v(hp) v(vref)} [pulse_rows $pattern 1 {1 -0.016 3 0.014 4 -0.018 5 0.012 7 -0.020}]
+write_waves [file join $folder edges_wrong_sign.txt] {time v(hp) v(vref)} [pulse_rows $pattern 1 {1 -0.016 3 -0.010 4 -0.014 5 0.020 7 -0.018}]
+write_waves [file join $folder edges_from_idle.txt] {time v(hp) v(vref)} [pulse_rows {0 1 1 0 1 0 0 1} 1 {0 -0.009 1 0.020 3 -0.015 4 0.014 5 -0.016 7 0.018}]
 write_waves [file join $folder ripple.txt] {time v(hp)} [ripple_rows]
 write_waves [file join $folder startup.txt] {time v(clk)} [startup_rows]
 write_waves [file join $folder ramp.txt] {time v(ramp)} {{0 0} {0.5 0.5} {1 1}}
@@ -155,6 +160,13 @@ puts $channel " time  v(sig)\n 0.0  1.0\n 1e-9  abc\n 2e-9  0.5"
 close $channel
 set channel [open [file join $folder short_row.txt] w]
 puts $channel " time  v(a)  v(b)\n 0.0  1.0  2.0\n 1e-9  1.5\n 2e-9  0.5  0.1"
+close $channel
+set channel [open [file join $folder chips_list.txt] w]
+puts $channel "0 1 1 0 1 0 0 1 1 0 "
+close $channel
+close [open [file join $folder chips_empty.txt] w]
+set channel [open [file join $folder chips_garbled.txt] w]
+puts $channel "1 0 0 1 0 l 1 0"
 close $channel
 set channel [open [file join $folder no_header.txt] w]
 puts $channel " 0.0  1.0\n 1e-9  1.5\n 2e-9  0.5"
