@@ -1,6 +1,6 @@
 * sawdem whole circuit with the trim forced off its searched null
 .param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2 shift=0
-.param latch=2.4u release=3.2u start=4u chip=2u low={(1-depth)/(1+depth)}
+.param latch=2.4u release=3.2u start=8u chip=2u low={(1-depth)/(1+depth)}
 .param edge=150p
 
 .include ../spice/sawdem.spice
@@ -17,6 +17,8 @@ vamp amp 0 pwl(0 1 1u 1)
 xcoil ac1 ac2 amp bench_coil carrier={fc} peak={vin_pk}
 
 * Pattern start marker for the measurement
+* The pattern starts 4.8 us after hold is released, about as long as the
+* logic leaves in the system bench, so the release step at hp has decayed.
 vmark mark 0 pwl(0 0 {start} 0 {start+1n} 1)
 
 * Trim, hold and hysteresis drivers with the output resistance of a small flop
