@@ -351,7 +351,7 @@ proc sawdem_core::draw_hpf {} {
 
 namespace eval sawdem_compdac {
     # load widths (um), each pair side by side as one finger each, dummies at the row ends
-    variable load_w {18 5.4 19 5.4 20 6.7 21 6.7 28 4.6 29 4.6 36 2 37 2}
+    variable load_w {18 5.4 19 5.4 20 6.6 21 6.6 28 4.6 29 4.6 36 2 37 2}
     variable load_units 1
     variable load_l 4
 
@@ -781,7 +781,7 @@ proc sawdem_compdac::draw {} {
     set wellx $p1
 
     # place the input pair ABBA between dummies, tail and second-stage mirror beside it
-    set pair {nl 10 1}
+    set pair {nl 8 1}
     set rown [list {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {gap 1.3} \
         [list dummy {*}$pair] [list {*}$pair tail inp tp] [list {*}$pair tail inn tn] \
         [list {*}$pair tail inn tn] [list {*}$pair tail inp tp] [list dummy {*}$pair] {gap 1.3} \

@@ -73,23 +73,23 @@ C {devices/lab_pin.sym} 1480 400 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l39 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {input pair and tail} -60 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=M11 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=M11 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l41 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l42 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {lvt, 20 um2 a side: 1.7 mV sigma} -50 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 660 0 0 {name=M12 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, 16 um2 a side: small load on hp, 1.8 mV sigma} -50 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 660 0 0 {name=M12 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l45 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 280 660 0 0 {name=l46 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 320 690 0 0 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 660 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 660 0 0 {name=M13 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 660 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l49 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 580 660 0 0 {name=l50 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 620 690 0 0 {name=l51 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 660 0 0 {name=M14 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 660 0 0 {name=M14 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l53 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 880 660 0 0 {name=l54 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 920 690 0 0 {name=l55 sig_type=std_logic lab=tail}
@@ -123,13 +123,13 @@ C {devices/lab_pin.sym} 280 920 0 0 {name=l74 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 320 890 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 920 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {hysteresis loads} -60 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1180 0 0 {name=M20 L=4 W=6.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1180 0 0 {name=M20 L=4 W=6.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l77 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -20 1180 0 0 {name=l78 sig_type=std_logic lab=hyst_p}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1180 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {1.24 x diode: 8.9 to 12.3 mV static} -50 1225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1180 0 0 {name=M21 L=4 W=6.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.22 x diode: 8.4 to 11.8 mV static} -50 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1180 0 0 {name=M21 L=4 W=6.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1210 0 0 {name=l81 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 280 1180 0 0 {name=l82 sig_type=std_logic lab=hyst_n}
 C {devices/lab_pin.sym} 320 1150 0 0 {name=l83 sig_type=std_logic lab=vdd}

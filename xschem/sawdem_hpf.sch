@@ -14,12 +14,16 @@ C {devices/iopin.sym} 600 -100 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l0top sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l0bot sig_type=std_logic lab=env}
-T {bottom plate on the driven side} -40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 100 0 0 {name=R1 W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
+T {two units: hp loses less to the comparator input} -40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 100 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 70 0 0 {name=l1top sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} -200 130 0 0 {name=l1bot sig_type=std_logic lab=env}
+T {bottom plates on the driven side} -240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 100 0 0 {name=R1 W=0.35 L=550 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l1p sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l1m sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l1b sig_type=std_logic lab=vss}
-T {1.1 M for 2 us} 280 150 0 0 0.2 0.2 {}
+T {0.55 M with 3.6 pF for 2 us} 280 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 70 0 0 {name=l2d sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l2g sig_type=std_logic lab=hold}
