@@ -277,10 +277,10 @@ proc sawdem_core::drop {x y net} {
     via via2 $x $row
 }
 
-# High-pass: capacitor over its resistor, hold switch and inverter below
+# High-pass: two capacitors over the resistor, hold switch and inverter below
 proc sawdem_core::draw_hpf {} {
     variable tracks
-    set resistor {0.35 27.5 40}
+    set resistor {0.35 27.5 20}
     set switch_n {1 0.15}
     set switch_p {1 0.35}
     set inverter_n {0.42 0.15}
@@ -293,29 +293,37 @@ proc sawdem_core::draw_hpf {} {
         dict set tracks $net [expr {$row - 2.6 - [dict size $tracks]}]
     }
 
-    # Capacitor over the resistor, both in the guard ring
+    # Place the capacitors on one env sheet, the resistor's hp end under their gap
     lassign $resistor width length count
-    device resistor res_high_po_0p35 18 17.5 w $width l $length nx $count
-    chain 18 17.5 $width $length $count
-    device cap cap_mim_m3_1 18 17.5 w 30 l 30 bconnect 0
-    ring -1.0 -12.6 36.0 35.0 psub
-    set ring_x [expr {18 - ($count * $width + ($count - 1) * 0.48) / 2.0 - 0.565}]
+    set span [expr {$count * $width + ($count - 1) * 0.48}]
+    set resistor_x [expr {34.85 + ($span - $width) / 2.0}]
+    device resistor res_high_po_0p35 $resistor_x 17.5 w $width l $length nx $count
+    chain $resistor_x 17.5 $width $length $count
+    device cap1 cap_mim_m3_1 18 17.5 w 30 l 30 bconnect 0
+    device cap2 cap_mim_m3_1 51.7 17.5 w 30 l 30 bconnect 0
+    rect m3 2.07 2.3 67.63 32.7
+    ring -1.0 -12.6 69.7 35.0 psub
+    set ring_x [expr {$resistor_x + $span / 2.0 + 0.565}]
     via mcon $ring_x 4.1
-    rect m1 -1.0 3.95 $ring_x 4.25
+    rect m1 $ring_x 3.95 69.7 4.25
 
-    # Top plate to the resistor's hp end
-    rect m4 3.0 -0.4 6.0 4.0
-    via via3 4.5 0.2
-    rect m3 3.0 -0.4 6.0 0.8
-    via via2 3.5 0.2
-    lassign [chain_end 18 17.5 $width $length $count 0 bottom] x y
-    via via1 $x $y 0.26 1.2
-    rect m2 [expr {$x - 0.25}] -0.1 3.8 0.5
-    rect m2 [expr {$x - 0.25}] -0.1 [expr {$x + 0.25}] $y
-    drop $x 0.2 hp
-    lassign [chain_end 18 17.5 $width $length $count [expr {$count - 1}] bottom] x y
-    via via1 $x $y 0.26 1.2
-    drop $x $y vref
+    # Join the top plates below the first unit's bottom-plate strip
+    # That strip carries env on fourth metal along the unit's right edge. The hp
+    # bar passes below its end instead of crossing the gap.
+    rect m4 30.5 -0.4 39.2 1.0
+    rect m4 30.5 -0.4 31.8 4.0
+    rect m4 37.9 -0.4 39.2 4.0
+    rect m3 34.4 -0.4 36.4 0.8
+    via via3 35.8 0.2
+    via via2 34.85 0.2
+
+    # Drop the resistor ends to the hp and vref rows
+    lassign [chain_end $resistor_x 17.5 $width $length $count 0 bottom] hp_x y
+    via via1 $hp_x $y 0.26 1.2
+    drop $hp_x $y hp
+    lassign [chain_end $resistor_x 17.5 $width $length $count [expr {$count - 1}] bottom] vref_x y
+    via via1 $vref_x $y 0.26 1.2
+    drop $vref_x $y vref
 
     # Switch pair and inverter
     lassign $switch_n width length
@@ -328,10 +336,11 @@ proc sawdem_core::draw_hpf {} {
     place_switch inverter_n nfet_01v8 26.0 $row $width $length {hold_b vss hold vss}
 
     # Track rows, the shared ones run out to the left
+    set ends [dict create hp [expr {$hp_x + 0.25}] vref [expr {$vref_x + 0.25}]]
     set index 0
     foreach {net y} $tracks {
         set left [expr {$net eq "hold_b" ? 12.0 : -7.0 + $index}]
-        set right [expr {$net eq "vref" ? 34.5 : 28.5}]
+        set right [expr {[dict exists $ends $net] ? [dict get $ends $net] : 28.5}]
         rect m3 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
         incr index
     }
@@ -907,7 +916,7 @@ proc sawdem_core::draw_core {} {
     set peak_y [expr {[dict get $rows ibias] + 3.5}]
     set hpf_x [expr {$peak_x + 79.0}]
     set hpf_y [expr {$peak_y + 14.0}]
-    set right [expr {max($hpf_x + 37.0, $compdac_width)}]
+    set right [expr {max($hpf_x + 70.7, $compdac_width)}]
     set top [expr {$peak_y + 84.6}]
 
     box ${peak_x}um ${peak_y}um ${peak_x}um ${peak_y}um
