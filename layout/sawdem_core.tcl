@@ -366,11 +366,11 @@ namespace eval sawdem_compdac {
 
     # pad centres (um, lower-left corner of the cell at 0 0)
     variable pins {
-        vss {1.0 99.175} vdd {3.6 99.175}
-        ibias {70.2 99.175} trim0 {73.2 99.175} trim1 {76.2 99.175}
-        trim2 {79.2 99.175} trim3 {82.2 99.175} trim4 {85.2 99.175}
-        vref {96.2 99.175} hp {99.2 99.175} hold {102.2 99.175}
-        hyst_en {105.2 99.175} data {108.2 99.175}
+        vss {1.0 97.175} vdd {3.6 97.175}
+        ibias {70.2 97.175} trim0 {73.2 97.175} trim1 {76.2 97.175}
+        trim2 {79.2 97.175} trim3 {82.2 97.175} trim4 {85.2 97.175}
+        vref {96.2 97.175} hp {99.2 97.175} hold {102.2 97.175}
+        hyst_en {105.2 97.175} data {108.2 97.175}
     }
 
     variable cell sawdem_compdac
