@@ -337,6 +337,22 @@ proc measure::ripple {xs ys from to} {
 }
 
 # Take the slower edge and the difference between the two
+# Delays of data from a carrier step down and the step back up
+#
+# The amplitude falls once and rises once. Returns the fall and rise delays
+# to the data crossings at half the supply.
+proc measure::step_delays {xs amp data vdd} {
+    set middle [expr {(1.0 + [tcl::mathfunc::min {*}$amp]) / 2}]
+    set fall_step [first_crossing $xs $amp $middle fall 0]
+    set rise_step [first_crossing $xs $amp $middle rise $fall_step]
+    set fall [expr {[first_crossing $xs $data [expr {$vdd / 2}] fall $fall_step] - $fall_step}]
+    set rise [expr {[first_crossing $xs $data [expr {$vdd / 2}] rise $rise_step] - $rise_step}]
+    if {$fall > $rise_step - $fall_step} {
+        error "measure: data fell only after the carrier rose again"
+    }
+    return [dict create fall $fall rise $rise fall_step $fall_step rise_step $rise_step]
+}
+
 proc measure::edge_figures {rise fall} {
     return [dict create delay [expr {max($rise, $fall)}] asymmetry [expr {abs($rise - $fall)}]]
 }

@@ -168,6 +168,33 @@ test duty-too-short {one period is not enough} -body {
 } -returnCodes error -match glob -result {*fewer than two whole periods*}
 
 # Start-up runs
+# Edge delays from carrier steps
+proc step_delays_of {name} {
+    set w [waves $name]
+    set delays [measure::step_delays [dict get $w time] [dict get $w v(amp)] [dict get $w v(data)] 1.8]
+    return [list [dict get $delays fall] [dict get $delays rise]]
+}
+
+test step-delays {a 300 ns fall and a 200 ns rise are timed from their steps} -body {
+    lassign [step_delays_of steps.txt] fall rise
+    list [expr {abs($fall - 301e-9) < 2e-9}] [expr {abs($rise - 201e-9) < 2e-9}]
+} -result {1 1}
+
+test step-delays-order {the fall and rise delays are not swapped} -body {
+    lassign [step_delays_of steps.txt] fall rise
+    expr {$fall > $rise}
+} -result 1
+
+test step-delays-late {data that falls after the carrier rises again fails} -body {
+    step_delays_of steps_late.txt
+} -returnCodes error -match glob -result {*fell only after the carrier rose again*}
+
+test step-delays-flat {data that never moves fails} -body {
+    set w [waves steps.txt]
+    set flat [lmap value [dict get $w v(data)] {expr {1.8}}]
+    measure::step_delays [dict get $w time] [dict get $w v(amp)] $flat 1.8
+} -returnCodes error -match glob -result {*no fall crossing*}
+
 proc startup_end {args} {
     set w [waves startup.txt]
     measure::good_run_end [dict get $w time] [measure::column $w clk] 0.9 0 {*}$args

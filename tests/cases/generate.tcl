@@ -130,6 +130,39 @@ proc startup_rows {} {
     return $rows
 }
 
+# Return a carrier amplitude stepped down at 2 us and up at 6 us, and data
+# falling fall_delay after the first step and rising rise_delay after the second
+proc step_rows {fall_delay rise_delay} {
+    set rows {}
+    foreach {time amp} {0 1 2e-6 1 2.001e-6 0.667 6e-6 0.667 6.001e-6 1 9e-6 1} {
+        lappend rows [list $time $amp]
+    }
+    set data {}
+    foreach {time value} [list 0 1.8 [expr {2e-6 + $fall_delay}] 1.8 [expr {2.002e-6 + $fall_delay}] 0.0 \
+                             [expr {6e-6 + $rise_delay}] 0.0 [expr {6.002e-6 + $rise_delay}] 1.8 9e-6 1.8] {
+        lappend data [list $time $value]
+    }
+    set times [lsort -real -unique [concat [lmap row $rows {lindex $row 0}] [lmap row $data {lindex $row 0}]]]
+    set result {}
+    foreach time $times {
+        lappend result [list $time [interpolate $rows $time] [interpolate $data $time]]
+    }
+    return $result
+}
+
+# Return the value of a piecewise-linear list of time and value pairs
+proc interpolate {points time} {
+    lassign [lindex $points 0] t0 v0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$time <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        lassign $point t0 v0
+    }
+    return $v0
+}
+
 set folder [lindex $argv 0]
 file mkdir $folder
 puts "generate: waveforms in $folder"
@@ -146,6 +179,8 @@ write_waves [file join $folder edges_last_weak.txt] {time v(hp) v(vref)} [pulse_
 write_waves [file join $folder edges_rise_weak.txt] {time v(hp) v(vref)} [pulse_rows $pattern 1 {1 -0.016 3 0.014 4 -0.018 5 0.012 7 -0.020}]
 write_waves [file join $folder edges_wrong_sign.txt] {time v(hp) v(vref)} [pulse_rows $pattern 1 {1 -0.016 3 -0.010 4 -0.014 5 0.020 7 -0.018}]
 write_waves [file join $folder edges_from_idle.txt] {time v(hp) v(vref)} [pulse_rows {0 1 1 0 1 0 0 1} 1 {0 -0.009 1 0.020 3 -0.015 4 0.014 5 -0.016 7 0.018}]
+write_waves [file join $folder steps.txt] {time v(amp) v(data)} [step_rows 300e-9 200e-9]
+write_waves [file join $folder steps_late.txt] {time v(amp) v(data)} [step_rows 4.5e-6 200e-9]
 write_waves [file join $folder ripple.txt] {time v(hp)} [ripple_rows]
 write_waves [file join $folder startup.txt] {time v(clk)} [startup_rows]
 write_waves [file join $folder ramp.txt] {time v(ramp)} {{0 0} {0.5 0.5} {1 1}}
