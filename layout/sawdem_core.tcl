@@ -367,10 +367,10 @@ namespace eval sawdem_compdac {
     # pad centres (um, lower-left corner of the cell at 0 0)
     variable pins {
         vss {1.0 97.175} vdd {3.6 97.175}
-        ibias {70.2 97.175} trim0 {73.2 97.175} trim1 {76.2 97.175}
-        trim2 {79.2 97.175} trim3 {82.2 97.175} trim4 {85.2 97.175}
-        vref {96.2 97.175} hp {99.2 97.175} hold {102.2 97.175}
-        hyst_en {105.2 97.175} data {108.2 97.175}
+        ibias {41.62 97.175} trim0 {44.62 97.175} trim1 {47.62 97.175}
+        trim2 {50.62 97.175} trim3 {53.62 97.175} trim4 {56.62 97.175}
+        vref {67.62 97.175} hp {70.62 97.175} hold {73.62 97.175}
+        hyst_en {76.62 97.175} data {79.62 97.175}
     }
 
     variable cell sawdem_compdac
@@ -623,7 +623,7 @@ proc sawdem_compdac::tier {name y sd gates halves} {
 }
 
 # Draw the trim DAC array, 2 x 16 unit stacks of three W 1 L 14 devices in series, ringed by
-# dummy stacks; devices of a stack share diffusion, so the array has no inner wiring
+# single dummy devices; devices of a stack share diffusion, so the array has no inner wiring
 proc sawdem_compdac::dac {} {
     variable width
     variable sinkx
@@ -632,21 +632,21 @@ proc sawdem_compdac::dac {} {
     set half [expr {[dict get $d l] / 2.0}]
     set pitch [expr {2 * $half + 0.29}]
 
-    # place columns of devices: dummy stack and stack A, sink columns, stack B and dummy stack
+    # place columns of devices: dummy and stack A, sink columns, stack B and dummy
     set c {}
-    for {set i 0} {$i < 6} {incr i} {
+    for {set i 0} {$i < 4} {incr i} {
         lappend c [expr {1.3 + $half + 0.29 + $i * $pitch}]
     }
-    set edge [expr {[lindex $c 5] + $half + 0.26}]
+    set edge [expr {[lindex $c 3] + $half + 0.26}]
     set sinkx {}
     foreach net {sink4 sink3 sink2 sink1 sink0 sink_fixed} {
         dict set sinkx $net [expr {$edge + 0.9 + [dict size $sinkx]}]
     }
     set start [expr {[dict get $sinkx sink_fixed] + 0.9 + $half + 0.26}]
-    for {set i 0} {$i < 6} {incr i} {
+    for {set i 0} {$i < 4} {incr i} {
         lappend c [expr {$start + $i * $pitch}]
     }
-    set width [expr {[lindex $c 11] + $half + 0.29 + 1.3}]
+    set width [expr {[lindex $c 7] + $half + 0.29 + 1.3}]
 
     # map rows 0 to 7 common-centroid (stack A, stack B); rows 8 to 15 mirror it
     # through the centre, where bit 0 faces the fixed unit
@@ -682,16 +682,16 @@ proc sawdem_compdac::dac {} {
             rect metal1 0.25 [expr {$y - 0.89}] [expr {$width - 0.25}] [expr {$y + 0.89}]
             continue
         }
-        rect metal1 0.25 [expr {$y - 0.89}] [expr {[lindex $c 2] + $half + 0.03}] [expr {$y + 0.89}]
-        rect metal1 [expr {[lindex $c 9] - $half - 0.03}] [expr {$y - 0.89}] \
+        rect metal1 0.25 [expr {$y - 0.89}] [expr {[lindex $c 0] + $half + 0.03}] [expr {$y + 0.89}]
+        rect metal1 [expr {[lindex $c 7] - $half - 0.03}] [expr {$y - 0.89}] \
             [expr {$width - 0.25}] [expr {$y + 0.89}]
 
         # jog the sinks to their columns, stack A above the row centre and stack B below it
         lassign [lindex $rows [expr {$r - 1}]] neta netb
         set xa [dict get $sinkx $neta]
         set xb [dict get $sinkx $netb]
-        rect metal1 [expr {[lindex $c 5] + $half + 0.03}] [expr {$y + 0.2}] [expr {$xa + 0.13}] [expr {$y + 0.46}]
-        rect metal1 [expr {$xb - 0.13}] [expr {$y - 0.46}] [expr {[lindex $c 6] - $half - 0.03}] [expr {$y - 0.2}]
+        rect metal1 [expr {[lindex $c 3] + $half + 0.03}] [expr {$y + 0.2}] [expr {$xa + 0.13}] [expr {$y + 0.46}]
+        rect metal1 [expr {$xb - 0.13}] [expr {$y - 0.46}] [expr {[lindex $c 4] - $half - 0.03}] [expr {$y - 0.2}]
         foreach {x yv net} [list $xa [expr {$y + 0.33}] $neta $xb [expr {$y - 0.33}] $netb] {
             via1 $x $yv
             via2 $x $yv
@@ -702,12 +702,12 @@ proc sawdem_compdac::dac {} {
         if {$r < 16 && $r != 8} {
             set ya [expr {$y + 0.66}]
             set yb [expr {[lindex $ys [expr {$r + 1}]] - 0.66}]
-            foreach {first last} {3 5 6 8} {
+            foreach {first last} {1 3 4 6} {
                 rect metal1 [expr {[lindex $c $first] - $half + 0.02}] $ya \
                     [expr {[lindex $c $last] + $half - 0.02}] $yb
             }
-            via1 [lindex $c 4] [expr {($ya + $yb) / 2.0}]
-            via1 [lindex $c 7] [expr {($ya + $yb) / 2.0}]
+            via1 [lindex $c 2] [expr {($ya + $yb) / 2.0}]
+            via1 [lindex $c 5] [expr {($ya + $yb) / 2.0}]
         }
     }
     set height [expr {[lindex $ys 17] + [dict get $d w] / 2.0 + 0.44 + 1.3}]
@@ -718,7 +718,7 @@ proc sawdem_compdac::dac {} {
     variable use
     set bus [expr {$height + 0.6}]
     dict set tracky dac ibias $bus
-    foreach i {4 7} {
+    foreach i {2 5} {
         set x [lindex $c $i]
         rect metal2 [expr {$x - 0.13}] [expr {[lindex $ys 1] + 1.1}] [expr {$x + 0.13}] $bus
         dict lappend use dac/ibias $x
