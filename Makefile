@@ -5,12 +5,13 @@ export PDK_ROOT
 export TMPDIR := /tmp
 
 BUILD := build
+CORNER ?= ff_hot
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 RTL := rtl/sawdem_cal.sv
 COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
-.PHONY: all netlists cosim layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch clean
+.PHONY: all netlists cosim layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long clean
 
 all: netlists cosim layout
 
@@ -103,6 +104,9 @@ crossings: all
 
 mismatch: all
 	tclsh scripts/mismatch.tcl
+
+long: all
+	signoff sim benches/crossings.toml system_long --corner $(CORNER) --samples 0 --out $(BUILD)/long | tee $(BUILD)/long.log
 
 clean:
 	rm -rf $(BUILD)
