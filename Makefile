@@ -86,7 +86,10 @@ test-logic: lint
 
 # Sign-off of the whole configuration
 signoff: all
-	signoff run signoff/sawdem.toml
+	@status=0; \
+	signoff run signoff/sawdem_core.toml || status=1; \
+	signoff run signoff/sawdem.toml || status=1; \
+	exit $$status
 
 check: all test signoff
 

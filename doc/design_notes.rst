@@ -9,15 +9,46 @@ Envelope path and reference
 ---------------------------
 
 Envelope step short at 1 V
-   The envelope step at env is 31 to 34 mV at 1 V peak over the corners
+   The envelope step at env is 30 to 34 mV at 1 V peak over the corners
    (0.64 to 0.71 of the step at a1) against the 43 mV in the plan, and 205
    to 210 mV at 5 V. The followers lose a nearly fixed 7 mV to the
    conduction angle and about 5 mV more to moderate inversion and droop,
    which weighs most at 1 V. Follower widths of 15 to 80 um, lengths of
-   0.25 to 2 um and a 1 us bleed each gained 3% or less. This is not fixed.
-   It leaves the smallest edge at hp 0.9 mV past the widest threshold seen
-   at data in the ``system`` run at ss_hot (schematic, no mismatch), and is
-   the first thing to improve for the margin that R1 asks for.
+   0.25 to 2 um and a bleed of twice the length each gained 4% or less.
+   This is not fixed, and it sets the decode margin below.
+
+hp excursion short of its budget
+   The weakest hp excursion past vref at a chip change (``hp_edge_mv``) was
+   9.5 to 10.8 mV over the corners in ``system`` (schematic), and 8.0 to
+   9.0 mV on a pattern that leaves idle with a single low chip, against a
+   budget of half the static hysteresis plus 6 mV. Besides the short step,
+   the comparator input loaded hp: hp over env at 300 kHz was 0.86 with the
+   comparator and 0.98 without it. A longer bleed, a shorter second
+   low-pass resistor and a shorter or larger high-pass gained 0.4 mV at
+   most at ss_hot, and the two patterns pull the high-pass time constant
+   opposite ways. A linear model bounds the excursion near 11.7 mV even
+   with no lag and no loss into hp. The high-pass now has two MIM units
+   (3.6 pF) and half the resistor, and each side of the input pair is
+   16 um2 in place of 20 um2, which together moved ``hp_edge_mv`` at ss_hot
+   from 9.85 to 10.0 mV (schematic). The budget row ``hp_edge_budget``
+   stays open (signoff/pending).
+
+MF ignored on MIM units
+   The kit's cap_mim_m3_1 model ignores MF, so the second high-pass unit
+   is a separate instance, as it is in the layout.
+
+Decode with the trim forced off null at ss_hot
+   ``system_forced`` at ss_hot, on the extracted core, gives 1 or 2 chip
+   errors with the trim 3 or 4 steps either side of the searched null,
+   while ss_cold and ff_hot give none. hp peaks at 10.9 to 12.5 mV where
+   the rising threshold with the forced offset sits near 10.5 to 10.9 mV,
+   so data switches 1.65 to 1.85 us after the chip boundary, after the
+   sampling point at 1.5 us. Three attempts are recorded: the envelope-path
+   sizes above, the two high-pass units with the smaller pair, and the
+   cross-coupled ratio lowered from 1.22 to 1.21 (hysteresis 8.2 mV at
+   ff_hot and 11.3 mV at ss_hot), which still gave 2 and 1 errors. The
+   ratio is back at 1.22. The hysteresis spread over process, largest at
+   ss_hot where hp moves least, is the cause. The rows stay open.
 
 vref settled over 20 us after power-up
    In the first whole-circuit run (``system``, tt) vref was still 25 mV low
@@ -57,15 +88,44 @@ pfet_01v8 loads out of headroom
    The loads are pfet_01v8_lvt with L = 4 to hold their mismatch.
 
 Hysteresis too large and slow
-   Loads of W = 8, L = 3 at a ratio of 1.2 gave 13 to 19 mV and 160 ns at
-   ss_cold from about 500 fF on tp and tn. Smaller loads at a ratio of 1.15
-   give 9.4 to 12.4 mV over the corners.
+   Loads of W = 8, L = 3 at a ratio of 1.2 gave 13 to 19 mV on a 10 mV/us
+   ramp and 160 ns at ss_cold from about 500 fF on tp and tn. The loads
+   went to L = 4 with smaller widths.
 
-Hysteresis depends on the ramp rate
-   About half of the hysteresis measured at 10 mV/us comes from the latch
-   deciding slowly near the threshold. At 1 mV/us it is 4.3 to 6.0 mV. The
-   ``hyst`` bench ramps at 10 mV/us, as the ``offset`` bench does, and
-   the whole-circuit benches show the effect on decoding.
+Hysteresis read from a fast ramp
+   At 10 mV/us about half of the figure was the latch deciding slowly near
+   its threshold: the first cut showed 9.4 to 12.4 mV there, but a DC sweep
+   up and down, which follows each branch of the latch, gave 3.7 mV at tt
+   and 2.5 mV at ff_hot, and a 0.2 mV/us ramp gave 4.1 mV at tt (``hyst``,
+   schematic). An earlier note here said that DC sweeps understate
+   hysteresis. That was wrong: the fast ramp overstated it. The ``hyst``
+   bench now ramps at 0.1 mV/us and again at 0.05 mV/us and prints the
+   change as ``rate_change_mv`` (0.12 to 0.21 mV), and the cross-coupled
+   loads went from a ratio of 1.15 to 1.22 of the diode loads.
+
+Hysteresis follows the n and p skew
+   The static hysteresis depends mostly on the process corner, through the
+   headroom of the pair and loads, and little on temperature. With the
+   ratio of 1.24 and the 20 um2 pair, DC sweeps gave 11.5 mV at tt,
+   12.25 mV at ss_hot and 8.9 mV at ff_hot, 11.55 mV at sf and 9.2 mV at fs
+   (27 C), and 7.1 mV at fs, 1.62 V and 85 C. Wider or longer loads, a
+   wider or longer pair and a tail of half or twice the current each left
+   the ratio of the largest to the smallest figure at 1.7 or more over
+   these corners. The ratio was set so that ff_hot, the lowest locked
+   corner, keeps about 0.5 mV above the specification's 8 mV, because
+   every millivolt above the floor is lost from the decode margin at
+   ss_hot, where hp moves least. The fs crossing at 85 C stays below
+   8 mV (doc/crossings.rst).
+
+Load halves simulated apart
+   The first drawn comparator built each load from two parallel halves
+   placed ABBA. LVS merges parallel devices, so it matched, but the
+   extracted netlist simulates the halves, and their narrow-width
+   behaviour cut the hysteresis by 1.7 mV at tt and 2.3 mV at ff_hot
+   (DC sweeps, 9.8 and 6.6 mV against 11.5 and 8.9 mV). Each load is now
+   drawn as one finger of the schematic's width, beside its partner, with
+   dummies at the row ends, and the extraction gives the schematic's
+   figures again.
 
 Offset left after trim
    With L = 2 loads, the hysteresis and search segments left 0.93 mV sigma
@@ -76,11 +136,6 @@ Code 16 off balance
    DAC weights of different widths fell into different model bins and gave
    1.77 uA against 1.66 uA at code 16. Every weight is now built from
    identical W = 1 unit stacks, which balance within 0.1%.
-
-DC sweeps understate hysteresis
-   DC sweeps gave about half the transient figure because the solver jumps
-   branches near the switching point. Hysteresis is measured on a transient
-   ramp only.
 
 Clock squarer
 -------------
@@ -107,6 +162,14 @@ Dummy load too light
    against 52 to 66 fF on a1. The dummy now copies the first inverter's
    gates too, and the a1 and a2 amplitudes match within 0.1%.
 
+Squarer current at the fast corner
+   The first inverter, biased at its trip point, draws 59 uA at ff_hot and
+   5 uA at ss_cold (``clock``, 1 V, 20 MHz, schematic). Halving both of its
+   widths halved the ff_hot figure, but moved the duty cycle at fs, 1.62 V
+   and 85 C from 45.8 to 45.3%, so the widths were kept. ``clock`` prints
+   the squarer's current and ``system`` the whole circuit's at every
+   corner.
+
 Schmitt stage rests half-way in a DC solve
    With no carrier the first inverter rests at the centre of the Schmitt
    window, and the operating point puts the Schmitt output near mid-rail.
@@ -116,6 +179,46 @@ Schmitt stage rests half-way in a DC solve
 Noise results discarded
    A ``.save`` line in the deck dropped the ``.noise`` vectors. The
    ``clock_late`` deck saves inside ``.control`` after the noise run.
+
+Core layout
+-----------
+
+Wells too close in the comparator
+   The n-wells of the two p-channel groups stood 0.64 um apart against the
+   1.27 um rule. One n-well now spans the gap.
+
+Taps too far in the DAC array
+   Diffusion in the middle of the array was more than 15 um from a tap
+   (LU.2 at 72 places). A substrate tap strip runs across the centre of the
+   array, between its two middle rows, which keeps the common centroid.
+
+tp and tn coupled in the routing channels
+   tp and tn first ran on adjacent tracks, with 22 fF between them and
+   unequal coupling to vdd. Every channel now has a vdd track between
+   them, and their neighbours mirror each other. Each carries about 80 fF
+   of wiring, against the 4 fF estimated in the schematic, which moved the
+   edge delay at tt from 232 to 312 ns (``edge``, 1 V, 20 MHz).
+
+Dummy stacks slowed every run
+   A whole dummy stack at each end of every DAC row and two dummy rows made
+   120 of the 360 extracted devices. One dummy device at each row end and
+   one above and below each column keep a gate of the same length beside
+   every active gate, with 48 dummies. An ``edge`` run with the dummies
+   removed took 158 s against 212 s.
+
+MIM plates shorted to vss
+   Every kit MIM unit carries a metal4 contact strip for its bottom plate
+   along one edge, and the first metal4 bridges between top plates crossed
+   it. The top plates now leave from the other edges.
+
+Resistors extracted as generic poly
+   A second ``gds write`` in one Magic session dropped the RPM layer, so
+   the resistors extracted as res_generic_po. The script writes the top
+   cell's stream once.
+
+Switch wiring on the gate
+   Tcl's ``expr {$width / 2}`` with an integer width of 1 gives 0, which put
+   the high-pass switch wiring onto its gate. Every halving divides by 2.0.
 
 Logic and benches
 -----------------

@@ -25,12 +25,10 @@ the test or run of this project that covers it. No limit was eased.
      - Hysteresis is designed to 9 to 13 mV over corners, so half of it plus
        the offset stays at 9 mV or less. The followers sit in an isolated
        p-well, which raises the step gain to 0.9.
-     - ``system`` at every corner, printing ``hp_margin_mv`` beside
-       ``chip_errors``. The schematic run gives 0 chip errors at every
-       corner, but a margin of only 0.9 mV at ss_hot, because the envelope
-       step is short of the plan (see the design notes). The runs with the
-       trim forced 3 mV off null and the model sweep are not built yet
-       (listed in signoff/pending).
+     - ``system`` at every corner, printing ``hp_edge_mv`` beside
+       ``chip_errors``, and ``system_forced`` with the trim forced 3 or 4
+       steps off null (row D2 below). The model sweep of chip errors
+       against hysteresis and offset is not built yet (signoff/pending).
    * - R2
      - During the search the first stage has diode loads only, so the
        second-stage offset is trimmed out at low gain and comes back when
@@ -92,3 +90,69 @@ the test or run of this project that covers it. No limit was eased.
        143 mV carrier at a1, so clk stays still without a carrier.
      - ``clock_late`` bench, printing ``idle_edges`` with seeded noise at the
        squarer input.
+
+Review of the first landed circuit
+----------------------------------
+
+The landed schematic was read again with its waveforms, and some of its
+decks were run at other settings. These rows were found there and are
+covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``hyst`` ramped at 10 mV/us, where about half of the 9.4 to 12.4 mV
+       was comparator delay. At 1 mV/us the same circuit gave 4.3 to
+       6.0 mV, and DC sweeps 2.5 to 3.8 mV.
+     - The hysteresis row was met only by the ramp rate.
+     - Hysteresis is measured at 0.1 mV/us and again at half that rate,
+       and the cross-coupled loads are 1.22 times the diode loads, for 9.0
+       to 12.2 mV over the locked corners on the extracted core.
+     - ``hyst`` at every corner, printing ``hysteresis_mv`` and
+       ``rate_change_mv``. The fs crossing at 85 C gives 7.1 mV
+       (doc/crossings.rst).
+   * - D2
+     - In ``system`` at ss_hot the weakest hp excursion was 9.9 mV, about
+       one hysteresis wide, so little was left for the offset that the
+       specification allows after trim.
+     - Decode at 1 V can fail with 3 mV of offset.
+     - Budget: the weakest excursion is at least half the static
+       hysteresis plus 6 mV at every corner. Two high-pass units and a
+       smaller input pair raise the excursion, and the hysteresis sits just
+       above its floor at ff_hot. The budget is not met (10 to 11 mV
+       against 12.1 mV), see the design notes.
+     - ``hp_edge_budget`` on ``system``; ``system_forced`` with the trim 3
+       or 4 steps off null, both signs, at ss_cold, ss_hot and ff_hot
+       (0 errors at ss_cold and ff_hot, 1 or 2 at ss_hot, open in
+       signoff/pending); the long pattern once at ff_hot (``make long``).
+   * - D3
+     - ``hp_margin_mv`` took the hp value where data switched as the
+       threshold, so it counted the comparator's delay as threshold.
+     - The margin figure could not show the margin.
+     - ``hp_edge_mv`` is the weakest excursion of hp past vref at each chip
+       change, from hp alone.
+     - ``system`` and ``system_40m``, and the tests of ``measure::hp_edge``.
+   * - D4
+     - The comparator kicks about 1 mV back into hp for some 100 ns at each
+       falling decision.
+     - Eats margin in the weak case.
+     - None. The kick follows the decision it comes from and is a tenth of
+       the hysteresis, so it cannot undo that decision. It does lower
+       ``hp_edge_mv`` where the decision comes before the peak, so that
+       figure is conservative.
+     - ``system`` waveforms (``make plots``).
+   * - D5
+     - The squarer's first inverter draws 3.7 uA at ss_cold and 62 uA at
+       ff_hot at 1 V.
+     - Supply current at the fast corner, where no row applies.
+     - Not bounded: half-width devices halved the ff_hot current but moved
+       the duty cycle at fs, 85 C toward its limit.
+     - ``clock`` printing the squarer's ``supply_ua`` and ``system``
+       printing the whole circuit's at every corner.

@@ -1,13 +1,17 @@
 # Edge delay figures
 source [file join [file dirname [info script]] .. measure.tcl]
 
+# The core's own bench probes hp at its top level
+set bench [expr {$argc ? [lindex $argv 0] : "edge"}]
+set hp_vector [expr {$bench eq "edge" ? "xdut.hp" : "hp"}]
+
 measure::main {
     set vdd $env(SIGNOFF_VDD)
-    set waves [measure::load [file join [measure::run_folder] edge.txt]]
+    set waves [measure::load [file join [measure::run_folder] $bench.txt]]
     set time [measure::column $waves time]
     set data [measure::column $waves data]
     set amp [measure::column $waves amp]
-    set hp [measure::column $waves xdut.hp]
+    set hp [measure::column $waves $hp_vector]
 
     # Time data from each carrier step
     set steps [measure::step_delays $time $amp $data $vdd]

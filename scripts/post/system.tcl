@@ -3,21 +3,45 @@ source [file join [file dirname [info script]] .. measure.tcl]
 
 set chip_time 2e-6
 set sample_delay 0.5e-6
+set bench [expr {$argc ? [lindex $argv 0] : "system"}]
+
+# Read the codes that a forced-trim deck searched and applied
+proc forced_codes {path} {
+    if {![file exists $path]} {
+        error "no trim file $path, so the search did not finish"
+    }
+    set channel [open $path r]
+    set codes [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {[llength $codes] % 2} {
+        error "$path is not a list of names and codes: $codes"
+    }
+    foreach name {null_code forced_code} {
+        if {![dict exists $codes $name] || ![string is integer -strict [dict get $codes $name]]} {
+            error "$path holds no integer $name"
+        }
+        measure::report $name [dict get $codes $name]
+    }
+}
 
 measure::main {
     set vdd $env(SIGNOFF_VDD)
     set folder [measure::run_folder]
     set chips [measure::load_chips [file join $folder chips.txt]]
-    set waves [measure::load [file join $folder system.txt]]
+    set waves [measure::load [file join $folder $bench.txt]]
     set time [measure::column $waves time]
     set data [measure::column $waves data]
     set half [expr {$vdd / 2}]
-    puts "system: [llength $chips] chips: $chips"
+    puts "$bench: [llength $chips] chips: $chips"
 
-    # Time the calibration from reset release
-    set release [measure::first_crossing $time [measure::column $waves rst_n] $half rise 0]
-    set done [measure::first_crossing $time [measure::column $waves cal_done] $half rise $release]
-    measure::report cal_time_us [expr {($done - $release) * 1e6}]
+    # Time the calibration from reset release, or report the forced codes
+    if {$bench eq "system_forced"} {
+        forced_codes [file join $folder trim.txt]
+    } else {
+        set release [measure::first_crossing $time [measure::column $waves rst_n] $half rise 0]
+        set done [measure::first_crossing $time [measure::column $waves cal_done] $half rise $release]
+        measure::report cal_time_us [expr {($done - $release) * 1e6}]
+    }
 
     # Sample the chips
     set start [measure::first_crossing $time [measure::column $waves mark] 0.5 rise 0]
@@ -25,10 +49,12 @@ measure::main {
     measure::report chip_errors $errors
 
     # Average the supply over the chips
-    set stop [expr {$start + [llength $chips] * $chip_time}]
-    set supply [measure::mean $time [measure::column $waves i(vsupply)] $start $stop]
-    set bias [measure::mean $time [measure::column $waves i(vbias_rail)] $start $stop]
-    measure::report supply_ua [expr {-($supply + $bias) * 1e6}]
+    if {$bench ne "system_forced"} {
+        set stop [expr {$start + [llength $chips] * $chip_time}]
+        set supply [measure::mean $time [measure::column $waves i(vsupply)] $start $stop]
+        set bias [measure::mean $time [measure::column $waves i(vbias_rail)] $start $stop]
+        measure::report supply_ua [expr {-($supply + $bias) * 1e6}]
+    }
 
     # Take the weakest excursion of hp past vref after a change of chip
     set offset [measure::difference $waves xdut.hp xdut.vref]

@@ -53,7 +53,7 @@ Rows that are not met or not built yet stand in [signoff/pending](signoff/pendin
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45 with vlnggen, xschem, Verilator, Icarus Verilog, tclsh with tcltest) and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's EDA tools on PATH (ngspice 45 with vlnggen, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, tclsh with tcltest) and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the whole circuit at the typical corner, which prints its chip errors and calibration time:
 
@@ -69,18 +69,28 @@ make check
 
 `.ci/run` installs the Debian packages it needs, runs `make check`, and prints `signoff/pending` and the time of each bench.
 
+Some runs are too long for CI and are recorded in doc/ instead:
+
+| target | runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at corners that cross the specification's ranges | [doc/crossings.rst](doc/crossings.rst) |
+| `make mismatch` | `hyst`, `trim` and `clock` with 30 mismatch samples at tt | [doc/mismatch.rst](doc/mismatch.rst) |
+| `make long` | a 20-chip pattern that leaves idle with a single low chip, at `CORNER` (default ff_hot) | [doc/design_review.rst](doc/design_review.rst), row D2 |
+| `make layout-plot` | the layout picture, with `$PYTHON_EXE` (KLayout's Python module) | doc/sawdem_core_layout.png |
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: sawdem_atten, sawdem_peak, sawdem_hpf, sawdem_ref, sawdem_comp, sawdem_trimdac, sawdem_clksq |
 | spice/ | sawdem_core (peak, hpf, comp, trimdac), sawdem (whole circuit with its interface cells), sawdem_logic (d_cosim) |
+| layout/ | Magic Tcl script that draws sawdem_core |
 | rtl/ | sawdem_cal trim sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one per bench, and the coil model |
 | scripts/ | Tcl measurement library and the post scripts of the benches |
-| signoff/ | locked limits copy, configuration, pending list |
+| signoff/ | locked limits copy, the whole-circuit and core configurations, pending list |
 | tests/ | tcltest tests of the measurement library, logic testbench, planted faults |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, crossing and mismatch records, plots |
 
 ## Ports
 
