@@ -8,12 +8,18 @@
 
 .include ../spice/sawdem_core.spice
 
-* Supply and bias
+* Supply and bias, with the reference's bias diode
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
-xref vref vbias ibias vdd 0 sawdem_ref
+xdiode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Mid-rail reference from the bench, through about the buffer's output resistance
+vmid mid 0 {vdd/2}
+rmid mid vref 200
+rbias vref vbias 30k
+cbias vbias 0 10p
 
 * Carrier, stepped at zero crossings, as the attenuators' open-circuit output
 vamp amp 0 pwl(0 {low} {set_step} {low} {set_step+1n} 1 {fall_step} 1 {fall_step+1n} {low}
