@@ -1,6 +1,6 @@
 * sawdem core edge delay, carrier through the attenuator's output impedance
 .param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
-.param low={(1-depth)/(1+depth)} set_step=3u fall_step=9u rise_step=17u stop=23u
+.param low={(1-depth)/(1+depth)} set_step=3u fall_step=7u rise_step=12.5u stop=15u
 
 * Attenuator seen from a1: C1 (two units in series) over C1 || C2 (three short units)
 .param c_unit={30*30*2e-15 + 120*0.19e-15} c_short={30*28.9*2e-15 + 117.8*0.19e-15}

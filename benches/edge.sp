@@ -1,6 +1,6 @@
 * sawdem envelope edge delay, 50 ohm carrier source at the pads
 .param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
-.param low={(1-depth)/(1+depth)} set_step=3u fall_step=9u rise_step=17u stop=23u
+.param low={(1-depth)/(1+depth)} set_step=3u fall_step=7u rise_step=12.5u stop=15u
 
 .include ../spice/sawdem.spice
 

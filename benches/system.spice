@@ -1,12 +1,13 @@
 * Whole-circuit bench body
 * Shared by system, system_40m and system_long. Supply up in 1 us, reset
-* released 5 us later, and the deck's chips sent 12 us after release.
+* released 5 us later, and the deck's chips sent lead after release, which
+* leaves each deck about 2.5 us after the search at its carrier.
 
 .include ../spice/sawdem.spice
 .include ../spice/sawdem_logic.spice
 .include coil.spice
 
-.param release=6u start={release+12u} chip=2u low={(1-depth)/(1+depth)}
+.param release=6u start={release+lead} chip=2u low={(1-depth)/(1+depth)}
 
 * Supply and bias
 vsupply supply 0 pwl(0 0 1u {vdd})
