@@ -131,7 +131,9 @@ covered as follows.
      - ``hp_edge_budget`` on ``system``; ``system_forced`` with the trim 3
        or 4 steps off null, both signs, at ss_cold, ss_hot and ff_hot
        (0 errors at ss_cold and ff_hot, 1 or 2 at ss_hot, open in
-       signoff/pending); the long pattern once at ff_hot (``make long``).
+       signoff/pending); the 20-chip pattern that leaves idle with a single
+       low chip, once at ff_hot (``make long``: 0 errors, ``hp_edge_mv``
+       9.09 mV, extracted core).
    * - D3
      - ``hp_margin_mv`` took the hp value where data switched as the
        threshold, so it counted the comparator's delay as threshold.
