@@ -14,40 +14,51 @@ Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follo
 
 ## Results
 
-Figures come from `signoff run signoff/sawdem.toml` on the schematic (every block as transistors, with estimated wire loads), at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Nothing is extracted yet. The last column gives the worst corner or the range over the runs.
+Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml in CI (29 minutes on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The last column gives the worst corner or the range over the runs.
 
 | row | limit | result | where |
 |---|---|---|---|
 | chip errors, 20 MHz, 1 V peak (function_tt, decode_20m) | 0 | 0 | every corner |
 | calibration time, 20 MHz | 10 us at most | 6.46 us | ss_cold |
 | chip errors, 40 MHz, 5 V peak (decode_40m) | 0 | 0 | tt |
-| supply current, 40 MHz, bias included (power) | 260 uA at most | 108 uA | tt, 1 V peak (98 uA at 5 V) |
-| edge delay | 700 ns at most | 294 ns | ss_hot, 20 MHz, 1 V |
-| edge asymmetry | 200 ns at most | 59 ns | ss_hot, 40 MHz, 5 V |
-| offset after trim, 30 mismatch samples | 3 mV at most | 1.22 mV | tt, sample 21 |
-| untrimmed offset sigma (stretch) | none | 1.61 mV | tt, 30 samples |
-| trim half-range | 0 at least | 10.6 mV | ss_cold |
-| trim range over untrimmed sigma (goal) | 4 at least | 6.6 | tt |
-| hysteresis | 8 to 24 mV | 9.4 to 12.4 mV | ff_hot to ss_hot |
+| supply current, 40 MHz, bias included (power) | 260 uA at most | 107 uA | tt, 1 V peak (97 uA at 5 V) |
+| edge delay | 700 ns at most | 552 ns | ss_hot, 1 V |
+| edge asymmetry | 200 ns at most | 110 ns | ss_hot, 40 MHz, 1 V |
+| offset after trim, 30 mismatch samples | 3 mV at most | 1.78 mV | tt, sample 14 |
+| untrimmed offset sigma (stretch) | none | 2.02 mV | tt, 30 samples |
+| trim half-range | 0 at least | 11.2 mV | ss_cold |
+| trim range over untrimmed sigma (goal) | 4 at least | 5.5 | tt |
+| hysteresis, static | 8 to 24 mV | 8.9 to 12.2 mV | ff_hot to ss_hot |
 | clock duty cycle | 45 to 55% | 48.7 to 51.8% | ff_hot to ss_cold |
 | clock start-up | 5 us at most | 2.40 us | ss_cold |
-| reference buffer phase margin | 45 deg at least | 96.6 deg | ss_cold |
-| largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.42 V | ff_hot |
+| reference buffer phase margin | 45 deg at least | 96.9 deg | ss_cold |
+| core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 538 ns | ss_hot, extracted core alone |
+| largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.43 V | ff_hot |
 | clock edges before a late carrier, with injected noise (own row) | 0 | 0 | every corner |
+| chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 at ss_cold (4 steps) and ff_hot (3 steps); 1 and 2 at ss_hot (4 steps) | open at ss_hot |
+| weakest hp excursion, 20 MHz, 1 V (own row hp_edge_budget) | 12.1 mV at least | 9.7 to 11.0 mV | open, ff_hot to ss_cold |
 | model agreement, logic bench, logic reset, logic route and slack | | not built yet | |
 
 Some of the project's own figures from the same run, which are not rows:
 
 | figure | result | note |
 |---|---|---|
-| hp_margin_mv | 0.93 mV at ss_hot, 1.77 mV at tt | smallest envelope edge past the widest threshold seen at data, 20 MHz, 1 V, no mismatch |
-| ripple_mv | 0.52 mV at ff_hot, 20 MHz, 5 V | carrier ripple at hp |
-| lsb_mv | 0.71 (ss_cold) to 0.87 mV (ff_hot) | trim step, input-referred |
-| nohyst_mv | -2.62 to 3.93 mV over the 30 samples | trip point after trim with hysteresis off, tt |
+| hp_edge_mv | 9.68 (ff_hot), 10.29 (tt), 10.30 (ss_hot), 10.99 mV (ss_cold) | weakest excursion of hp past vref at a chip change, 20 MHz, 1 V, no mismatch |
+| supply_ua, 20 MHz, 1 V | 105 (tt), 77.6 (ss_cold), 87.1 (ss_hot), 147 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 59 uA at ff_hot |
+| rate_change_mv | 0.15 to 0.20 mV | hysteresis change when the ramp rate halves |
+| lsb_mv | 0.74 (ss_cold) to 0.91 mV (ff_hot) | trim step, input-referred |
+| nohyst_mv | -1.99 to 4.12 mV over the 30 samples | trip point after trim with hysteresis off, tt |
+| ripple_mv | 0.42 mV at ff_hot and 0.26 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the 0.2 mV the plan budgets |
+
+The hysteresis holds at the crossings of the specification's ranges except at fs, 1.62 V and 85 C (7.1 mV), see [doc/crossings.rst](doc/crossings.rst). Its spread over the 30 mismatch samples at tt is in [doc/mismatch.rst](doc/mismatch.rst). The forced-trim runs at ss_hot and the hp excursion budget are open, because the envelope step at 1 V and the spread of the hysteresis over process leave the rising threshold within about 1 mV of the hp peak at ss_hot; [doc/design_notes.rst](doc/design_notes.rst) records the three attempts.
 
 ![Whole circuit at tt: carrier amplitude, hp less vref, and data](doc/system_tt.png)
 
-The plot shows the `system` run at tt from the same sign-off run (schematic), made with `make plots`.
+The plot shows the `system` run at tt of the first landed circuit (schematic), made with `make plots`.
+
+The core layout is 171.7 um by 218.7 um (37,546 um2), drawn by layout/sawdem_core.tcl from the PDK's device generators: the followers in an isolated p-well, the MIM and poly resistor units, the comparator's input pair as a common centroid with dummies, its loads matched side by side with dummies, and the DAC's unit stacks in a common-centroid array with dummies, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
+
+![Core layout](doc/sawdem_core_layout.png)
 
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), with their reasons. CI prints that list on every run.
 
