@@ -113,7 +113,7 @@ covered as follows.
        6.0 mV, and DC sweeps 2.5 to 3.8 mV.
      - The hysteresis row was met only by the ramp rate.
      - Hysteresis is measured at 0.1 mV/us and again at half that rate,
-       and the cross-coupled loads are 1.22 times the diode loads, for 9.0
+       and the cross-coupled loads are 1.22 times the diode loads, for 8.9
        to 12.2 mV over the locked corners on the extracted core.
      - ``hyst`` at every corner, printing ``hysteresis_mv`` and
        ``rate_change_mv``. The fs crossing at 85 C gives 7.1 mV
@@ -126,7 +126,7 @@ covered as follows.
      - Budget: the weakest excursion is at least half the static
        hysteresis plus 6 mV at every corner. Two high-pass units and a
        smaller input pair raise the excursion, and the hysteresis sits just
-       above its floor at ff_hot. The budget is not met (10 to 11 mV
+       above its floor at ff_hot. The budget is not met (9.7 to 11.0 mV
        against 12.1 mV), see the design notes.
      - ``hp_edge_budget`` on ``system``; ``system_forced`` with the trim 3
        or 4 steps off null, both signs, at ss_cold, ss_hot and ff_hot
