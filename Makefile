@@ -94,8 +94,10 @@ signoff: all
 check: all test signoff
 
 # Whole circuit at the typical corner
+# An open row ends signoff sim with a non-zero status, so the run is judged by its waveforms
 demo: all
-	signoff sim signoff/sawdem.toml system --corner tt --out $(BUILD)/demo
+	-signoff sim signoff/sawdem.toml system --corner tt --out $(BUILD)/demo
+	@test -s $(BUILD)/demo/spec/system/tt/system.txt || { echo "demo: the system run left no waveforms"; exit 1; }
 
 # Datasheet plot from the typical whole-circuit run (needs gnuplot)
 plots: demo

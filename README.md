@@ -54,7 +54,7 @@ The hysteresis holds at the crossings of the specification's ranges except at fs
 
 ![Whole circuit at tt: carrier amplitude, hp less vref, and data](doc/system_tt.png)
 
-The plot shows the `system` run at tt of the first landed circuit (schematic), made with `make plots`.
+The plot shows the `system` run at tt on the extracted core, made with `make plots` (it needs gnuplot). The small kinks at the falling decisions are the comparator's kick back into hp, which follows each decision (row D4 of doc/design_review.rst).
 
 The core layout is 171.7 um by 218.7 um (37,546 um2), drawn by layout/sawdem_core.tcl from the PDK's device generators: the followers in an isolated p-well, the MIM and poly resistor units, the comparator's input pair as a common centroid with dummies, its loads matched side by side with dummies, and the DAC's unit stacks in a common-centroid array with dummies, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
 
