@@ -336,7 +336,6 @@ proc measure::ripple {xs ys from to} {
     return [expr {[tcl::mathfunc::max {*}$residues] - [tcl::mathfunc::min {*}$residues]}]
 }
 
-# Take the slower edge and the difference between the two
 # Delays of data from a carrier step down and the step back up
 #
 # The amplitude falls once and rises once. Returns the fall and rise delays
@@ -353,6 +352,7 @@ proc measure::step_delays {xs amp data vdd} {
     return [dict create fall $fall rise $rise fall_step $fall_step rise_step $rise_step]
 }
 
+# Take the slower edge and the difference between the two
 proc measure::edge_figures {rise fall} {
     return [dict create delay [expr {max($rise, $fall)}] asymmetry [expr {abs($rise - $fall)}]]
 }
