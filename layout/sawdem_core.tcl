@@ -361,7 +361,6 @@ proc sawdem_core::draw_hpf {} {
 namespace eval sawdem_compdac {
     # load widths (um), each pair side by side as one finger each, dummies at the row ends
     variable load_w {18 5.4 19 5.4 20 6.6 21 6.6 28 4.6 29 4.6 36 2 37 2}
-    variable load_units 1
     variable load_l 4
 
     # pad centres (um, lower-left corner of the cell at 0 0)
@@ -736,7 +735,6 @@ proc sawdem_compdac::draw {} {
     variable tracky {}
     variable use {}
     variable load_w
-    variable load_units
     variable load_l
 
     load $cell
@@ -796,22 +794,17 @@ proc sawdem_compdac::draw {} {
         [list {*}$pair tail inn tn] [list {*}$pair tail inp tp] [list dummy {*}$pair] {gap 1.3} \
         {n 2 2 vss mirror mirror} {n 2 2 vss mirror stage2}]
 
-    # place the loads, each pair ABBA, dummies at the ends
+    # place the loads, each pair side by side, dummies at the ends
     set nets {18 {tp tp} 19 {tn tn} 20 {hyst_p tp} 21 {hyst_n tn} 28 {gain_p tp}
               29 {gain_n tn} 36 {tn mirror} 37 {tp stage2}}
     set rowp {}
-    foreach {a b} {36 37 18 19 20 21 28 29} {
-        for {set j 0} {$j < $load_units} {incr j} {
-            set order [expr {$j % 2 ? [list $b $a] : [list $a $b]}]
-            foreach m $order {
-                set w [expr {[dict get $load_w $m] / $load_units}]
-                if {[llength $rowp] == 0} {
-                    lappend rowp [list dummy pl $w $load_l]
-                }
-                lassign [dict get $nets $m] gate drain
-                lappend rowp [list pl $w $load_l vdd $gate $drain]
-            }
+    foreach m {36 37 18 19 20 21 28 29} {
+        set w [dict get $load_w $m]
+        if {[llength $rowp] == 0} {
+            lappend rowp [list dummy pl $w $load_l]
         }
+        lassign [dict get $nets $m] gate drain
+        lappend rowp [list pl $w $load_l vdd $gate $drain]
     }
     lappend rowp [list dummy pl [lindex [lindex $rowp end] 1] $load_l]
 
