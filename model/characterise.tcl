@@ -1,0 +1,464 @@
+# sawdem model characterisation
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+namespace eval characterise {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable model [file join $root build model sawdem_model_run]
+    variable folder
+    variable vdd
+    variable names
+}
+
+proc characterise::progress {message} {
+    puts stderr "model: $message"
+}
+
+# Fill a deck template and run it in the run folder
+proc characterise::simulate {name {extra {}}} {
+    variable root
+    variable folder
+    variable vdd
+    variable names
+    global env
+    set channel [open [file join $root model $name.sp] r]
+    set text [read $channel]
+    close $channel
+    set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd \
+        @HOLD@ [dict get $names hold] @MID@ [dict get $names mid] @STAGE@ [dict get $names stage]]
+    set text [string map [concat $extra $map] $text]
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    progress "simulating $name"
+    set start [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > [file join $folder $name.log] 2>@1} message]} {
+        error "ngspice failed on $name: $message (see $name.log)"
+    }
+    set channel [open [file join $folder $name.log] r]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $log line]} {
+        error "ngspice reported a fault on $name: $line"
+    }
+    progress [format "%s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+proc characterise::waves {name} {
+    variable folder
+    return [measure::load [file join $folder $name]]
+}
+
+# Read one value printed by ngspice's print command
+proc characterise::printed {file vector} {
+    variable folder
+    set channel [open [file join $folder $file] r]
+    set text [read $channel]
+    close $channel
+    set pattern [format {%s\s*=\s*(\S+)} [string map {( \\( ) \\) . \\.} $vector]]
+    if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
+        error "no value of $vector in $file"
+    }
+    return $value
+}
+
+# Find the hierarchical names of the core's inner nets
+#
+# The extracted core is flat, so its inner nets carry the block's prefix with
+# an underscore; the schematic keeps the instance path.
+proc characterise::inner_names {} {
+    global env
+    set channel [open $env(SIGNOFF_NETLIST) r]
+    set text [read $channel]
+    close $channel
+    if {[regexp {\mxpeak_hold\M} $text]} {
+        return {hold xpeak_hold mid xpeak_mid stage xcomp_stage2}
+    }
+    return {hold xpeak.hold mid xpeak.mid stage xcomp.stage2}
+}
+
+# Step the hold-node equation of the model, for fitting
+#
+# h' = max(0, target - h)/tau_charge - h/tau_bleed, starting at h0 with the
+# target switched at time zero. Returns the time h first crosses level.
+proc characterise::hold_crossing {h0 target tau_charge tau_bleed level} {
+    set step [expr {min($tau_charge, $tau_bleed) / 20.0}]
+    set h $h0
+    set rising [expr {$level > $h0}]
+    for {set n 1} {$n < 200000} {incr n} {
+        set slope [expr {max(0.0, $target - $h) / $tau_charge - $h / $tau_bleed}]
+        set next [expr {$h + $slope * $step}]
+        if {$rising ? $next >= $level : $next <= $level} {
+            return [expr {($n - 1 + ($level - $h) / ($next - $h)) * $step}]
+        }
+        set h $next
+    }
+    return Inf
+}
+
+# Find x in [low, high] where f(x) = goal, f rising with x, on a log scale
+proc characterise::solve {command low high goal} {
+    for {set n 0} {$n < 60} {incr n} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$command $middle] < $goal} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Targets that give the measured mean levels at equilibrium
+proc characterise::equilibrium_target {level tau_charge tau_bleed} {
+    return [expr {$level * ($tau_bleed + $tau_charge) / $tau_bleed}]
+}
+
+proc characterise::fall_time {high low tau_charge tau_bleed} {
+    set target [equilibrium_target $low $tau_charge $tau_bleed]
+    return [hold_crossing $high $target $tau_charge $tau_bleed [expr {($high + $low) / 2}]]
+}
+
+proc characterise::rise_time {high low tau_bleed tau_charge} {
+    set target [equilibrium_target $high $tau_charge $tau_bleed]
+    return [hold_crossing $low $target $tau_charge $tau_bleed [expr {($high + $low) / 2}]]
+}
+
+# Least-squares rate of a first-order section, y' = (u - y)/tau
+proc characterise::section_tau {time input output from to} {
+    set numerator 0.0
+    set denominator 0.0
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+        u0 [lrange $input 0 end-1] u1 [lrange $input 1 end] \
+        y0 [lrange $output 0 end-1] y1 [lrange $output 1 end] {
+        if {$t0 < $from || $t1 > $to} {
+            continue
+        }
+        set drive [expr {0.5 * ($u0 + $u1 - $y0 - $y1)}]
+        set numerator [expr {$numerator + ($y1 - $y0) * $drive}]
+        set denominator [expr {$denominator + $drive * $drive * ($t1 - $t0)}]
+    }
+    return [expr {$denominator / $numerator}]
+}
+
+# Least-squares high-pass, x' = gain*e' - x/tau
+proc characterise::highpass_fit {time env x from to} {
+    set see 0.0
+    set sex 0.0
+    set sxx 0.0
+    set sed 0.0
+    set sxd 0.0
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+        e0 [lrange $env 0 end-1] e1 [lrange $env 1 end] \
+        x0 [lrange $x 0 end-1] x1 [lrange $x 1 end] {
+        if {$t0 < $from || $t1 > $to} {
+            continue
+        }
+        set de [expr {$e1 - $e0}]
+        set decay [expr {-0.5 * ($x0 + $x1) * ($t1 - $t0)}]
+        set dx [expr {$x1 - $x0}]
+        set see [expr {$see + $de * $de}]
+        set sex [expr {$sex + $de * $decay}]
+        set sxx [expr {$sxx + $decay * $decay}]
+        set sed [expr {$sed + $de * $dx}]
+        set sxd [expr {$sxd + $decay * $dx}]
+    }
+    set determinant [expr {$see * $sxx - $sex * $sex}]
+    set gain [expr {($sed * $sxx - $sxd * $sex) / $determinant}]
+    set rate [expr {($see * $sxd - $sex * $sed) / $determinant}]
+    return [list $gain [expr {1.0 / $rate}]]
+}
+
+# Envelope path: attenuators, peak detector, low-pass and high-pass
+proc characterise::envelope {} {
+    variable names
+    simulate envelope
+    set waves [waves envelope.txt]
+    set time [measure::column $waves time]
+    set a1 [measure::column $waves a1]
+    set hold [measure::column $waves xcore.[dict get $names hold]]
+    set mid [measure::column $waves xcore.[dict get $names mid]]
+    set env [measure::column $waves xcore.env]
+    set x [measure::difference $waves hp vref]
+    set fall_step 3e-6
+    set rise_step 5.5e-6
+
+    # Carrier amplitude at a1, high and low
+    set a_high [expr {([measure::extreme $time $a1 2.5e-6 $fall_step max] - [measure::extreme $time $a1 2.5e-6 $fall_step min]) / 2}]
+    set a_low [expr {([measure::extreme $time $a1 5e-6 $rise_step max] - [measure::extreme $time $a1 5e-6 $rise_step min]) / 2}]
+
+    # Hold levels, then the charge and bleed times that give the measured half-way times
+    set high [measure::mean $time $hold 2.5e-6 $fall_step]
+    set low [measure::mean $time $hold 5e-6 $rise_step]
+    set level [expr {($high + $low) / 2}]
+    set fall [expr {[measure::first_crossing $time $hold $level fall $fall_step] - $fall_step}]
+    set rise [expr {[measure::first_crossing $time $hold $level rise $rise_step] - $rise_step}]
+    set tau_charge 10e-9
+    set tau_bleed 1e-6
+    for {set n 0} {$n < 4} {incr n} {
+        set tau_bleed [solve [list characterise::fall_time $high $low $tau_charge] 1e-8 1e-3 $fall]
+        set tau_charge [solve [list characterise::rise_time $high $low $tau_bleed] 1e-11 1e-6 $rise]
+    }
+    set target_high [equilibrium_target $high $tau_charge $tau_bleed]
+    set target_low [equilibrium_target $low $tau_charge $tau_bleed]
+    set gain [expr {($target_high - $target_low) / ($a_high - $a_low)}]
+    dict set found peak_gain $gain
+    dict set found peak_offset_v [expr {$target_high - $gain * $a_high}]
+    dict set found peak_charge_ns [expr {$tau_charge * 1e9}]
+    dict set found peak_bleed_us [expr {$tau_bleed * 1e6}]
+    dict set found ripple_mv [expr {[measure::ripple $time $hold 2.8e-6 $fall_step] * 1e3}]
+
+    # Low-pass sections and high-pass over both steps
+    set stop [lindex $time end]
+    dict set found lp1_ns [expr {[section_tau $time $hold $mid $fall_step $stop] * 1e9}]
+    dict set found lp2_ns [expr {[section_tau $time $mid $env $fall_step $stop] * 1e9}]
+    lassign [highpass_fit $time $env $x $fall_step $stop] hp_gain hp_tau
+    dict set found hp_gain $hp_gain
+    dict set found hp_us [expr {$hp_tau * 1e6}]
+    return $found
+}
+
+# Attenuator gain at the carrier, with the squarer and the core as its loads
+proc characterise::attenuator {} {
+    simulate attenuator {@FC@ 20e6}
+    set a1 [printed attenuator.txt "mag(v(a1))"]
+    set a2 [printed attenuator.txt "mag(v(a2))"]
+    return [dict create atten_gain [expr {($a1 + $a2) / 2}]]
+}
+
+# Comparator: thresholds, trim step and the search decision
+proc characterise::comparator {} {
+    variable vdd
+    variable names
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        foreach bit {4 3 2 1 0} {
+            lappend codes "alter vtrim$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend codes op "print v(data) v(xcore.[dict get $names stage]) > code$code.txt"
+    }
+    simulate comparator_dc [list @CODES@ [join $codes \n]]
+    set middle [expr {$vdd / 2}]
+    foreach {name file edge} {rising rising.txt rise falling falling.txt fall code12 sweep12.txt rise code20 sweep20.txt rise} {
+        set waves [waves $file]
+        set sweep [lindex [dict values $waves] 0]
+        set trip($name) [measure::first_crossing $sweep [measure::column $waves data] $middle $edge -1]
+    }
+    if {$trip(rising) < $trip(falling)} {
+        error "the rising threshold lies below the falling one"
+    }
+    dict set found hyst_mv [expr {($trip(rising) - $trip(falling)) * 1e3}]
+    dict set found offset_mv [expr {($trip(rising) + $trip(falling)) / 2 * 1e3}]
+    set lsb [expr {($trip(code12) - $trip(code20)) / 8 * 1e3}]
+    if {$lsb <= 0} {
+        error "the trim DAC acts the wrong way"
+    }
+    dict set found lsb_mv $lsb
+
+    # Search: first stage level against code, interpolated at mid-supply
+    set stage xcore.[dict get $names stage]
+    set previous [printed code0.txt "v($stage)"]
+    for {set code 1} {$code < 32} {incr code} {
+        set level [printed code$code.txt "v($stage)"]
+        if {$previous < $middle && $level >= $middle} {
+            set crossing [expr {$code - 1 + ($middle - $previous) / ($level - $previous)}]
+            dict set found search_offset_mv [expr {($crossing - 16) * $lsb}]
+            dict set found search_gain [expr {($level - $previous) / $lsb}]
+            break
+        }
+        set previous $level
+    }
+    if {![dict exists $found search_offset_mv]} {
+        error "the search decision does not change within the trim range"
+    }
+    return $found
+}
+
+# Comparator delay against overdrive, from steps past each threshold
+proc characterise::delay {thresholds} {
+    variable vdd
+    set hyst [expr {[dict get $thresholds hyst_mv] * 1e-3}]
+    set offset [expr {[dict get $thresholds offset_mv] * 1e-3}]
+    set rising [expr {$offset + $hyst / 2}]
+    set falling [expr {$offset - $hyst / 2}]
+    set overdrives {3e-3 12e-3}
+    set level [expr {$falling - 10e-3}]
+    set points [list 0 $level]
+    set time 1e-6
+    set steps {}
+    foreach overdrive $overdrives {
+        foreach target [list [expr {$rising + $overdrive}] [expr {$falling - $overdrive}]] {
+            lappend points $time $level [expr {$time + 1e-9}] $target
+            lappend steps $time
+            set level $target
+            set time [expr {$time + 2e-6}]
+        }
+    }
+    simulate comparator_step [list @STEPS@ $points @STOP@ $time]
+    set waves [waves step.txt]
+    set t [measure::column $waves time]
+    set data [measure::column $waves data]
+    set delays {}
+    foreach step $steps edge {rise fall rise fall} {
+        lappend delays [expr {[measure::first_crossing $t $data [expr {$vdd / 2}] $edge $step] - $step}]
+    }
+    lassign $delays rise_small fall_small rise_large fall_large
+    set small [expr {($rise_small + $fall_small) / 2 * 1e9}]
+    set large [expr {($rise_large + $fall_large) / 2 * 1e9}]
+    lassign [lmap overdrive $overdrives {expr {$overdrive * 1e3}}] od_small od_large
+    set charge [expr {($small - $large) / (1.0 / $od_small - 1.0 / $od_large)}]
+    dict set found comp_charge_mvns $charge
+    dict set found comp_delay_ns [expr {$large - $charge / $od_large}]
+    return $found
+}
+
+# Clock squarer: carrier level where edges start, and duty
+proc characterise::clock_figures {} {
+    variable vdd
+    simulate clock_run
+    set waves [waves clock_run.txt]
+    set time [measure::column $waves time]
+    set amp [measure::column $waves amp]
+    set clk [measure::column $waves clk]
+    set first [measure::first_crossing $time $clk [expr {$vdd / 2}] rise 2e-6]
+    dict set found clock_min_v [measure::value_at $time $amp $first]
+    dict set found clock_duty [expr {[measure::duty $time $clk [expr {$vdd / 2}] 5.5e-6 6e-6] / 100.0}]
+    return $found
+}
+
+# Transistor edge run
+proc characterise::edge_run {timing} {
+    variable vdd
+    set map {}
+    foreach {key value} $timing {
+        lappend map @[string toupper $key]@ [expr {$value * 1e-6}]
+    }
+    simulate edge_run $map
+    set waves [waves edge_run.txt]
+    set steps [measure::step_delays [measure::column $waves time] [measure::column $waves amp] \
+        [measure::column $waves data] $vdd]
+    return [dict create rise_ns [expr {[dict get $steps rise] * 1e9}] fall_ns [expr {[dict get $steps fall] * 1e9}]]
+}
+
+# Run the model binary and read its figures
+proc characterise::model_run {parameters arguments} {
+    variable model
+    if {![file executable $model]} {
+        error "the model is not built ($model): run make model"
+    }
+    set plusargs {}
+    foreach {name value} [concat $parameters $arguments] {
+        lappend plusargs +$name=$value
+    }
+    if {[catch {exec $model {*}$plusargs 2>@1} output]} {
+        error "the model failed with [join $plusargs]: $output"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc characterise::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "the model printed no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# Chip errors against one setting at a time, with the rest at the locked point
+#
+# The offset sweep moves the comparator's own offset away from the point the
+# search nulls, so it sets the offset left after trim.
+proc characterise::sweeps {parameters} {
+    variable folder
+    set search [dict get $parameters search_offset_mv]
+    set sweeps {
+        depth_pct {5 7.5 10 12.5 15 20 25 30}
+        carrier_mhz {20 25 30 35 40}
+        input_v {1 1.5 2 3 4 5}
+        rate_kbps {100 250 350 500}
+        hysteresis_mv {2 4 6 8 10 12 16 20}
+        offset_after_trim_mv {-6 -4 -3 -2 -1 0 1 2 3 4 6}
+    }
+    set channel [open [file join $folder sweeps.csv] w]
+    puts $channel "sweep,value,chip_errors,chips"
+    dict for {sweep values} $sweeps {
+        progress "sweeping $sweep"
+        foreach value $values {
+            set changed $parameters
+            set arguments {mode decode pattern prbs chips 64 seed 1}
+            switch -- $sweep {
+                depth_pct {lappend arguments depth [expr {$value / 100.0}]}
+                carrier_mhz {lappend arguments fc_hz [expr {$value * 1e6}]}
+                input_v {lappend arguments vin_pk $value}
+                rate_kbps {lappend arguments rate_bps [expr {$value * 1e3}]}
+                hysteresis_mv {dict set changed hyst_mv $value}
+                offset_after_trim_mv {dict set changed offset_mv [expr {$search + $value}]}
+            }
+            set figures [model_run $changed $arguments]
+            puts $channel [join [list $sweep $value [figure $figures chip_errors] [figure $figures chips]] ,]
+        }
+    }
+    close $channel
+}
+
+proc characterise::main {} {
+    variable folder
+    variable vdd
+    variable names
+    global env
+    set folder [file normalize [measure::run_folder]]
+    set vdd $env(SIGNOFF_VDD)
+    cd $folder
+    set names [inner_names]
+
+    # Characterise each block at this corner
+    set parameters [dict create vdd $vdd]
+    set parameters [dict merge $parameters [attenuator] [envelope]]
+    set thresholds [comparator]
+    set parameters [dict merge $parameters $thresholds [delay $thresholds] [clock_figures]]
+    dict for {name value} $parameters {
+        measure::report $name $value
+    }
+
+    # Compare edge delays with the transistors
+    set timing {hold_end 1.5 set_step 2.0 fall_step 5.0 rise_step 8.5 stop 10.0}
+    set transistor [edge_run $timing]
+    set edge [model_run $parameters [list mode edge hold_us 1.5 set_us 2.0 fall_us 5.0 rise_us 8.5 stop_us 10.0]]
+    set errors {}
+    foreach name {rise_ns fall_ns} {
+        set measured [dict get $transistor $name]
+        set modelled [figure $edge $name]
+        measure::report transistor_$name $measured
+        measure::report model_$name $modelled
+        lappend errors [expr {abs($modelled - $measured) / $measured * 100}]
+    }
+    measure::report delay_error_pct [tcl::mathfunc::max {*}$errors]
+    measure::report delay_ns [figure $edge delay_ns]
+
+    # Decode on the model
+    set locked [model_run $parameters {mode decode pattern locked}]
+    measure::report chip_errors [figure $locked chip_errors]
+    measure::report cal_time_us [figure $locked cal_time_us]
+    measure::report code [figure $locked code]
+    foreach {name arguments} {
+        chip_errors_12 {pattern prbs chips 12 seed 1}
+        chip_errors_64 {pattern prbs chips 64 seed 1}
+        chip_errors_depth10 {pattern prbs chips 64 seed 1 depth 0.1}
+        chip_errors_500k {pattern prbs chips 64 seed 1 rate_bps 500e3}
+    } {
+        measure::report $name [figure [model_run $parameters [concat {mode decode} $arguments]] chip_errors]
+    }
+
+    # Sweep only when asked, outside sign-off
+    if {[info exists env(SIGNOFF_SWEEPS)] && $env(SIGNOFF_SWEEPS)} {
+        sweeps $parameters
+    }
+}
+
+measure::main characterise::main
