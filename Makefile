@@ -11,9 +11,9 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 RTL := rtl/sawdem_cal.sv
 COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
-.PHONY: all netlists cosim layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long clean
+.PHONY: all netlists cosim model layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long clean
 
-all: netlists cosim layout
+all: netlists cosim layout model
 
 CORE_CELLS := sawdem_peak sawdem_hpf sawdem_comp sawdem_trimdac
 CORE_NETLIST := $(BUILD)/xschem/sawdem_core.spice
@@ -62,6 +62,20 @@ $(COSIM): rtl/sawdem_cal_cosim.sv $(RTL)
 	  sawdem_cal_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "$@ was not built"; exit 1; }
 
+# Real-number model for its bench
+MODEL_SOURCES := model/sawdem_model.sv model/sawdem_model_run.sv
+MODEL := $(BUILD)/model/sawdem_model_run
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) $(RTL)
+	@rm -rf $(BUILD)/model/verilator && mkdir -p $(BUILD)/model
+	@echo "verilator sawdem_model_run"
+	@verilator --binary --timing --no-sched-zero-delay -j 2 --Mdir $(BUILD)/model/verilator \
+	  --top-module sawdem_model_run -o sawdem_model_run $(RTL) $(MODEL_SOURCES) \
+	  > $(BUILD)/model/verilator.log 2>&1 || { cat $(BUILD)/model/verilator.log; exit 1; }
+	@cp $(BUILD)/model/verilator/sawdem_model_run $@
+
 lint:
 	verilator --lint-only -Wall --top-module sawdem_cal_cosim rtl/sawdem_cal_cosim.sv $(RTL)
 
@@ -73,16 +87,9 @@ test-measure:
 
 test-logic: lint
 	@rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
-	@echo "logic: Verilator"
-	verilator --binary --timing -Wall --Mdir $(BUILD)/logic/verilator --top-module sawdem_cal_tb \
-	  $(RTL) tests/logic/sawdem_cal_tb.sv -o sawdem_cal_tb > $(BUILD)/logic/verilator.log 2>&1 \
-	  || { cat $(BUILD)/logic/verilator.log; exit 1; }
-	$(BUILD)/logic/verilator/sawdem_cal_tb | tee $(BUILD)/logic/verilator.out
-	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/logic/verilator.out
-	@echo "logic: Icarus"
-	iverilog -g2012 -o $(BUILD)/logic/sawdem_cal_tb.vvp $(RTL) tests/logic/sawdem_cal_tb.sv
-	vvp -n $(BUILD)/logic/sawdem_cal_tb.vvp | tee $(BUILD)/logic/icarus.out
-	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/logic/icarus.out
+	SIGNOFF_DIR=$(BUILD)/logic tclsh benches/logic_bench.tcl | tee $(BUILD)/logic/bench.out
+	@grep -q '^failures = 0$$' $(BUILD)/logic/bench.out
+	@grep -q '^unknown_outputs = 0$$' $(BUILD)/logic/bench.out
 
 # Sign-off of the whole configuration
 signoff: all
