@@ -228,9 +228,28 @@ proc characterise::attenuator {} {
 }
 
 # Comparator: thresholds, trim step and the search decision
+#
+# The thresholds with hysteresis come from a slow transient ramp, because
+# the sign-off's ngspice settings solve each DC point afresh and lose the
+# latch's state.
 proc characterise::comparator {} {
     variable vdd
     variable names
+    simulate comparator_ramp
+    set waves [waves ramp.txt]
+    set time [measure::column $waves time]
+    set input [measure::difference $waves drive vref]
+    set data [measure::column $waves data]
+    set middle [expr {$vdd / 2}]
+    set rising [measure::value_at $time $input [measure::first_crossing $time $data $middle rise 0]]
+    set falling [measure::value_at $time $input [measure::first_crossing $time $data $middle fall 0]]
+    if {$rising <= $falling} {
+        error "the rising threshold lies below the falling one"
+    }
+    dict set found hyst_mv [expr {($rising - $falling) * 1e3}]
+    dict set found offset_mv [expr {($rising + $falling) / 2 * 1e3}]
+
+    # Trim step from sweeps without hysteresis, then every code in hold
     set codes {}
     for {set code 0} {$code < 32} {incr code} {
         foreach bit {4 3 2 1 0} {
@@ -239,18 +258,12 @@ proc characterise::comparator {} {
         lappend codes op "print v(data) v(xcore.[dict get $names stage]) > code$code.txt"
     }
     simulate comparator_dc [list @CODES@ [join $codes \n]]
-    set middle [expr {$vdd / 2}]
-    foreach {name file edge} {rising rising.txt rise falling falling.txt fall code12 sweep12.txt rise code20 sweep20.txt rise} {
-        set waves [waves $file]
+    foreach code {12 20} {
+        set waves [waves sweep$code.txt]
         set sweep [lindex [dict values $waves] 0]
-        set trip($name) [measure::first_crossing $sweep [measure::column $waves data] $middle $edge -1]
+        set trip($code) [measure::first_crossing $sweep [measure::column $waves data] $middle rise -1]
     }
-    if {$trip(rising) < $trip(falling)} {
-        error "the rising threshold lies below the falling one"
-    }
-    dict set found hyst_mv [expr {($trip(rising) - $trip(falling)) * 1e3}]
-    dict set found offset_mv [expr {($trip(rising) + $trip(falling)) / 2 * 1e3}]
-    set lsb [expr {($trip(code12) - $trip(code20)) / 8 * 1e3}]
+    set lsb [expr {($trip(12) - $trip(20)) / 8 * 1e3}]
     if {$lsb <= 0} {
         error "the trim DAC acts the wrong way"
     }

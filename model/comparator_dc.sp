@@ -1,4 +1,4 @@
-* sawdem comparator thresholds, trim step and search decision
+* sawdem comparator trim step and search decision
 .include @HEADER@
 .include @NETLIST@
 .param vdd=@VDD@
@@ -22,7 +22,7 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-vhyst hyst_en 0 {vdd}
+vhyst hyst_en 0 0
 vhold hold 0 0
 
 xcore vref vref hp vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
@@ -34,14 +34,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* Sweep up and down with hysteresis
-dc vdrive -25m 25m 0.1m
-wrdata rising.txt v(data)
-dc vdrive 25m -25m -0.1m
-wrdata falling.txt v(data)
-
 * Sweep at codes 12 and 20 without hysteresis
-alter vhyst dc=0
 alter vtrim4 dc=0
 alter vtrim3 dc=@VDD@
 alter vtrim2 dc=@VDD@

@@ -40,6 +40,7 @@ module sawdem_model (
     real ripple_mv        = setting("ripple_mv", 1.0);
     real lp1_ns           = setting("lp1_ns", 80.0);
     real lp2_ns           = setting("lp2_ns", 90.0);
+    real hp_gain          = setting("hp_gain", 1.0);
     real hp_us            = setting("hp_us", 10.0);
     real hyst_mv          = setting("hyst_mv", 10.0);
     real offset_mv        = setting("offset_mv", 0.0);
@@ -145,6 +146,8 @@ module sawdem_model (
     endtask
 
     // Two low-pass sections and the high-pass about vref
+    //
+    // hp_gain is the series capacitor over itself plus the load at hp.
     task automatic step_filters();
         middle = middle + dt * (rippled - middle) / (lp1_ns * 1e-9);
         env_slope = (middle - env) / (lp2_ns * 1e-9);
@@ -152,7 +155,7 @@ module sawdem_model (
         if (hold) begin
             hp = 0.0;
         end else begin
-            hp = hp + dt * (env_slope - hp / (hp_us * 1e-6));
+            hp = hp + dt * (hp_gain * env_slope - hp / (hp_us * 1e-6));
         end
     endtask
 

@@ -54,24 +54,25 @@ module sawdem_model_run;
     real   release_ns = -1.0;
     real   done_ns = -1.0;
 
-    localparam real EDGE_SET_NS = 3000.0;
-    localparam real EDGE_FALL_NS = 7000.0;
-    localparam real EDGE_RISE_NS = 12500.0;
-    localparam real EDGE_STOP_NS = 15000.0;
+    real   edge_hold_ns = setting("hold_us", 2.0) * 1e3;
+    real   edge_set_ns  = setting("set_us", 3.0) * 1e3;
+    real   edge_fall_ns = setting("fall_us", 7.0) * 1e3;
+    real   edge_rise_ns = setting("rise_us", 12.5) * 1e3;
+    real   edge_stop_ns = setting("stop_us", 15.0) * 1e3;
     localparam real RELEASE_NS = 6000.0;
     localparam real LEAD_NS = 12000.0;
     localparam real SAMPLE_DELAY_NS = 500.0;
     localparam int  IDLE_CHIPS = 4;
 
     always @(negedge data) begin
-        if (mode == "edge" && fall_ns < 0.0 && $realtime > EDGE_FALL_NS && $realtime < EDGE_RISE_NS) begin
-            fall_ns = $realtime - EDGE_FALL_NS;
+        if (mode == "edge" && fall_ns < 0.0 && $realtime > edge_fall_ns && $realtime < edge_rise_ns) begin
+            fall_ns = $realtime - edge_fall_ns;
         end
     end
 
     always @(posedge data) begin
-        if (mode == "edge" && rise_ns < 0.0 && $realtime > EDGE_RISE_NS) begin
-            rise_ns = $realtime - EDGE_RISE_NS;
+        if (mode == "edge" && rise_ns < 0.0 && $realtime > edge_rise_ns) begin
+            rise_ns = $realtime - edge_rise_ns;
         end
     end
 
@@ -92,11 +93,15 @@ module sawdem_model_run;
         manual_hyst_en = 1'b1;
         rst_n = 1'b0;
         source_pk = low_pk;
-        #2000.0 manual_hold = 1'b0;
-        #(EDGE_SET_NS - 2000.0) source_pk = vin_pk;
-        #(EDGE_FALL_NS - EDGE_SET_NS) source_pk = low_pk;
-        #(EDGE_RISE_NS - EDGE_FALL_NS) source_pk = vin_pk;
-        #(EDGE_STOP_NS - EDGE_RISE_NS);
+        if (!(edge_hold_ns < edge_set_ns && edge_set_ns < edge_fall_ns && edge_fall_ns < edge_rise_ns
+              && edge_rise_ns < edge_stop_ns)) begin
+            $fatal(1, "edge: the step times must rise from hold_us to stop_us");
+        end
+        #(edge_hold_ns) manual_hold = 1'b0;
+        #(edge_set_ns - edge_hold_ns) source_pk = vin_pk;
+        #(edge_fall_ns - edge_set_ns) source_pk = low_pk;
+        #(edge_rise_ns - edge_fall_ns) source_pk = vin_pk;
+        #(edge_stop_ns - edge_rise_ns);
 
         if (fall_ns >= 0.0) $display("fall_ns = %0.6g", fall_ns);
         if (rise_ns >= 0.0) $display("rise_ns = %0.6g", rise_ns);
