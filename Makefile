@@ -1,7 +1,8 @@
 # sawdem build
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 export TMPDIR := /tmp
 
 BUILD := build
@@ -11,7 +12,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 RTL := rtl/sawdem_cal.sv
 COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
-.PHONY: all netlists cosim layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long clean
+.PHONY: all netlists cosim flow layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long clean
 
 all: netlists cosim layout
 
@@ -61,6 +62,10 @@ $(COSIM): rtl/sawdem_cal_cosim.sv $(RTL)
 	@cd $(BUILD)/cosim && ngspice vlnggen -- -sv -Wall --top-module sawdem_cal_cosim \
 	  sawdem_cal_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "$@ was not built"; exit 1; }
+
+# Trim logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/logic_flow.tcl
 
 lint:
 	verilator --lint-only -Wall --top-module sawdem_cal_cosim rtl/sawdem_cal_cosim.sv $(RTL)
