@@ -1,7 +1,8 @@
 # sawdem build
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 export TMPDIR := /tmp
 
 BUILD := build
@@ -11,7 +12,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 RTL := rtl/sawdem_cal.sv
 COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
-.PHONY: all netlists cosim model layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long clean
+.PHONY: all netlists cosim model flow layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long clean
 
 all: netlists cosim layout model
 
@@ -75,6 +76,10 @@ $(MODEL): $(MODEL_SOURCES) $(RTL)
 	  --top-module sawdem_model_run -o sawdem_model_run $(RTL) $(MODEL_SOURCES) \
 	  > $(BUILD)/model/verilator.log 2>&1 || { cat $(BUILD)/model/verilator.log; exit 1; }
 	@cp $(BUILD)/model/verilator/sawdem_model_run $@
+
+# Trim logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/logic_flow.tcl
 
 lint:
 	verilator --lint-only -Wall --top-module sawdem_cal_cosim rtl/sawdem_cal_cosim.sv $(RTL)
