@@ -78,20 +78,25 @@ proc characterise::inner_names {} {
     return {hold xpeak.hold mid xpeak.mid stage xcomp.stage2}
 }
 
-# Step the hold-node equation of the model, for fitting
+# Step the peak detector and its ladder as the model does, for fitting
 #
-# h' = max(0, target - h)/tau_charge - h/tau_bleed, starting at h0 with the
-# target switched at time zero. Returns the time h first crosses level.
-proc characterise::hold_crossing {h0 target tau_charge tau_bleed level} {
-    set step [expr {min($tau_charge, $tau_bleed) / 20.0}]
+# Starts at rest at level h0 with the target switched at time zero, and
+# returns the time the hold node first crosses level.
+proc characterise::hold_crossing {ladder h0 target tau_charge tau_bleed level} {
+    lassign $ladder tau1 tau2 peak_ratio lp_ratio
+    set step [expr {min($tau_charge, $tau_bleed, $tau1, $tau2) / 20.0}]
     set h $h0
+    set m $h0
+    set e $h0
     set rising [expr {$level > $h0}]
-    for {set n 1} {$n < 200000} {incr n} {
-        set slope [expr {max(0.0, $target - $h) / $tau_charge - $h / $tau_bleed}]
+    for {set n 1} {$n < 100000} {incr n} {
+        set slope [expr {max(0.0, $target - $h) / $tau_charge - $h / $tau_bleed - ($h - $m) / ($tau1 * $peak_ratio)}]
         set next [expr {$h + $slope * $step}]
         if {$rising ? $next >= $level : $next <= $level} {
             return [expr {($n - 1 + ($level - $h) / ($next - $h)) * $step}]
         }
+        set m [expr {$m + $step * (($h - $m) / $tau1 - $lp_ratio * ($m - $e) / $tau2)}]
+        set e [expr {$e + $step * ($m - $e) / $tau2}]
         set h $next
     }
     return Inf
@@ -99,7 +104,7 @@ proc characterise::hold_crossing {h0 target tau_charge tau_bleed level} {
 
 # Find x in [low, high] where f(x) = goal, f rising with x, on a log scale
 proc characterise::solve {command low high goal} {
-    for {set n 0} {$n < 60} {incr n} {
+    for {set n 0} {$n < 40} {incr n} {
         set middle [expr {sqrt($low * $high)}]
         if {[{*}$command $middle] < $goal} {
             set low $middle
@@ -115,28 +120,71 @@ proc characterise::equilibrium_target {level tau_charge tau_bleed} {
     return [expr {$level * ($tau_bleed + $tau_charge) / $tau_bleed}]
 }
 
-proc characterise::fall_time {high low tau_charge tau_bleed} {
+proc characterise::fall_time {ladder high low tau_charge tau_bleed} {
     set target [equilibrium_target $low $tau_charge $tau_bleed]
-    return [hold_crossing $high $target $tau_charge $tau_bleed [expr {($high + $low) / 2}]]
+    return [hold_crossing $ladder $high $target $tau_charge $tau_bleed [expr {($high + $low) / 2}]]
 }
 
-proc characterise::rise_time {high low tau_bleed tau_charge} {
+proc characterise::rise_time {ladder high low tau_bleed tau_charge} {
     set target [equilibrium_target $high $tau_charge $tau_bleed]
-    return [hold_crossing $low $target $tau_charge $tau_bleed [expr {($high + $low) / 2}]]
+    return [hold_crossing $ladder $low $target $tau_charge $tau_bleed [expr {($high + $low) / 2}]]
 }
 
-# Least-squares rate of a first-order section, y' = (u - y)/tau
-proc characterise::section_tau {time input output from to} {
+# Capacitance to vss on each inner node of the peak detector, from the netlist
+#
+# Only the MIM units count: the ratios are what the model needs, and every
+# unit scales alike with the corner.
+proc characterise::ladder_caps {} {
+    variable names
+    global env
+    set channel [open $env(SIGNOFF_NETLIST) r]
+    set text [read $channel]
+    close $channel
+    set nodes [list [dict get $names hold] xhold [dict get $names mid] xmid env xenv]
+    foreach {node key} $nodes {
+        set area($key) 0.0
+    }
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s} $line -> top bottom]} {
+            continue
+        }
+        if {![regexp {\ml=([0-9.e+-]+)} $line -> length] || ![regexp {\mw=([0-9.e+-]+)} $line -> width]} {
+            error "no size in the netlist line: $line"
+        }
+        foreach {node key} $nodes {
+            if {$top eq $node && $bottom eq "vss" || $bottom eq $node && $top eq "vss"} {
+                set area($key) [expr {$area($key) + $length * $width}]
+            }
+        }
+    }
+    foreach {node key} $nodes {
+        if {$area($key) <= 0} {
+            error "no MIM capacitor from $node to vss in the netlist"
+        }
+    }
+    return [list [expr {$area(xhold) / $area(xmid)}] [expr {$area(xenv) / $area(xmid)}]]
+}
+
+# Least-squares rate of a ladder section, y' = (u - y)/tau - load
+#
+# load is the current drawn by the next section, as a rate; pass an empty
+# list for the last section.
+proc characterise::section_tau {time input output load from to} {
     set numerator 0.0
     set denominator 0.0
+    if {$load eq ""} {
+        set load [lrepeat [llength $time] 0.0]
+    }
     foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
         u0 [lrange $input 0 end-1] u1 [lrange $input 1 end] \
-        y0 [lrange $output 0 end-1] y1 [lrange $output 1 end] {
+        y0 [lrange $output 0 end-1] y1 [lrange $output 1 end] \
+        l0 [lrange $load 0 end-1] l1 [lrange $load 1 end] {
         if {$t0 < $from || $t1 > $to} {
             continue
         }
         set drive [expr {0.5 * ($u0 + $u1 - $y0 - $y1)}]
-        set numerator [expr {$numerator + ($y1 - $y0) * $drive}]
+        set change [expr {$y1 - $y0 + 0.5 * ($l0 + $l1) * ($t1 - $t0)}]
+        set numerator [expr {$numerator + $change * $drive}]
         set denominator [expr {$denominator + $drive * $drive * ($t1 - $t0)}]
     }
     return [expr {$denominator / $numerator}]
@@ -188,6 +236,18 @@ proc characterise::envelope {} {
     set a_high [expr {([measure::extreme $time $a1 2.5e-6 $fall_step max] - [measure::extreme $time $a1 2.5e-6 $fall_step min]) / 2}]
     set a_low [expr {([measure::extreme $time $a1 5e-6 $rise_step max] - [measure::extreme $time $a1 5e-6 $rise_step min]) / 2}]
 
+    # Ladder: capacitor ratios from the netlist, then each section's time
+    lassign [ladder_caps] peak_ratio lp_ratio
+    set stop [lindex $time end]
+    set tau2 [section_tau $time $mid $env {} $fall_step $stop]
+    set load [lmap m $mid e $env {expr {$lp_ratio * ($m - $e) / $tau2}}]
+    set tau1 [section_tau $time $hold $mid $load $fall_step $stop]
+    set ladder [list $tau1 $tau2 $peak_ratio $lp_ratio]
+    dict set found lp1_ns [expr {$tau1 * 1e9}]
+    dict set found lp2_ns [expr {$tau2 * 1e9}]
+    dict set found peak_cap_ratio $peak_ratio
+    dict set found lp_cap_ratio $lp_ratio
+
     # Hold levels, then the charge and bleed times that give the measured half-way times
     set high [measure::mean $time $hold 2.5e-6 $fall_step]
     set low [measure::mean $time $hold 5e-6 $rise_step]
@@ -196,9 +256,9 @@ proc characterise::envelope {} {
     set rise [expr {[measure::first_crossing $time $hold $level rise $rise_step] - $rise_step}]
     set tau_charge 10e-9
     set tau_bleed 1e-6
-    for {set n 0} {$n < 4} {incr n} {
-        set tau_bleed [solve [list characterise::fall_time $high $low $tau_charge] 1e-8 1e-3 $fall]
-        set tau_charge [solve [list characterise::rise_time $high $low $tau_bleed] 1e-11 1e-6 $rise]
+    for {set n 0} {$n < 3} {incr n} {
+        set tau_bleed [solve [list characterise::fall_time $ladder $high $low $tau_charge] 1e-8 1e-3 $fall]
+        set tau_charge [solve [list characterise::rise_time $ladder $high $low $tau_bleed] 1e-11 1e-6 $rise]
     }
     set target_high [equilibrium_target $high $tau_charge $tau_bleed]
     set target_low [equilibrium_target $low $tau_charge $tau_bleed]
@@ -209,10 +269,7 @@ proc characterise::envelope {} {
     dict set found peak_bleed_us [expr {$tau_bleed * 1e6}]
     dict set found ripple_mv [expr {[measure::ripple $time $hold 2.8e-6 $fall_step] * 1e3}]
 
-    # Low-pass sections and high-pass over both steps
-    set stop [lindex $time end]
-    dict set found lp1_ns [expr {[section_tau $time $hold $mid $fall_step $stop] * 1e9}]
-    dict set found lp2_ns [expr {[section_tau $time $mid $env $fall_step $stop] * 1e9}]
+    # High-pass over both steps
     lassign [highpass_fit $time $env $x $fall_step $stop] hp_gain hp_tau
     dict set found hp_gain $hp_gain
     dict set found hp_us [expr {$hp_tau * 1e6}]

@@ -40,6 +40,8 @@ module sawdem_model (
     real ripple_mv        = setting("ripple_mv", 1.0);
     real lp1_ns           = setting("lp1_ns", 80.0);
     real lp2_ns           = setting("lp2_ns", 90.0);
+    real peak_cap_ratio   = setting("peak_cap_ratio", 2.0);
+    real lp_cap_ratio     = setting("lp_cap_ratio", 1.0);
     real hp_gain          = setting("hp_gain", 1.0);
     real hp_us            = setting("hp_us", 10.0);
     real hyst_mv          = setting("hyst_mv", 10.0);
@@ -131,25 +133,33 @@ module sawdem_model (
     endtask
 
     // Full-wave peak detector with its bleed
+    //
+    // The first low-pass section draws its current from the hold capacitor, so
+    // the bleed discharges the whole ladder and not the hold node alone.
     task automatic step_peak();
         real tau_charge;
         real tau_bleed;
         real headroom;
+        real ladder;
         tau_charge = peak_charge_ns * 1e-9;
         tau_bleed = peak_bleed_us * 1e-6;
         headroom = peak_offset_v + peak_gain * carrier_pk - peak;
         if (headroom < 0.0) begin
             headroom = 0.0;
         end
-        peak = peak + dt * (headroom / tau_charge - peak / tau_bleed);
+        ladder = (peak - middle) / (lp1_ns * 1e-9 * peak_cap_ratio);
+        peak = peak + dt * (headroom / tau_charge - peak / tau_bleed - ladder);
         rippled = peak + ripple_mv * 1e-3 * (0.5 - fraction(2.0 * fc_hz * now));
     endtask
 
-    // Two low-pass sections and the high-pass about vref
+    // Two low-pass sections as an RC ladder, and the high-pass about vref
     //
+    // lp1_ns and lp2_ns are each section's resistor times its own capacitor;
+    // the cap ratios are the hold and env capacitors over the mid capacitor.
     // hp_gain is the series capacitor over itself plus the load at hp.
     task automatic step_filters();
-        middle = middle + dt * (rippled - middle) / (lp1_ns * 1e-9);
+        middle = middle + dt * ((rippled - middle) / (lp1_ns * 1e-9)
+                                - lp_cap_ratio * (middle - env) / (lp2_ns * 1e-9));
         env_slope = (middle - env) / (lp2_ns * 1e-9);
         env = env + dt * env_slope;
         if (hold) begin

@@ -202,6 +202,22 @@ module sawdem_model_run;
         $display("chips = %0d", chips.size());
     endtask
 
+    // Write the inner nodes every 10 ns when asked
+    string trace_file;
+    int    trace;
+    initial begin
+        if ($value$plusargs("trace=%s", trace_file)) begin
+            trace = $fopen(trace_file, "w");
+            if (trace == 0) $fatal(1, "cannot write %s", trace_file);
+            $fdisplay(trace, "time pad hold env hp data");
+            forever begin
+                #10.0;
+                $fdisplay(trace, "%0.6e %0.6e %0.6e %0.6e %0.6e %0d", $realtime * 1e-9, model.pad_pk, model.peak,
+                          model.env, model.hp, data);
+            end
+        end
+    end
+
     initial begin
         low_pk = vin_pk * (1.0 - depth) / (1.0 + depth);
         if (!$value$plusargs("mode=%s", mode)) mode = "";
@@ -212,6 +228,7 @@ module sawdem_model_run;
         end else begin
             $fatal(1, "give +mode=edge or +mode=decode, not '%s'", mode);
         end
+        if (trace != 0) $fclose(trace);
         $finish;
     end
 
