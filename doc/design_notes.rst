@@ -239,3 +239,57 @@ Bench parameters in numparam
    A subcircuit default named like the instance's parameter (``fc={fc}``)
    is circular, and numparam has no ``pi``. The coil model takes
    ``carrier`` and ``peak``, and the benches write the constant.
+
+Idle level after an offset beyond the push
+   The logic bench found data low after calibration with an offset of 15.2
+   LSB. The push to code 31 lifts data only where code 31 overcomes the
+   offset, that is below 15 LSB (12.5 mV at 0.83 mV a step). Above that,
+   data idles low until the first rising chip edge, so a pattern that
+   starts with a high chip reads it wrong. This is kept as a property of
+   the design, about six sigma of the untrimmed spread away, and the
+   bench checks the idle level only below 15 LSB.
+
+Reset bench race
+   The first Icarus reset bench reported trim unknown at 0.2 us. Reset
+   changed on the same instant as a clock edge, and a clock that ran
+   before reset let the state walk from an unknown value. Reset now
+   changes between clock edges, and the clock starts inside reset.
+
+Model
+-----
+
+Thresholds lost in a DC sweep
+   The model bench first took the comparator's thresholds from DC sweeps up
+   and down. Under the sign-off's ngspice settings (``ngbehavior=hsa``)
+   each DC point and each ``op`` is solved afresh, so the latch forgot its
+   state and both sweeps tripped at the falling threshold (hysteresis 0 at
+   ss_hot). The thresholds now come from a transient ramp at 0.1 mV/us,
+   which gives 12.27 mV at ss_hot against the hyst bench's 12.2 mV.
+   Sweeps without hysteresis (trim step, search decision) stay DC.
+
+Envelope tail missing from the model
+   With the two low-pass sections fitted as separate RC poles, the model's
+   fall delay at ss_hot was 23% short of the transistors' (535 against
+   692 ns). The first section draws its current from the hold capacitor,
+   so the bleed discharges the whole ladder and env has a slow tail that
+   two separate poles do not have. The model now steps the ladder itself,
+   with the ratios of the hold and env capacitors to the mid capacitor read
+   from the MIM units in the extracted netlist (2 and 1), and the fits of
+   the bleed and charge times include the ladder. The fall delay error at
+   ss_hot fell to 9.1%, and the worst over the corners is 9.1%.
+
+High-pass gain below one
+   hp moved 0.94 to 0.96 of env's step in the block runs, because the
+   comparator's input and the hold switch load hp. The model's high-pass
+   carries this as hp_gain, fitted with its time constant by least squares.
+
+A first bit of 0 after idle at ss_hot
+   The model decodes the 8-chip pattern at every corner, but at ss_hot both
+   pseudo-random patterns (seed 1) lose their second chip. They start with
+   bit 0, so a single low chip leaves the long idle level, hp swings to
+   -20 mV, and the single high chip that follows brings hp only 2.4 mV past
+   the 6.1 mV rising threshold by the sampling point. This is the margin
+   that ``hp_edge_budget`` measures on the transistors, and the same three
+   attempts apply. The model's sweeps show the trade (doc/sweeps.rst): at
+   ss_hot no chip is lost with 8 mV of hysteresis, one with 10 to 12 mV,
+   and the offset left after trim costs chips beyond 1 mV either way.
