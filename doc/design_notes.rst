@@ -290,6 +290,8 @@ A first bit of 0 after idle at ss_hot
    -20 mV, and the single high chip that follows brings hp only 2.4 mV past
    the 6.1 mV rising threshold by the sampling point. This is the margin
    that ``hp_edge_budget`` measures on the transistors, and the same three
-   attempts apply. The model's sweeps show the trade (doc/sweeps.rst): at
+   attempts apply. A run of the whole circuit with the logic on the same 12
+   chips (the system deck with this chip list, extracted core, ss_hot) also
+   loses one chip, with a weakest excursion of 7.13 mV. The model's sweeps show the trade (doc/sweeps.rst): at
    ss_hot no chip is lost with 8 mV of hysteresis, one with 10 to 12 mV,
    and the offset left after trim costs chips beyond 1 mV either way.
