@@ -27,8 +27,11 @@ the test or run of this project that covers it. No limit was eased.
        p-well, which raises the step gain to 0.9.
      - ``system`` at every corner, printing ``hp_edge_mv`` beside
        ``chip_errors``, and ``system_forced`` with the trim forced 3 or 4
-       steps off null (row D2 below). The model sweep of chip errors
-       against hysteresis and offset is not built yet (signoff/pending).
+       steps off null (row D2 below). The model sweep (``make sweeps``,
+       doc/sweeps.rst) gives chip errors against hysteresis and the offset
+       left after trim at every corner: at ss_hot one chip in 64 is lost
+       with 10 to 12 mV of hysteresis and none with 8 mV, and 1 mV of
+       offset either way already costs chips there.
    * - R2
      - During the search the first stage has diode loads only, so the
        second-stage offset is trimmed out at low gain and comes back when
@@ -158,3 +161,31 @@ covered as follows.
        the duty cycle at fs, 85 C toward its limit.
      - ``clock`` printing the squarer's ``supply_ua`` and ``system``
        printing the whole circuit's at every corner.
+
+Review of the model and the logic
+---------------------------------
+
+The model's own rows and sweeps were read against the transistor runs once
+the model followed them within 10% on edge delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Data whose first bit is 0 leaves the idle level with a single low
+       chip. At ss_hot hp swings to -20 mV, and the single high chip that
+       follows passes the rising threshold too late for its sampling point.
+       The model loses that chip, and so does the whole circuit with the
+       logic on the same 12 chips (``hp_edge_mv`` 7.13 mV).
+     - Breaks decode at ss_hot for any message that starts with bit 0.
+     - None beyond the three attempts of D2. The hysteresis spread over
+       process is the lever (the model loses no chip with 8 mV at ss_hot),
+       and the specification's 8 mV floor at ff_hot holds it up.
+     - The model's own rows ``model_decode_12`` and ``model_decode_64`` at
+       every corner (open at ss_hot in signoff/pending), and doc/sweeps.rst.
