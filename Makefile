@@ -12,7 +12,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 RTL := rtl/sawdem_cal.sv
 COSIM := $(BUILD)/cosim/sawdem_cal_cosim.so
 
-.PHONY: all netlists cosim model flow layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long sweeps clean
+.PHONY: all netlists cosim model flow layout layout-plot lint test test-measure test-logic signoff check demo plots crossings mismatch long sweeps datasheet clean
 
 all: netlists cosim layout model
 
@@ -125,6 +125,10 @@ mismatch: all
 # Model chip errors against each setting, at every locked corner (needs gnuplot)
 sweeps: all
 	tclsh scripts/sweeps.tcl
+
+# Datasheet curve runs, then its table and curves from build/signoff (needs gnuplot)
+datasheet: all
+	tclsh scripts/datasheet.tcl run
 
 long: all
 	signoff sim benches/crossings.toml system_long --corner $(CORNER) --samples 0 --out $(BUILD)/long | tee $(BUILD)/long.log

@@ -1,0 +1,359 @@
+sawdem datasheet
+================
+
+sawdem recovers 250 kb/s Manchester ASK data from the coil terminals of a
+wireless-power receiver. It takes the carrier straight from the coil, at 1 to
+5 V peak on each terminal and 20 to 40 MHz, and gives the data chips at a
+logic-level output. It also squares the carrier into a clock for its own trim
+logic, sawdem_cal, which trims the comparator offset after every reset, so you
+need no trim at test. The IP is built on SKY130.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply (vdd to vss)
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Unmodulated carrier at ac1 and ac2, each about vss and in antiphase
+     - 1 to 5 V peak, 20 to 40 MHz
+   * - Voltage on ac1 or ac2
+     - 5.5 V peak at most
+   * - Data
+     - 250 kb/s Manchester (2 us chips)
+   * - Modulation index, (Vmax - Vmin) / (Vmax + Vmin)
+     - 20%
+   * - Bias current into ibias
+     - 10 uA
+
+A modulated chip lowers the carrier. The unmodulated level is the idle level,
+and data is high there.
+
+How it works
+------------
+
+Each coil terminal is divided by 7 in a capacitive attenuator. A full-wave
+source-follower peak detector and two RC low-pass sections give the envelope
+(env). A high-pass about a buffered mid-rail reference (vref) turns each
+envelope edge into a pulse at hp, and a comparator with switchable hysteresis
+holds the chip level between pulses. A 5-bit current DAC shifts the
+comparator's threshold for the trim. A self-biased inverter chain squares the
+carrier from a1 into a clock, and it stays still until a carrier arrives.
+
+::
+
+          +-------------------------------- sawdem ----------------------------------+
+          |                                                                          |
+   ac1 ---+-- atten -- a1 --+                                                        |
+          |                 +-- peak -- env -- hpf -- hp --+-- comp ---+-------------+--- data
+   ac2 ---+-- atten -- a2 --+                    |         |     |     |             |
+          |                                      +-- vref -+     |     +---- buf ----+--- comp_logic
+          |                                          ref         |                   |
+          |                       trim DAC, hold, hyst_en -------+---------- buf ----+--- trim4..0_logic,
+          |                                                                          |    hold_logic,
+          |                                                                          |    hyst_en_logic
+          |                  a1 -- clksq ------------------------------------ buf ---+--- clk_logic
+          |                                                                          |
+          +--------------------------------------------------------------------------+
+
+   clk_logic  ---> clk        sawdem_cal    trim[4:0] ---> trim4..0_logic
+   comp_logic ---> comp_out                 hold      ---> hold_logic
+   rst_n      ---> rst_n                    hyst_en   ---> hyst_en_logic
+                                            cal_done
+
+The analog blocks and the logic meet only through kit standard cells
+(sky130_fd_sc_hd__buf_2), which are placed inside sawdem.
+
+Pins
+----
+
+The top cell is sawdem (spice/sawdem.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Pin
+     - Direction
+     - Description
+   * - ac1, ac2
+     - input
+     - Coil terminals, 1 to 5 V peak about vss, 5.5 V at most.
+   * - data
+     - output
+     - Recovered chips, high for the unmodulated carrier. Drives a kit buffer
+       input and its wire (20 fF in the testbenches).
+   * - clk_logic
+     - output
+     - Squared carrier through a kit buffer. Connect it to clk of sawdem_cal.
+   * - comp_logic
+     - output
+     - data through a kit buffer. Connect it to comp_out of sawdem_cal.
+   * - trim4_logic to trim0_logic
+     - input
+     - Trim code, trim4_logic the most significant bit. Code 16 is the
+       middle of the range.
+   * - hold_logic
+     - input
+     - High holds both comparator inputs and hp at vref, for the search.
+   * - hyst_en_logic
+     - input
+     - High enables the comparator's hysteresis.
+   * - ibias
+     - input
+     - 10 uA bias current into a diode-connected NMOS.
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V.
+
+The logic is sawdem_cal (rtl/sawdem_cal.sv). Every flop runs on clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk
+     - input
+     - 1
+     - Carrier clock, from clk_logic.
+   * - rst_n
+     - input
+     - 1
+     - Active-low reset. It acts at once and its release passes two flops
+       on clk.
+   * - comp_out
+     - input
+     - 1
+     - Comparator, from comp_logic, through two synchronising flops.
+   * - trim
+     - output
+     - 5
+     - Trim code, to trim4_logic to trim0_logic.
+   * - hold
+     - output
+     - 1
+     - To hold_logic.
+   * - hyst_en
+     - output
+     - 1
+     - To hyst_en_logic.
+   * - cal_done
+     - output
+     - 1
+     - High from the end of the search until the next reset.
+
+Bias
+----
+
+Drive ibias with 10 uA from a current source to vdd. The reference buffer,
+the comparator and the trim DAC mirror it. Every supply current in this
+datasheet includes it.
+
+Trim after reset
+----------------
+
+When you release rst_n, sawdem_cal trims the comparator offset by a
+successive-approximation search. It steps once per tick, which is 16 carrier
+periods (0.8 us at 20 MHz, 0.4 us at 40 MHz). From the release of rst_n to
+cal_done takes 6.45 us at 20 MHz and 3.23 us at 40 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 22 40
+
+   * - State
+     - hold
+     - hyst_en
+     - trim
+     - Next state
+   * - reset
+     - 0
+     - 1
+     - 16
+     - settle, on the third clk edge after rst_n rises
+   * - settle
+     - 1
+     - 0
+     - 16
+     - search, at the next tick
+   * - search, bit 4 to bit 0
+     - 1
+     - 0
+     - trial bit set, kept if comp_out is low
+     - next bit at each tick, then push
+   * - push
+     - 1
+     - 0
+     - 31
+     - latch, at the next tick, with comp_out high
+   * - latch
+     - 1
+     - 1
+     - 31
+     - release, at the next tick, with the high state held by hysteresis
+   * - release
+     - 0
+     - 1
+     - search result
+     - stays until reset, with cal_done high
+
+While hold is high, the comparator inputs and hp sit at vref. Hysteresis is
+off during the search and comes back on in latch, so the comparator is left
+high, which is the idle level. Keep the carrier unmodulated from the release
+of rst_n until cal_done rises. The testbenches start the first message 2.5 us
+after cal_done at 20 MHz and 2.8 us after it at 40 MHz.
+
+Reading the data
+----------------
+
+data follows the carrier amplitude. It is high for the unmodulated carrier and
+low during a modulated chip. Its edges lag the envelope at the pads by the edge
+delay in the table below, and they lag the transmitter by the coil's envelope
+time constant as well (Q / (pi f), 0.48 us for Q = 30 at 20 MHz). The
+testbenches sample data at the centre of each chip as sent, delayed by 0.5 us,
+and count a sample between 0.3 and 0.7 VDD as an error. Place your sampling
+points the same way.
+
+Special cases
+-------------
+
+Late carrier
+   If you release rst_n before the carrier arrives, sawdem_cal has no clock
+   and stays in reset, with trim at 16 and hysteresis on. The clock squarer
+   gives no edges without a carrier (``clock_idle`` row, with three times
+   the estimated input noise injected). The search starts once the clock
+   runs and ends one calibration time later. The ``logic_bench`` testbench
+   checks this case.
+
+Reset during the search
+   Asserting rst_n returns sawdem_cal to its reset state at once, and the
+   search starts again after the release. The ``logic_bench`` testbench
+   checks this case.
+
+Offset beyond the trim range
+   If the offset is larger than the trim range, the search ends at code 0 or
+   31 and cal_done still rises. You can read trim to detect it. The part
+   still decodes while the offset that remains leaves enough of the hp pulse
+   to cross the threshold. With an offset of about 15 steps or more in the
+   direction that code 31 works against, code 31 can no longer lift the
+   comparator before release, so data can rest low on the idle carrier
+   until the first edge. The ``logic_bench`` testbench checks that the
+   search ends at the end code for offsets of 25 steps either way.
+
+Performance
+-----------
+
+Each row below is a row of signoff/sawdem.toml (the specification's locked
+rows and the project's own rows) or of signoff/sawdem_core.toml. The table is
+generated by scripts/datasheet.tcl from the last sign-off run. Typical is the
+tt corner (1.8 V, 27 C), and min and max are taken over the locked corners tt,
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C),
+their swept parameters and, for the offset, 30 fixed-seed mismatch samples.
+
+The netlist column says what made each figure. "Extracted core" means the
+peak detector, high-pass, comparator and trim DAC from the layout
+(capacitance only), with the attenuators, reference, clock squarer and kit
+cells as schematics. Model rows come from the real-number model, whose
+parameters come from block runs on the extracted core at the same corner.
+Logic rows come from the RTL or from the logic routed by the OpenROAD flow. A
+row that is unmet stays in the table with its figure and the status unmet,
+and a row with no figure in the run is shown as not measured.
+
+.. include:: datasheet_table.rst
+   :end-before: .. noise estimate
+
+Curves
+------
+
+Each curve names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Figure
+     - Run
+     - Netlist
+   * - Chip errors against modulation index and input level (sweeps.png)
+     - ``make sweeps``, the model bench of signoff/sawdem.toml at each corner
+     - model
+   * - Edge delay against input level (datasheet_edge.png)
+     - ``signoff sim benches/datasheet.toml edge``, 20 MHz, 1 to 5 V, tt and
+       ss_hot
+     - extracted core
+   * - Offset over mismatch (datasheet_offset.png)
+     - ``signoff run signoff/sawdem.toml``, ``offset`` at tt, 30 samples
+     - extracted core
+   * - Clock duty against input level (datasheet_clock.png)
+     - ``signoff sim benches/datasheet.toml clock``, 20 and 40 MHz, 1 to 5 V,
+       tt
+     - schematic
+   * - Supply current at each corner (datasheet_supply.png)
+     - ``signoff run signoff/sawdem.toml``, ``system`` and ``system_40m``
+     - extracted core
+   * - Comparator input noise density (datasheet_noise.png)
+     - ``signoff sim benches/datasheet.toml noise``, an estimate
+     - extracted core
+   * - Whole circuit at tt (system_tt.png)
+     - ``make plots``, the ``system`` bench at tt
+     - extracted core
+   * - Core layout (sawdem_core_layout.png)
+     - ``make layout-plot``
+     - layout
+
+``make datasheet`` repeats the runs of benches/datasheet.toml and the
+generator, in about 25 minutes. ``tclsh scripts/datasheet.tcl`` alone reads
+the sign-off folders in build/signoff and leaves a curve whose runs are
+absent as it is.
+
+.. image:: sweeps.png
+
+.. image:: datasheet_edge.png
+
+.. image:: datasheet_offset.png
+
+.. image:: datasheet_clock.png
+
+.. image:: datasheet_supply.png
+
+.. image:: system_tt.png
+
+.. image:: sawdem_core_layout.png
+
+Comparator noise
+----------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run. The figures below are therefore estimates from a small-signal
+``.noise`` analysis at one operating point (benches/noise.sp). They leave out
+noise folded down by the carrier and the effect of the clocked logic.
+
+The comparator runs with hysteresis off, hold low and the trim at code 16.
+Its input is held at the trip point, found by bisection, so that the first
+stage is balanced and the output sits at mid-rail. The noise at the output is
+referred to hp through the comparator's gain at 1 kHz, which weights it by the
+comparator's own band. For the path ahead of it, hp is left to the high-pass
+and pulled about 10 mV off the trip point, because a balanced comparator
+couples its output back into a free hp. The noise at hp is then weighted by
+the same band. Both are integrated from 1 kHz to 10 GHz. Noise below 1 kHz
+acts as a slow drift of the offset.
+
+The density at hp at 1 kHz matches the thermal noise of the 0.55 Mohm
+high-pass resistor (95 nV/rtHz at 27 C), which shows that the kit's poly
+resistors make noise in this run. At every corner the total stays below
+0.1 mV rms, so six sigma of it is a small share of the hysteresis.
+
+.. include:: datasheet_table.rst
+   :start-after: .. noise estimate
+
+.. image:: datasheet_noise.png

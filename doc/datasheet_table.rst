@@ -1,0 +1,408 @@
+Rows of signoff/sawdem.toml
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_cold, ss_hot, ff_hot. Min and max are taken over every corner, swept parameter and mismatch sample of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 8 10 8 6 17 12
+
+   * - Row
+     - Limit
+     - Min
+     - Typical (tt)
+     - Max
+     - Unit
+     - Bench and netlist
+     - Status
+   * - ``function_tt``: whole circuit and logic, 20 MHz, 1 V peak, 20% index: chip errors after calibration
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``system``, extracted core
+     - met
+   * - ``decode_20m``: whole circuit and logic, 20 MHz, 1 V peak, 20% index: chip errors after calibration
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``system``, extracted core
+     - met
+   * - ``calibration``: reset release to the end of the trim search, 20 MHz carrier
+     - at most 10
+     - 6.45
+     - 6.45
+     - 6.46
+     - us
+     - ``system``, extracted core
+     - met
+   * - ``decode_40m``: whole circuit and logic, 40 MHz, 5 V peak, 20% index: chip errors after calibration
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``system_40m``, extracted core
+     - met
+   * - ``power``: mean supply current with a 40 MHz carrier, bias input included
+     - at most 260
+     - 97.2
+     - 97.2 to 107
+     - 107
+     - uA
+     - ``system_40m``, extracted core
+     - met
+   * - ``edge_delay``: envelope step at the pads to the data output, the slower of rise and fall
+     - at most 700
+     - 143
+     - 191 to 342
+     - 552
+     - ns
+     - ``edge``, extracted core
+     - met
+   * - ``edge_asymmetry``: magnitude of rise delay less fall delay
+     - at most 200
+     - 19.0
+     - 34.0 to 59.2
+     - 110
+     - ns
+     - ``edge``, extracted core
+     - met
+   * - ``offset``: magnitude of the threshold midpoint after the trim search, fixed-seed mismatch
+     - at most 3
+     - 0.0383
+     - 0.0383 to 1.78
+     - 1.78
+     - mV
+     - ``offset``, extracted core
+     - met
+   * - ``offset_untrimmed_sigma``: spread of the threshold midpoint before trim; bound by the goal trim_cover_sigma
+     - none
+     - 2.02
+     - 2.02
+     - 2.02
+     - mV
+     - ``offset``, extracted core
+     - measured (stretch)
+   * - ``trim_range``: smaller of the two trip-point shifts at codes 0 and 31 from the trip point at code 16, input-referred; negative if the DAC acts the wrong way
+     - at least 0
+     - 11.2
+     - 12.4
+     - 13.7
+     - mV
+     - ``trim``, extracted core
+     - met
+   * - ``trim_cover_sigma`` (goal): spec.trim_range / spec.offset_untrimmed_sigma
+     - at least 4
+     - 5.53
+     -
+     - 5.53
+     -
+     - from the rows above
+     - met
+   * - ``hysteresis``: upper less lower threshold with hysteresis enabled
+     - 8 to 24
+     - 8.91
+     - 11.5
+     - 12.2
+     - mV
+     - ``hyst``, extracted core
+     - met
+   * - ``clock_duty``: high time over period of the recovered clock
+     - 45 to 55
+     - 48.7
+     - 50.0 to 50.7
+     - 51.8
+     - %
+     - ``clock``, schematic
+     - met
+   * - ``clock_startup``: supply at 90% to sixteen clock periods in a row within the duty limits, 1 V peak
+     - at most 5
+     - 1.35
+     - 1.75
+     - 2.40
+     - us
+     - ``startup``, schematic
+     - met
+   * - ``ref_stability``: phase margin of the mid-rail reference buffer with its load
+     - at least 45
+     - 96.9
+     - 97.6
+     - 99.2
+     - deg
+     - ``ref_loop``, schematic reference, extracted core as load
+     - met
+   * - ``model_agreement``: model edge delay against the transistors at the same corner, worse of rise and fall
+     - at most 15
+     -
+     -
+     -
+     - %
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - not measured, open in signoff/pending
+   * - ``stretch_depth``: model at 10% index
+     - at most 0
+     -
+     -
+     -
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - not measured (stretch)
+   * - ``stretch_rate``: model at 500 kb/s
+     - at most 0
+     -
+     -
+     -
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - not measured (stretch)
+   * - ``logic_bench``: self-checking bench around the model, Verilator
+     - at most 0
+     -
+     -
+     -
+     - checks
+     - ``logic_bench``, RTL
+     - not measured
+   * - ``logic_reset``: outputs unknown after reset, Icarus
+     - at most 0
+     -
+     -
+     -
+     - outputs
+     - ``logic_bench``, RTL
+     - not measured
+   * - ``logic_route``: router and DRC violations of the stock flow
+     - at most 0
+     -
+     -
+     -
+     - markers
+     - ``logic_flow``, routed logic (OpenROAD)
+     - not measured
+   * - ``logic_slack``: worst setup or hold slack at the slow and fast corners, 5% derate
+     - at least 0
+     -
+     -
+     -
+     - ns
+     - ``logic_flow``, routed logic (OpenROAD)
+     - not measured
+   * - ``mim_rating``: largest voltage across one MIM unit of the attenuator, 5.5 V on the pads
+     - at most 5.0
+     - 3.21
+     - 3.32
+     - 3.43
+     - V
+     - ``overdrive``, schematic attenuators, extracted core as load
+     - met
+   * - ``clock_idle``: clock edges before a late carrier, with three times the estimated input noise injected
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - edges
+     - ``clock_late``, schematic
+     - met
+   * - ``decode_trim_off_ss_cold``: whole circuit, 20 MHz, 1 V peak, trim forced 4 steps (lsb_mv 0.74) either side of its searched null: chip errors
+     - at most 0
+     - 0
+     -
+     - 0
+     - chips
+     - ``system_forced``, extracted core
+     - met
+   * - ``decode_trim_off_ss_hot``: whole circuit, 20 MHz, 1 V peak, trim forced 4 steps (lsb_mv 0.86) either side of its searched null: chip errors
+     - at most 0
+     - 1
+     -
+     - 2
+     - chips
+     - ``system_forced``, extracted core
+     - unmet, open in signoff/pending
+   * - ``decode_trim_off_ff_hot``: whole circuit, 20 MHz, 1 V peak, trim forced 3 steps (lsb_mv 0.91) either side of its searched null: chip errors
+     - at most 0
+     - 0
+     -
+     - 0
+     - chips
+     - ``system_forced``, extracted core
+     - met
+   * - ``hp_edge_budget``: weakest hp excursion past vref at a chip change, 20 MHz, 1 V peak: half the largest static hysteresis over the corners (12.2 mV, ss_hot) plus 3 mV of offset and 3 mV of overdrive
+     - at least 12.1
+     - 9.68
+     - 10.3
+     - 11.0
+     - mV
+     - ``system``, extracted core
+     - unmet, open in signoff/pending
+   * - ``model_decode``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 8-chip pattern after calibration: chip errors
+     - at most 0
+     -
+     -
+     -
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - not measured
+   * - ``model_edge_delay``: model, 50-ohm source, 20 MHz, 1 V peak: envelope step to data, the slower of rise and fall
+     - at most 700
+     -
+     -
+     -
+     - ns
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - not measured
+   * - ``model_decode_12``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, a 12-chip pseudo-random pattern (seed 1): chip errors
+     - at most 0
+     -
+     -
+     -
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - not measured
+   * - ``model_decode_64``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, a 64-chip pseudo-random pattern (seed 1): chip errors
+     - at most 0
+     -
+     -
+     -
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - not measured
+   * - ``logic_supply``: mean supply current of the routed trim logic at 40 MHz, 1.8 V, default switching activity; bound by the goal power_with_logic_ua
+     - none
+     -
+     -
+     -
+     - uA
+     - ``logic_flow``, routed logic (OpenROAD)
+     - not measured (stretch)
+   * - ``power_with_logic_ua`` (goal): spec.power + spec.logic_supply
+     - at most 260
+     -
+     -
+     -
+     -
+     - from the rows above
+     - not measured
+
+Rows of signoff/sawdem_core.toml
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures from ``signoff run signoff/sawdem_core.toml`` at the locked corners tt, ss_cold, ss_hot, ff_hot. Min and max are taken over every corner, swept parameter and mismatch sample of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 8 10 8 6 17 12
+
+   * - Row
+     - Limit
+     - Min
+     - Typical (tt)
+     - Max
+     - Unit
+     - Bench and netlist
+     - Status
+   * - ``edge_delay``: envelope step at a1 and a2, through the attenuators' output impedance, to data; the slower of rise and fall
+     - at most 700
+     - 258
+     - 334
+     - 538
+     - ns
+     - ``core_edge``, extracted core
+     - met
+
+Layout checks
+~~~~~~~~~~~~~
+
+From ``signoff run signoff/sawdem_core.toml`` on the core layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Status
+     - Result
+   * - DRC
+     - pass
+     - no violation
+   * - LVS
+     - pass
+     - 176 devices and 15 ports match
+   * - PEX
+     - pass
+     - 2262 fF and 0 resistors of wiring in build/signoff/sawdem_core/netlists/sawdem_core.spice
+   * - Area
+     - recorded
+     - 37546 um2
+
+.. noise estimate
+
+Estimates from ``signoff sim benches/datasheet.toml noise`` (``.noise``, extracted core, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Trip point, hp less vref, hysteresis off
+     - mV
+     - 0.522
+     - -0.201
+     - 0.586
+     - 1.10
+   * - Gain from hp to the comparator output at 1 kHz
+     - V/V
+     - 26468
+     - 41485
+     - 21694
+     - 14529
+   * - Noise bandwidth of that gain
+     - MHz
+     - 0.816
+     - 0.449
+     - 0.883
+     - 1.09
+   * - Input noise density at 1 kHz
+     - nV/rtHz
+     - 445
+     - 450
+     - 482
+     - 439
+   * - Input noise density at 1 MHz
+     - nV/rtHz
+     - 39.5
+     - 44.3
+     - 49.4
+     - 41.2
+   * - Comparator input noise, 1 kHz to 10 GHz through its band
+     - uV rms
+     - 53.9
+     - 49.7
+     - 63.8
+     - 58.6
+   * - High-pass and envelope path at hp, through the same band
+     - uV rms
+     - 42.9
+     - 31.9
+     - 49.0
+     - 51.0
+   * - Both together
+     - uV rms
+     - 68.9
+     - 59.1
+     - 80.5
+     - 77.7
+   * - Density at hp at 1 kHz (4kTR of the high-pass resistor)
+     - nV/rtHz
+     - 96.9
+     - 88.4
+     - 113
+     - 101
