@@ -295,3 +295,12 @@ A first bit of 0 after idle at ss_hot
    loses one chip, with a weakest excursion of 7.13 mV. The model's sweeps show the trade (doc/sweeps.rst): at
    ss_hot no chip is lost with 8 mV of hysteresis, one with 10 to 12 mV,
    and the offset left after trim costs chips beyond 1 mV either way.
+
+Noise at a free hp read low
+   With hp left free and the comparator balanced at its trip point, the
+   noise at the output referred to hp came out below the comparator's own
+   noise (39.8 against 49.7 uV at ss_cold). With a gain of about 30,000, a
+   coupling of about 0.1 fF from the output into the high-impedance hp
+   closes a negative feedback loop. The noise deck takes the comparator's
+   own noise with hp held, and pulls a free hp about 11 mV below the trip
+   point (20 nA into the high-pass resistor) for the path ahead of it.
