@@ -1,6 +1,6 @@
 * sawdem envelope edge delay, 50 ohm carrier source at the pads
 .param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
-.param low={(1-depth)/(1+depth)} set_step=3u fall_step=7u rise_step=12.5u stop=15u
+.param low={(1-depth)/(1+depth)} set_step=3u fall_step=7u rise_step=12.5u stop=13.5u
 
 .include ../spice/sawdem.spice
 
@@ -34,6 +34,10 @@ cclk clk_logic 0 5f
 ccomp comp_logic 0 5f
 
 .save v(data) v(amp) v(xdut.hp)
+
+* Run at ngspice's default reltol to save time; the delays stay within 0.2%
+* of those at 1e-4. A 2 ns step limit moved the asymmetry by 2 ns, so 1 ns stays.
+.option reltol=1e-3
 .tran 1n {stop} 0 1n
 
 .control

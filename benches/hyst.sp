@@ -37,7 +37,8 @@ cwire out 0 5f
 cdata data 0 5f
 
 .save v(hp) v(vref) v(out)
-.tran 20n {stop} 0 50n
+* Limit the step to 200 ns, 20 uV of the faster ramp
+.tran 20n {stop} 0 200n
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * sawdem comparator offset before and after the trim search
 .param vdd=1.8
-.param release=15u nohyst=38u stop=50u
+.param release=13u searched=21u nohyst=33.5u stop=43.5u
+.param clock_start={release-1u}
 
 .include ../spice/sawdem.spice
 .include ../spice/sawdem_logic.spice
@@ -12,12 +13,16 @@ vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
 * Ramps of 10 mV/us at hp: before trim, after trim, then with hysteresis off
-vramp ramp 0 pwl(0 {vdd/2-30m} 2u {vdd/2-30m} 8u {vdd/2+30m} 14u {vdd/2-30m} 15u {vdd/2}
-+ 23u {vdd/2} 26u {vdd/2-30m} 32u {vdd/2+30m} {nohyst} {vdd/2-30m} 44u {vdd/2+30m} {stop} {vdd/2-30m})
+vramp ramp 0 pwl(0 {vdd/2-25m} 2u {vdd/2-25m} 7u {vdd/2+25m} 12u {vdd/2-25m} {release} {vdd/2}
++ {searched} {vdd/2} 23.5u {vdd/2-25m} 28.5u {vdd/2+25m} {nohyst} {vdd/2-25m} 38.5u {vdd/2+25m} {stop} {vdd/2-25m})
 rramp ramp hp 10k
 
-* Bench clock in place of the carrier
-vclock clock 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* Bench clock in place of the carrier, running only from shortly before
+* release to the end of the search
+* The clock reaches only the logic, which is held in reset before and has
+* finished after, and its edges would otherwise set the time step through
+* the ramps.
+vclock clock 0 pulse(0 {vdd} {clock_start} 1n 1n 24n 50n {(searched-clock_start)/50n})
 vreset reset 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 rreset reset rst_n 100
 

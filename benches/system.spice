@@ -39,7 +39,10 @@ cdata data 0 20f
 
 .control
 set num_threads=1
-tran 1n $&finish 0 1n
+
+* Stop just after the last chip
+let stop = boundary + 100n
+tran 1n $&stop 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -2,9 +2,9 @@
 source [file join [file dirname [info script]] .. measure.tcl]
 
 # Ramp windows of the offset deck, in seconds
-set before {2e-6 14e-6}
-set after {26e-6 38e-6}
-set nohyst {38e-6 50e-6}
+set before {2e-6 12e-6}
+set after {23.5e-6 33.5e-6}
+set nohyst {33.5e-6 43.5e-6}
 
 measure::main {
     set vdd $env(SIGNOFF_VDD)
