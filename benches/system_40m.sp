@@ -1,6 +1,11 @@
 * sawdem whole circuit and trim logic, 40 MHz carrier
 .param vdd=1.8 vin_pk=5.0 fc=40e6 depth=0.2 lead=6u
 
+* Run at ngspice's default reltol to save time; at tt the supply current
+* moved 0.3% and hp_edge_mv 0.3 mV from those at 1e-4, chip errors and
+* calibration time not at all
+.option reltol=1e-3
+
 * Bits 1 0 0 1
 .control
 set chips = ( 1 0 0 1 0 1 1 0 )
