@@ -50,8 +50,8 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
    * - ``power``: mean supply current with a 40 MHz carrier, bias input included
      - at most 260
      - 97.2
-     - 97.2 to 107
-     - 107
+     - 97.2 to 108
+     - 108
      - uA
      - ``system_40m``, extracted core
      - met
@@ -65,16 +65,16 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``edge_asymmetry``: magnitude of rise delay less fall delay
      - at most 200
-     - 19.0
-     - 34.0 to 59.2
+     - 18.9
+     - 33.8 to 59.1
      - 110
      - ns
      - ``edge``, extracted core
      - met
    * - ``offset``: magnitude of the threshold midpoint after the trim search, fixed-seed mismatch
      - at most 3
-     - 0.0383
-     - 0.0383 to 1.78
+     - 0.0384
+     - 0.0384 to 1.78
      - 1.78
      - mV
      - ``offset``, extracted core
@@ -137,60 +137,60 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``model_agreement``: model edge delay against the transistors at the same corner, worse of rise and fall
      - at most 15
-     -
-     -
-     -
+     - 3.29
+     - 6.52
+     - 9.10
      - %
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - not measured, open in signoff/pending
+     - met
    * - ``stretch_depth``: model at 10% index
      - at most 0
-     -
-     -
-     -
+     - 7
+     - 23
+     - 34
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - not measured (stretch)
+     - unmet (stretch)
    * - ``stretch_rate``: model at 500 kb/s
      - at most 0
-     -
-     -
-     -
+     - 26
+     - 34
+     - 38
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - not measured (stretch)
+     - unmet (stretch)
    * - ``logic_bench``: self-checking bench around the model, Verilator
      - at most 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - checks
      - ``logic_bench``, RTL
-     - not measured
+     - met
    * - ``logic_reset``: outputs unknown after reset, Icarus
      - at most 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - outputs
      - ``logic_bench``, RTL
-     - not measured
+     - met
    * - ``logic_route``: router and DRC violations of the stock flow
      - at most 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - markers
      - ``logic_flow``, routed logic (OpenROAD)
-     - not measured
+     - met
    * - ``logic_slack``: worst setup or hold slack at the slow and fast corners, 5% derate
      - at least 0
-     -
-     -
-     -
+     - 0.161
+     - 0.161
+     - 0.161
      - ns
      - ``logic_flow``, routed logic (OpenROAD)
-     - not measured
+     - met
    * - ``mim_rating``: largest voltage across one MIM unit of the attenuator, 5.5 V on the pads
      - at most 5.0
      - 3.21
@@ -241,52 +241,52 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - unmet, open in signoff/pending
    * - ``model_decode``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 8-chip pattern after calibration: chip errors
      - at most 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - not measured
+     - met
    * - ``model_edge_delay``: model, 50-ohm source, 20 MHz, 1 V peak: envelope step to data, the slower of rise and fall
      - at most 700
-     -
-     -
-     -
+     - 326
+     - 430
+     - 629
      - ns
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - not measured
+     - met
    * - ``model_decode_12``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, a 12-chip pseudo-random pattern (seed 1): chip errors
      - at most 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 1
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - not measured
+     - unmet, open in signoff/pending
    * - ``model_decode_64``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, a 64-chip pseudo-random pattern (seed 1): chip errors
      - at most 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 1
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - not measured
+     - unmet, open in signoff/pending
    * - ``logic_supply``: mean supply current of the routed trim logic at 40 MHz, 1.8 V, default switching activity; bound by the goal power_with_logic_ua
      - none
-     -
-     -
-     -
+     - 60.8
+     - 60.8
+     - 60.8
      - uA
      - ``logic_flow``, routed logic (OpenROAD)
-     - not measured (stretch)
+     - measured (stretch)
    * - ``power_with_logic_ua`` (goal): spec.power + spec.logic_supply
      - at most 260
+     - 169
      -
-     -
-     -
+     - 169
      -
      - from the rows above
-     - not measured
+     - met
 
 Rows of signoff/sawdem_core.toml
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

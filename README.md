@@ -14,14 +14,14 @@ Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follo
 
 ## Results
 
-Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml in CI (29 minutes on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The last column gives the worst corner or the range over the runs.
+Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml in CI (21 minutes on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, the curves, and a guide to using the IP.
 
 | row | limit | result | where |
 |---|---|---|---|
 | chip errors, 20 MHz, 1 V peak (function_tt, decode_20m) | 0 | 0 | every corner |
 | calibration time, 20 MHz | 10 us at most | 6.46 us | ss_cold |
 | chip errors, 40 MHz, 5 V peak (decode_40m) | 0 | 0 | tt |
-| supply current, 40 MHz, bias included (power) | 260 uA at most | 107 uA | tt, 1 V peak (97 uA at 5 V) |
+| supply current, 40 MHz, bias included (power) | 260 uA at most | 108 uA | tt, 1 V peak (97 uA at 5 V) |
 | edge delay | 700 ns at most | 552 ns | ss_hot, 1 V |
 | edge asymmetry | 200 ns at most | 110 ns | ss_hot, 40 MHz, 1 V |
 | offset after trim, 30 mismatch samples | 3 mV at most | 1.78 mV | tt, sample 14 |
@@ -37,7 +37,17 @@ Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.t
 | clock edges before a late carrier, with injected noise (own row) | 0 | 0 | every corner |
 | chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 at ss_cold (4 steps) and ff_hot (3 steps); 1 and 2 at ss_hot (4 steps) | open at ss_hot |
 | weakest hp excursion, 20 MHz, 1 V (own row hp_edge_budget) | 12.1 mV at least | 9.7 to 11.0 mV | open, ff_hot to ss_cold |
-| model agreement, logic bench, logic reset, logic route and slack | | not built yet | |
+| model edge delay against the transistors, same corner (model_agreement) | 15% at most | 9.1% | ss_hot |
+| model at 10% index, 64 chips (stretch) | 0 | 7 to 34 | unmet, see below |
+| model at 500 kb/s, 64 chips (stretch) | 0 | 26 to 38 | unmet, see below |
+| logic bench failures around the model (logic_bench) | 0 | 0 | RTL, Verilator |
+| outputs unknown after reset (logic_reset) | 0 | 0 | RTL, Icarus |
+| router and DRC violations of the stock flow (logic_route) | 0 | 0 | routed logic |
+| worst slack, slow and fast, 5% derate (logic_slack) | 0 ns at least | 0.161 ns | routed logic, hold at fast |
+| supply current with the logic's share from the flow (goal) | 260 uA at most | 169 uA | tt |
+| model chip errors, the 8-chip pattern (own row model_decode) | 0 | 0 | every corner |
+| model edge delay (own row model_edge_delay) | 700 ns at most | 629 ns | ss_hot |
+| model chip errors, 12 and 64 pseudo-random chips (own rows) | 0 | 0, and 1 at ss_hot | open at ss_hot |
 
 Some of the project's own figures from the same run, which are not rows:
 
@@ -49,6 +59,8 @@ Some of the project's own figures from the same run, which are not rows:
 | lsb_mv | 0.74 (ss_cold) to 0.91 mV (ff_hot) | trim step, input-referred |
 | nohyst_mv | -1.99 to 4.12 mV over the 30 samples | trip point after trim with hysteresis off, tt |
 | ripple_mv | 0.42 mV at ff_hot and 0.26 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the 0.2 mV the plan budgets |
+
+The model's sweeps of chip errors against index, carrier, input level, data rate, hysteresis and the offset left after trim are in [doc/sweeps.rst](doc/sweeps.rst). The stretch rows are not met: at 10% index the hp excursion is about as wide as the hysteresis band, and at 500 kb/s the edge delay and the coil's envelope delay reach the fixed sampling point. At ss_hot the model loses the second chip of a message that starts with bit 0, and a transistor run of the same 12 chips loses it too (row M1 of doc/design_review.rst).
 
 The hysteresis holds at the crossings of the specification's ranges except at fs, 1.62 V and 85 C (7.1 mV), see [doc/crossings.rst](doc/crossings.rst). Its spread over the 30 mismatch samples at tt is in [doc/mismatch.rst](doc/mismatch.rst). The forced-trim runs at ss_hot and the hp excursion budget are open, because the envelope step at 1 V and the spread of the hysteresis over process leave the rising threshold within about 1 mV of the hp peak at ss_hot; [doc/design_notes.rst](doc/design_notes.rst) records the three attempts.
 
@@ -64,7 +76,7 @@ Rows that are not met or not built yet stand in [signoff/pending](signoff/pendin
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45 with vlnggen, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, tclsh with tcltest) and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's EDA tools on PATH (ngspice 45 with vlnggen, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD, tclsh with tcltest), the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the whole circuit at the typical corner, which prints its chip errors and calibration time:
 
@@ -88,6 +100,9 @@ Some runs are too long for CI and are recorded in doc/ instead:
 | `make mismatch` | `hyst`, `trim` and `clock` with 30 mismatch samples at tt | [doc/mismatch.rst](doc/mismatch.rst) |
 | `make long` | a 20-chip pattern that leaves idle with a single low chip, at `CORNER` (default ff_hot) | [doc/design_review.rst](doc/design_review.rst), row D2 |
 | `make layout-plot` | the layout picture, with `$PYTHON_EXE` (KLayout's Python module) | doc/sawdem_core_layout.png |
+| `make sweeps` | the model bench at every locked corner with its sweeps of index, carrier, input level, data rate, hysteresis and offset left after trim (needs gnuplot) | [doc/sweeps.rst](doc/sweeps.rst) |
+| `make datasheet` | the edge, clock and noise runs of benches/datasheet.toml, then scripts/datasheet.tcl on the last sign-off run (needs gnuplot, about 25 minutes) | [doc/datasheet.rst](doc/datasheet.rst) |
+| `make flow` | the stock OpenROAD flow on sawdem_cal, in build/flow | the logic_flow figures |
 
 ## Layout of the project
 
@@ -97,11 +112,13 @@ Some runs are too long for CI and are recorded in doc/ instead:
 | spice/ | sawdem_core (peak, hpf, comp, trimdac), sawdem (whole circuit with its interface cells), sawdem_logic (d_cosim) |
 | layout/ | Magic Tcl script that draws sawdem_core |
 | rtl/ | sawdem_cal trim sequencer and its d_cosim wrapper |
+| model/ | real-number model of the analog path around sawdem_cal, and the model bench: its block decks and characterisation script |
+| flow/ | OpenROAD flow configuration, SDC and flow script for sawdem_cal |
 | benches/ | ngspice decks, one per bench, and the coil model |
 | scripts/ | Tcl measurement library and the post scripts of the benches |
 | signoff/ | locked limits copy, the whole-circuit and core configurations, pending list |
-| tests/ | tcltest tests of the measurement library, logic testbench, planted faults |
-| doc/ | design review, design notes, crossing and mismatch records, plots |
+| tests/ | tcltest tests of the measurement library, logic testbench and reset bench, planted faults |
+| doc/ | datasheet, design review, design notes, crossing, mismatch and sweep records, plots |
 
 ## Ports
 
