@@ -304,3 +304,16 @@ Noise at a free hp read low
    closes a negative feedback loop. The noise deck takes the comparator's
    own noise with hp held, and pulls a free hp about 11 mV below the trip
    point (20 nA into the high-pass resistor) for the path ahead of it.
+
+Shorter runs at the default reltol
+   To keep CI under 30 minutes, the edge, whole-circuit and forced-trim
+   decks run at ngspice's default reltol (1e-3) and stop just after their
+   last step or chip, the offset deck's ramps span 25 mV and its bench
+   clock runs only through the search, and the hyst deck's step limit is
+   200 ns. Each change was run against the old deck at the corners where
+   its figures are tightest: edge delays moved 0.5 ns at most, hysteresis
+   and offsets 0.003 mV at most, and chip errors and calibration times not
+   at all. At 40 MHz hp_edge_mv fell 0.26 mV at 1 V and 0.43 mV at 5 V,
+   which no row judges, and the supply current rose 0.3%. The edge deck's
+   steps were not moved earlier, because 1 us earlier raised the ss_hot
+   fall delay from 551 to 589 ns.
