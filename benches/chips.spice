@@ -31,7 +31,9 @@ foreach level $chips
   let boundary = boundary + chip
 end
 alter @vamp[pwl] = points
-let finish = boundary + 1u
+
+* Stop just after the last chip
+let finish = boundary + 100n
 
 * Hand the chips to the post script
 echo $chips > chips.txt

@@ -39,10 +39,7 @@ cdata data 0 20f
 
 .control
 set num_threads=1
-
-* Stop just after the last chip
-let stop = boundary + 100n
-tran 1n $&stop 0 1n
+tran 1n $&finish 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -129,9 +129,7 @@ if $valid = 1
   echo forced_code $&forced >> trim.txt
   destroy all
   save v(data) v(xdut.hp) v(xdut.vref) v(mark)
-  * Stop just after the last chip
-  let stop = boundary + 100n
-  tran 1n $&stop 0 1n
+  tran 1n $&finish 0 1n
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
