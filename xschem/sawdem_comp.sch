@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Comparator with switched hysteresis} 0 -260 0 0 0.5 0.5 {}
-C {devices/ipin.sym} 0 -140 0 0 {name=p1 lab=hp}
-C {devices/ipin.sym} 140 -140 0 0 {name=p2 lab=vref}
+C {devices/ipin.sym} 0 -140 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 140 -140 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} 280 -140 0 0 {name=p3 lab=hold}
 C {devices/ipin.sym} 420 -140 0 0 {name=p4 lab=hyst_en}
 C {devices/iopin.sym} 560 -140 0 0 {name=p5 lab=tp}
@@ -37,41 +37,6 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l13 sig_type=std_logic lab=hyst_b}
 C {devices/lab_pin.sym} 880 140 0 0 {name=l14 sig_type=std_logic lab=hyst_en}
 C {devices/lab_pin.sym} 920 110 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 140 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {input switches} -60 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l17 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l18 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l19 sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {hp to the pair} -50 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l21 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l22 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 320 370 0 0 {name=l23 sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 320 400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {lvt: conducts at 0.81 V} 250 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l25 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l26 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l27 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {hold: gate to vref} 550 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=M8 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l29 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l30 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 920 370 0 0 {name=l31 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l33 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l35 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {always on, mirrors the hp path} 1150 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 430 0 0 {name=l37 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 370 0 0 {name=l39 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1520 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {input pair and tail} -60 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=M11 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l41 sig_type=std_logic lab=tp}
@@ -123,13 +88,13 @@ C {devices/lab_pin.sym} 280 920 0 0 {name=l74 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 320 890 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 920 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {hysteresis loads} -60 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1180 0 0 {name=M20 L=4 W=6.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1180 0 0 {name=M20 L=4 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l77 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -20 1180 0 0 {name=l78 sig_type=std_logic lab=hyst_p}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1180 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {1.22 x diode: 8.4 to 11.8 mV static} -50 1225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1180 0 0 {name=M21 L=4 W=6.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.33 x diode: 9 mV static at fs, 85 C} -50 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1180 0 0 {name=M21 L=4 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1210 0 0 {name=l81 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 280 1180 0 0 {name=l82 sig_type=std_logic lab=hyst_n}
 C {devices/lab_pin.sym} 320 1150 0 0 {name=l83 sig_type=std_logic lab=vdd}

@@ -4,45 +4,97 @@ K {}
 V {}
 S {}
 E {}
-T {Envelope high-pass} 0 -200 0 0 0.5 0.5 {}
+T {Active envelope high-pass} 0 -200 0 0 0.5 0.5 {}
 C {devices/ipin.sym} 0 -100 0 0 {name=p1 lab=env}
 C {devices/opin.sym} 120 -100 0 0 {name=p2 lab=hp}
-C {devices/ipin.sym} 240 -100 0 0 {name=p3 lab=vref}
-C {devices/ipin.sym} 360 -100 0 0 {name=p4 lab=hold}
-C {devices/iopin.sym} 480 -100 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} 600 -100 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 70 0 0 {name=l0top sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 0 130 0 0 {name=l0bot sig_type=std_logic lab=env}
-T {two units: hp loses less to the comparator input} -40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 100 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 70 0 0 {name=l1top sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} -200 130 0 0 {name=l1bot sig_type=std_logic lab=env}
-T {bottom plates on the driven side} -240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 100 0 0 {name=R1 W=0.35 L=550 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 320 70 0 0 {name=l1p sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l1m sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 300 100 0 0 {name=l1b sig_type=std_logic lab=vss}
-T {0.55 M with 3.6 pF for 2 us} 280 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 70 0 0 {name=l2d sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 620 100 0 0 {name=l2g sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 660 130 0 0 {name=l2s sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 660 100 0 0 {name=l2b sig_type=std_logic lab=vss}
-T {hold switch: lvt to conduct at mid-rail at ss, -40 C} 600 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 100 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 130 0 0 {name=l3d sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 940 100 0 0 {name=l3g sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 980 70 0 0 {name=l3s sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l3b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 100 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 70 0 0 {name=l4d sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 1260 100 0 0 {name=l4g sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1300 130 0 0 {name=l4s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 100 0 0 {name=l4b sig_type=std_logic lab=vss}
-T {complement} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l5d sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} -20 340 0 0 {name=l5g sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 20 310 0 0 {name=l5s sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 340 0 0 {name=l5b sig_type=std_logic lab=vdd}
+C {devices/iopin.sym} 240 -100 0 0 {name=p3 lab=sum}
+C {devices/ipin.sym} 360 -100 0 0 {name=p4 lab=vref}
+C {devices/ipin.sym} 480 -100 0 0 {name=p5 lab=hold}
+C {devices/ipin.sym} 600 -100 0 0 {name=p6 lab=ibias}
+C {devices/iopin.sym} 720 -100 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 840 -100 0 0 {name=p8 lab=vss}
+T {input and feedback capacitors} -60 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l1 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 0 130 0 0 {name=l2 sig_type=std_logic lab=env}
+T {Cin: four units, bottom plates on env} -40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 100 0 0 {name=C2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l3 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l4 sig_type=std_logic lab=env}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 100 0 0 {name=C3 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 70 0 0 {name=l5 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 640 130 0 0 {name=l6 sig_type=std_logic lab=env}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 100 0 0 {name=C4 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 70 0 0 {name=l7 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 960 130 0 0 {name=l8 sig_type=std_logic lab=env}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 100 0 0 {name=C5 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 70 0 0 {name=l9 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1280 130 0 0 {name=l10 sig_type=std_logic lab=hp}
+T {Cf: one unit, gain -4 by unit ratio} 1240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R1 W=0.35 L=2800 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 70 0 0 {name=l11 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1600 130 0 0 {name=l12 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l13 sig_type=std_logic lab=vss}
+T {Rf: 2.8 M with Cf for 2.5 us} 1560 150 0 0 0.2 0.2 {}
+T {reset switch} -60 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 340 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 310 0 0 {name=l14 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} -20 340 0 0 {name=l15 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l16 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 20 340 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {lvt: conducts at mid-rail at ss, -40 C} -50 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 340 0 0 {name=M2 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 370 0 0 {name=l18 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 300 340 0 0 {name=l19 sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 340 310 0 0 {name=l20 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 340 340 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 310 0 0 {name=l22 sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 620 340 0 0 {name=l23 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 660 370 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 340 0 0 {name=l25 sig_type=std_logic lab=vss}
+T {complement} 590 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 340 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 370 0 0 {name=l26 sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 940 340 0 0 {name=l27 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 980 310 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 340 0 0 {name=l29 sig_type=std_logic lab=vdd}
+T {amplifier} -60 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 580 0 0 {name=M5 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l30 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 580 0 0 {name=l31 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 580 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {1.5 x the 10 uA bias diode} -50 625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 580 0 0 {name=M6 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 550 0 0 {name=l34 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 300 580 0 0 {name=l35 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 340 610 0 0 {name=l36 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 340 580 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {lvt pair for a 0.81 V input, 32 um2 a side: 1 mV sigma} 270 625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 580 0 0 {name=M7 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 550 0 0 {name=l38 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 620 580 0 0 {name=l39 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 660 610 0 0 {name=l40 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 660 580 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 580 0 0 {name=M8 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 550 0 0 {name=l42 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 940 580 0 0 {name=l43 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 980 610 0 0 {name=l44 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 980 580 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 580 0 0 {name=M9 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 550 0 0 {name=l46 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1260 580 0 0 {name=l47 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1300 610 0 0 {name=l48 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1300 580 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 820 0 0 {name=M10 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l50 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} -20 820 0 0 {name=l51 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 20 790 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 820 0 0 {name=l53 sig_type=std_logic lab=vdd}
+T {long L: low gm, low offset} -50 865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 820 0 0 {name=M11 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 850 0 0 {name=l54 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 300 820 0 0 {name=l55 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 340 790 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 820 0 0 {name=l57 sig_type=std_logic lab=vdd}

@@ -28,11 +28,11 @@ T {hold} 600 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 100 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 70 0 0 {name=l3top sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 960 130 0 0 {name=l3bot sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 100 0 0 {name=R1 W=1 L=194 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 100 0 0 {name=R1 W=1 L=162 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 70 0 0 {name=l4p sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1280 130 0 0 {name=l4m sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l4b sig_type=std_logic lab=vss}
-T {bleed: 0.5 us with all three nodes} 1240 150 0 0 0.2 0.2 {}
+T {bleed: 0.5 us on hold, mid and the high-pass input} 1240 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 340 0 0 {name=R2 W=1 L=85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l5p sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l5m sig_type=std_logic lab=mid}
@@ -41,11 +41,8 @@ T {low-pass: 30 k} -40 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 340 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 310 0 0 {name=l6top sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l6bot sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 640 340 0 0 {name=R3 W=1 L=113 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 340 0 0 {name=R3 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 310 0 0 {name=l7p sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 640 370 0 0 {name=l7m sig_type=std_logic lab=env}
 C {devices/lab_pin.sym} 620 340 0 0 {name=l7b sig_type=std_logic lab=vss}
-T {low-pass: 40 k, small against the 1.1 M high-pass load} 600 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 340 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 310 0 0 {name=l8top sig_type=std_logic lab=env}
-C {devices/lab_pin.sym} 960 370 0 0 {name=l8bot sig_type=std_logic lab=vss}
+T {low-pass: 21 k into the high-pass input, 75 ns} 600 390 0 0 0.2 0.2 {}
