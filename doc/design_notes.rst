@@ -220,6 +220,20 @@ Switch wiring on the gate
    Tcl's ``expr {$width / 2}`` with an integer width of 1 gives 0, which put
    the high-pass switch wiring onto its gate. Every halving divides by 2.0.
 
+Metal3 near the high-pass units
+   Magic counts any metal3 within 1.34 um of a MIM unit that is not that
+   unit's own bottom plate as unrelated (capm.11). The bar that joins the
+   input units' bottom plates first ran 0.6 um below the feedback unit, and
+   the row started 0.94 um from the peak detector's upper plate. The bar
+   now runs 1.4 um below the row, and the row starts 1.54 um from that
+   plate.
+
+High-pass columns on sum and hp
+   A trial with 24 um units and a wider pair put the ibias and vdd columns
+   on those of sum and hp, which LVS reported as shorts, and the
+   resistor's last via inside a unit. The other columns now step around
+   those two, and that via sits above the row.
+
 Logic and benches
 -----------------
 

@@ -101,9 +101,9 @@ proc sawdem_core::chain_end {x y width length count segment end} {
 proc sawdem_core::draw_peak {} {
     set follower_w 10
     set follower_l 1
-    set bleed {1 24.25 8}
+    set bleed {1 20.25 8}
     set first_rc {1 21.25 4}
-    set second_rc {1 22.6 5}
+    set second_rc {1 20 3}
 
     load sawdem_peak
     set yc 9.6
@@ -151,14 +151,15 @@ proc sawdem_core::draw_peak {} {
     rect mcon -0.115 1.0 0.055 [expr {2 * $yc - 1.0}]
     via via1 -0.03 [expr {$yc + 2.7}] 0.26 3.4
 
-    # Capacitors: hold twice below, mid and env above, plates on one vss sheet
-    set caps {hold 15.93 36.2 hold 49.63 36.2 mid 15.93 68.4 env 49.63 68.4}
+    # Capacitors: hold twice below, mid above, plates on one vss sheet
+    set caps {hold 15.93 36.2 hold 49.63 36.2 mid 15.93 68.4}
     set index 1
     foreach {net x y} $caps {
         device cap$index cap_mim_m3_1 $x $y w 30 l 30 bconnect 0
         incr index
     }
-    rect m3 0 21.0 65.56 83.6
+    rect m3 0 21.0 65.56 51.4
+    rect m3 0 51.4 31.86 83.6
 
     # Resistors under the lower capacitors
     lassign $first_rc rc1_w rc1_l rc1_n
@@ -169,9 +170,7 @@ proc sawdem_core::draw_peak {} {
         lassign $values width length count
         device $name res_high_po_0p69 $x 36.2 w $width wmax $width l $length nx $count
         chain $x 36.2 $width $length $count
-        set end [lindex [chain_end $x 36.2 $width $length $count 0 bottom] 0]
         set ring_x [expr {$x + ($count * $width + ($count - 1) * 0.48) / 2.0 + 0.565}]
-        set ring_y [expr {36.2 - $length / 2.0 + 0.08 - 2.725}]
         via mcon $ring_x 26.6
     }
 
@@ -217,159 +216,176 @@ proc sawdem_core::draw_peak {} {
     via via3 -2.2 67.6 0.4 0.4
     rect m4 -2.7 66.0 3.0 69.0
 
-    # Envelope: second section to the upper right plate and the port
+    # Envelope: second section out to the right edge
     lassign [chain_end 13.5 36.2 $rc2_w $rc2_l $rc2_n [expr {$rc2_n - 1}] top] x y
     via via1 $x $y 0.3 1.2
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.4}] 67.8 [expr {$y + 0.4}]
     via via2 67.4 $y 0.4 0.4
-    rect m3 67.0 38.0 67.8 86.2
-    rect m3 52.0 85.0 67.8 86.2
-    via via3 55.0 85.6 1.2 0.6
-    rect m4 53.0 80.0 57.0 86.3
 
     # Ports
     pin a1 m2 0 [expr {$yc + 5.9}] 1.0 [expr {$yc + 6.5}]
     pin a2 m2 0 [expr {$yc - 6.5}] 1.0 [expr {$yc - 5.9}]
-    pin env m3 67.0 38.0 67.8 40.0
+    pin env m3 67.0 [expr {$y - 0.4}] 67.8 [expr {$y + 0.4}]
     pin vdd m2 -1.5 [expr {$yc + 0.9}] -0.5 [expr {$yc + 4.5}]
-    pin vss m3 30.0 82.0 36.0 83.6
+    pin vss m3 24.0 82.0 30.0 83.6
 }
 
-# One hold switch or inverter device, its terminals dropped to the track rows
-proc sawdem_core::place_switch {name kind x y width length nets} {
-    variable tracks
-    device $name $kind $x $y w $width l $length nf 1 guard 1 topc 0 botc 1
-    set well [expr {[string match p* $kind] ? 0.655 : 0.63}]
-    set half [expr {$width / 2.0 + $well}]
-    set strip [expr {$length / 2.0 + 0.145}]
-    set side [expr {$length / 2.0 + 0.715}]
-    lassign $nets left right gate body
-
-    # Source and drain up over the ring, then out to the sides
-    foreach net [list $left $right] sign {-1 1} {
-        set column [expr {$x + $sign * ($side + 0.45)}]
-        set inner [expr {$x + $sign * $strip}]
-        rect m1 [expr {$inner - 0.115}] [expr {$y + $half - 0.7}] [expr {$inner + 0.115}] [expr {$y + $half + 0.85}]
-        rect m1 [expr {min($inner, $column) - 0.115}] [expr {$y + $half + 0.45}] \
-            [expr {max($inner, $column) + 0.115}] [expr {$y + $half + 0.85}]
-        via via1 $column [expr {$y + $half + 0.65}]
-        drop $column [expr {$y + $half + 0.65}] $net
-    }
-
-    # Gate from its bottom contact
-    rect m1 [expr {$x - 0.145}] [expr {$y - $half - 0.85}] [expr {$x + 0.145}] [expr {$y - $half + 0.5}]
-    via via1 $x [expr {$y - $half - 0.65}]
-    drop $x [expr {$y - $half - 0.65}] $gate
-
-    # Body from the ring's right side
-    set column [expr {$x + $side + 1.15}]
-    via mcon [expr {$x + $side}] $y
-    rect m1 [expr {$x + $side - 0.165}] [expr {$y - 0.165}] $column [expr {$y + 0.165}]
-    via via1 $column $y
-    drop $column $y $body
-}
-
-# Second metal from a via down to its net's track row
-proc sawdem_core::drop {x y net} {
-    variable tracks
-    set row [dict get $tracks $net]
-    rect m2 [expr {$x - 0.15}] [expr {$row - 0.2}] [expr {$x + 0.15}] $y
-    via via2 $x $row
-}
-
-# High-pass: two capacitors over the resistor, hold switch and inverter below
+# High-pass: five equal capacitor units in a row over the feedback resistor,
+# the amplifier and reset switch in one tier below
 proc sawdem_core::draw_hpf {} {
-    variable tracks
-    set resistor {0.35 27.5 20}
+    set unit 21
+    set feedback {0.35 22.4 125}
+    set pair {8 2}
+    set load {8 4}
+    set tail {6 2}
     set switch_n {1 0.15}
     set switch_p {1 0.35}
     set inverter_n {0.42 0.15}
     set inverter_p {0.84 0.15}
 
     load sawdem_hpf
-    set row -4.0
-    set tracks {}
-    foreach net {hp vref hold hold_b vdd vss} {
-        dict set tracks $net [expr {$row - 2.6 - [dict size $tracks]}]
+
+    # List the tier: tail, pair ABBA between dummies, reset switch, then loads between dummies
+    set rown [list [list n {*}$tail vss ibias tail] {gap 1.3} [list dummy nl {*}$pair] \
+        [list nl {*}$pair mirror vref tail] [list nl {*}$pair tail sum hp] \
+        [list nl {*}$pair hp sum tail] [list nl {*}$pair tail vref mirror] \
+        [list dummy nl {*}$pair] {gap 1.3} \
+        [list n {*}$inverter_n vss hold hold_b] [list nl {*}$switch_n sum hold hp]]
+    set rowp [list [list pl {*}$switch_p sum hold_b hp] [list p {*}$inverter_p hold_b hold vdd] \
+        {gap 1.3} [list dummy pl {*}$load] [list pl {*}$load mirror mirror vdd] \
+        [list pl {*}$load vdd mirror hp] [list dummy pl {*}$load]]
+
+    # Draw the tier with the comparator's row procedures, right of the peak detector's plates
+    set n1 37.5
+    set n2 [expr {$n1 + [::sawdem_compdac::span $rown] + 3.0}]
+    set p1 [expr {$n2 + 1.5}]
+    set p2 [expr {$p1 + [::sawdem_compdac::span $rowp] + 3.0}]
+    set ::sawdem_compdac::tracky {}
+    set ::sawdem_compdac::use {}
+    set top [::sawdem_compdac::tier ota 0 {vss tail mirror hp sum vdd hold_b} \
+        {hold_b hold ibias vref sum mirror} [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
+    ring [expr {$n1 - 1.0}] -1.0 [expr {$p2 + 1.0}] [expr {$top + 1.0}] psub
+
+    # Place the units above the resistor's ring: four inputs with the feedback unit in the middle
+    lassign $feedback width_r length count
+    set plate [expr {$unit + 1.86}]
+    set half [expr {($unit + 0.4) / 2.0}]
+    set pitch [expr {$plate + 2.0}]
+    set width [expr {5 * $pitch - 2.0}]
+    set row [expr {$top + max(16.5, $length / 2.0 + 5.3)}]
+    set centres {}
+    foreach name {input1 input2 feedback input3 input4} {
+        set x [expr {$plate / 2.0 + [llength $centres] * $pitch}]
+        device $name cap_mim_m3_1 $x $row w $unit l $unit bconnect 0
+        lappend centres $x
     }
 
-    # Place the capacitors on one env sheet, the resistor's hp end under their gap
-    lassign $resistor width length count
-    set span [expr {$count * $width + ($count - 1) * 0.48}]
-    set resistor_x [expr {34.85 + ($span - $width) / 2.0}]
-    device resistor res_high_po_0p35 $resistor_x 17.5 w $width l $length nx $count
-    chain $resistor_x 17.5 $width $length $count
-    device cap1 cap_mim_m3_1 18 17.5 w 30 l 30 bconnect 0
-    device cap2 cap_mim_m3_1 51.7 17.5 w 30 l 30 bconnect 0
-    rect m3 2.07 2.3 67.63 32.7
-    ring -1.0 -12.6 69.7 35.0 psub
-    set ring_x [expr {$resistor_x + $span / 2.0 + 0.565}]
-    via mcon $ring_x 4.1
-    rect m1 $ring_x 3.95 69.7 4.25
-
-    # Join the top plates below the first unit's bottom-plate strip
-    # That strip carries env on fourth metal along the unit's right edge. The hp
-    # bar passes below its end instead of crossing the gap.
-    rect m4 30.5 -0.4 39.2 1.0
-    rect m4 30.5 -0.4 31.8 4.0
-    rect m4 37.9 -0.4 39.2 4.0
-    rect m3 34.4 -0.4 36.4 0.8
-    via via3 35.8 0.2
-    via via2 34.85 0.2
-
-    # Drop the resistor ends to the hp and vref rows
-    lassign [chain_end $resistor_x 17.5 $width $length $count 0 bottom] hp_x y
-    via via1 $hp_x $y 0.26 1.2
-    drop $hp_x $y hp
-    lassign [chain_end $resistor_x 17.5 $width $length $count [expr {$count - 1}] bottom] vref_x y
-    via via1 $vref_x $y 0.26 1.2
-    drop $vref_x $y vref
-
-    # Switch pair and inverter
-    lassign $switch_n width length
-    place_switch switch_n nfet_01v8_lvt 8.0 $row $width $length {hp vref hold vss}
-    lassign $switch_p width length
-    place_switch switch_p pfet_01v8_lvt 14.0 $row $width $length {hp vref hold_b vdd}
-    lassign $inverter_p width length
-    place_switch inverter_p pfet_01v8 20.0 $row $width $length {hold_b vdd hold vdd}
-    lassign $inverter_n width length
-    place_switch inverter_n nfet_01v8 26.0 $row $width $length {hold_b vss hold vss}
-
-    # Track rows, the shared ones run out to the left
-    set ends [dict create hp [expr {$hp_x + 0.25}] vref [expr {$vref_x + 0.25}]]
-    set index 0
-    foreach {net y} $tracks {
-        set left [expr {$net eq "hold_b" ? 12.0 : -7.0 + $index}]
-        set right [expr {[dict exists $ends $net] ? [dict get $ends $net] : 28.5}]
-        rect m3 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
-        incr index
+    # Join the input bottom plates on a bar below the row
+    # The bar must stay 1.34 um from the feedback unit's top plate (capm.11).
+    set bar [expr {$row - $half - 1.2}]
+    rect m3 0 [expr {$bar - 0.7}] $width $bar
+    foreach k {0 1 3 4} {
+        set x [lindex $centres $k]
+        rect m3 [expr {$x - $plate / 2.0}] $bar [expr {$x + $plate / 2.0}] $row
     }
-    via via1 -1.0 [dict get $tracks vss]
-    via via2 -1.0 [dict get $tracks vss]
+
+    # Join the top plates on a bar above the row
+    set upper [expr {$row + $half + 0.35}]
+    rect m4 0 $upper $width [expr {$upper + 1.5}]
+    foreach x $centres {
+        rect m4 [expr {$x - 1.0}] [expr {$row + $half - 1.0}] [expr {$x + 1.0}] $upper
+    }
+
+    # Bring sum down beside the feedback unit and hp down its bottom-plate strip
+    set low [expr {$bar - 1.9}]
+    set sum_x [expr {[lindex $centres 1] + $plate / 2.0 + 1.2}]
+    rect m4 [expr {$sum_x - 0.3}] $low [expr {$sum_x + 0.3}] $upper
+    via via3 $sum_x $low
+    set hp_x [expr {[lindex $centres 2] + $plate / 2.0 - 0.26}]
+    rect m4 [expr {$hp_x - 0.24}] $low [expr {$hp_x + 0.24}] $row
+    via via3 $hp_x $low
+    via via2 $hp_x $low
+
+    # Fold the feedback resistor under the row: first segment to hp, last to the top plates
+    # The count of segments must stay odd, so the last one ends at the top. Its vias up to
+    # the top plates' bar stay 1.34 um from the units (capm.11).
+    set middle [expr {$width / 2.0}]
+    device resistor res_high_po_0p35 $middle $row w $width_r l $length nx $count
+    chain $middle $row $width_r $length $count
+    lassign [chain_end $middle $row $width_r $length $count 0 bottom] x y
+    via via1 $x $y 0.26 1.2
+    rect m2 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] $y
+    rect m2 [expr {$x - 0.25}] [expr {$low - 0.25}] $hp_x [expr {$low + 0.25}]
+    lassign [chain_end $middle $row $width_r $length $count [expr {$count - 1}] top] x y
+    set y2 [expr {$row + $unit / 2.0 + 1.7}]
+    via via1 $x $y 0.26 1.2
+    rect m2 [expr {$x - 0.25}] [expr {min($y, $y2)}] [expr {$x + 0.25}] [expr {max($y, $y2)}]
+    stack $x $y2 2 4
+
+    # Tie the resistor's ring to the tier's
+    set ring_y [expr {$row - $length / 2.0 + 0.08 - 2.725}]
+    via mcon [expr {$n1 + 1.0}] $ring_y
+    rect m1 [expr {$n1 + 0.85}] [expr {$top + 1.0}] [expr {$n1 + 1.15}] $ring_y
+
+    # Join each net's tracks on a column: sum and hp run up to the row, the ports down out
+    # The ports other than hp leave right of the comparator's pads, which rise to the
+    # channel rows below them. Every column keeps 1 um from those of sum and hp.
+    set columns [dict create sum [list $sum_x] hp [list $hp_x]]
+    set exits {}
+    set x [expr {$n1 + 0.5}]
+    foreach net {hp vref ibias vss vdd mirror hold_b hold} {
+        set x [expr {$net eq "vref" ? $n1 + 15.0 : $x + 2.0}]
+        while {abs($x - $sum_x) < 1.0 || abs($x - $hp_x) < 1.0} {
+            set x [expr {$x + 1.0}]
+        }
+        dict lappend columns $net $x
+        if {$net ni {mirror hold_b}} {
+            dict set exits $net $x
+        }
+    }
+    set reach [::sawdem_compdac::tracks $columns]
+    dict for {net xs} $columns {
+        set ys [lsort -real [dict get $reach $net]]
+        foreach x $xs {
+            set y1 [expr {[lindex $ys 0] - 0.2}]
+            set y2 [expr {[lindex $ys end] + 0.2}]
+            if {[dict exists $exits $net] && $x == [dict get $exits $net]} {
+                set y1 -2.0
+            } elseif {$net in {sum hp}} {
+                set y2 $low
+            }
+            rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+        }
+    }
+    via via1 [dict get $exits vss] -1.0
+    via via2 [dict get $exits vss] -1.0
 
     # Ports
-    foreach {net y} $tracks {
-        if {$net eq "hold_b"} continue
-        set left [expr {-7.0 + [lsearch [dict keys $tracks] $net]}]
-        pin $net m3 $left [expr {$y - 0.25}] [expr {$left + 0.5}] [expr {$y + 0.25}]
+    dict for {net x} $exits {
+        pin $net m3 [expr {$x - 0.25}] -2.0 [expr {$x + 0.25}] -1.5
     }
-    pin env m3 2.07 28.0 3.0 30.0
+    pin sum m3 [expr {$sum_x - 0.25}] [expr {$low - 0.25}] [expr {$sum_x + 0.25}] $low
+    pin env m3 0 [expr {$bar - 0.7}] 1.0 $bar
+    select top cell
+    set height [expr {[lindex [box values] 3] * 0.005}]
+    return [dict create row $row width $width height $height env [expr {$bar - 0.35}] \
+        exits $exits sum [list $sum_x $low]]
 }
 
 # Comparator and trim DAC
 
 namespace eval sawdem_compdac {
     # load widths (um), each pair side by side as one finger each, dummies at the row ends
-    variable load_w {18 5.4 19 5.4 20 6.6 21 6.6 28 4.6 29 4.6 36 2 37 2}
+    variable load_w {18 5.4 19 5.4 20 7.2 21 7.2 28 4.6 29 4.6 36 2 37 2}
     variable load_l 4
 
     # pad centres (um, lower-left corner of the cell at 0 0)
     variable pins {
-        vss {1.0 97.175} vdd {3.6 97.175}
-        ibias {41.62 97.175} trim0 {44.62 97.175} trim1 {47.62 97.175}
-        trim2 {50.62 97.175} trim3 {53.62 97.175} trim4 {56.62 97.175}
-        vref {67.62 97.175} hp {70.62 97.175} hold {73.62 97.175}
-        hyst_en {76.62 97.175} data {79.62 97.175}
+        vss {1.0 94.675} vdd {3.6 94.675}
+        ibias {41.62 94.675} trim0 {44.62 94.675} trim1 {47.62 94.675}
+        trim2 {50.62 94.675} trim3 {53.62 94.675} trim4 {56.62 94.675}
+        inp {67.62 94.675} inn {70.62 94.675} hold {73.62 94.675}
+        hyst_en {76.62 94.675} data {79.62 94.675}
     }
 
     variable cell sawdem_compdac
@@ -432,7 +448,6 @@ proc sawdem_compdac::strip {kind x1 y1 x2 y2} {
 # Make one kit cell for each size, and measure its channel and gate contact once
 proc sawdem_compdac::device {model w l {both 0}} {
     variable devs
-    variable cell
     variable scale
     variable count
     set key [list $model $w $l $both]
@@ -442,6 +457,7 @@ proc sawdem_compdac::device {model w l {both 0}} {
 
     # generate away from the layout, then keep only the definition
     set name [dict get {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt} $model]
+    set cell [cellname list self]
     set before [cellname list children $cell]
     box values 0 -400um 0 -400um
     incr count
@@ -759,8 +775,7 @@ proc sawdem_compdac::draw {} {
     }
     lappend rown {n 0.42 0.5 sink_fixed vdd tn} {gap 1.3} \
         {n 0.42 0.15 tn hyst_en hyst_p} {n 0.42 0.15 tp hyst_en hyst_n} \
-        {n 0.42 0.15 tn hold gain_p} {n 0.42 0.15 tp hold gain_n} {gap 1.3} \
-        {n 1 0.15 hp hold_b inp} {n 1 0.15 vref hold inp} {n 1 0.15 vref vdd inn}
+        {n 0.42 0.15 tn hold gain_p} {n 0.42 0.15 tp hold gain_n}
 
     # group the p-channel lvt devices on the right
     set rowp {}
@@ -772,8 +787,7 @@ proc sawdem_compdac::draw {} {
         {p 0.42 0.15 vdd hyst_en hyst_p} {p 0.42 0.15 vdd hyst_en hyst_n} \
         {p 0.42 0.15 vdd hold gain_p} {p 0.42 0.15 vdd hold gain_n} {gap 1.3} \
         {pl 0.42 0.35 tn hyst_b hyst_p} {pl 0.42 0.35 tp hyst_b hyst_n} \
-        {pl 0.42 0.35 tn hold_b gain_p} {pl 0.42 0.35 tp hold_b gain_n} \
-        {pl 1 0.35 hp hold inp} {pl 1 0.35 vref hold_b inp} {pl 1 0.35 vref vss inn}
+        {pl 0.42 0.35 tn hold_b gain_p} {pl 0.42 0.35 tp hold_b gain_n}
 
     set p2 [expr {$width - 2.6}]
     set p1 [expr {$p2 - [span $rowp] - 3.0}]
@@ -781,8 +795,8 @@ proc sawdem_compdac::draw {} {
     set n1 [expr {$n2 - [span $rown] - 3.0}]
     set y [tier logic $y \
         {vss bit4_b bit3_b bit2_b bit1_b bit0_b hold_b hyst_b stage3 data sink4 sink3 sink2
-         sink1 sink0 sink_fixed gain_p hyst_p tp vdd tn hyst_n gain_n hp vref inp inn} \
-        {trim4 trim3 trim2 trim1 trim0 bit4_b bit3_b bit2_b bit1_b bit0_b vdd vss hold hyst_en
+         sink1 sink0 sink_fixed gain_p hyst_p tp vdd tn hyst_n gain_n} \
+        {trim4 trim3 trim2 trim1 trim0 bit4_b bit3_b bit2_b bit1_b bit0_b vdd hold hyst_en
          hold_b hyst_b stage2 stage3} \
         [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
     set wellx $p1
@@ -824,7 +838,7 @@ proc sawdem_compdac::draw {} {
     dict for {net x} $sinkx {
         dict set columns $net [list $x]
     }
-    foreach {offset net} {-3.5 tp 3.5 tn 4.5 inp 6.5 inn 7.5 hyst_p 9.5 hyst_n 10.5 gain_p
+    foreach {offset net} {-3.5 tp 3.5 tn 7.5 hyst_p 9.5 hyst_n 10.5 gain_p
                           12.5 gain_n 13.5 hold_b 15.5 hyst_b 16.5 stage3 18.5 stage2 19.5 mirror
                           -4.5 bit4_b -6.5 bit3_b -7.5 bit2_b -9.5 bit1_b -10.5 bit0_b} {
         dict set columns $net [list [expr {$xc + $offset}]]
@@ -863,7 +877,7 @@ proc sawdem_compdac::draw {} {
     }
 
     # draw pads on the top edge and make the first of each a port
-    set ports {hp vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd vss}
+    set ports {inp inn hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd vss}
     set yv [expr {$top - 1.0}]
     set pads [concat $pins [list vss [list [expr {$width - 1.0}] $yv] vdd [list [expr {$width - 3.6}] $yv]]]
     set pins {}
@@ -884,7 +898,7 @@ proc sawdem_compdac::draw {} {
 
 # Top cell: comparator and DAC below a channel, peak detector and high-pass above
 proc sawdem_core::draw_core {} {
-    set signals {vss vdd hp vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias}
+    set signals {vss vdd vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias}
 
     # Comparator and DAC
     ::sawdem_compdac::draw
@@ -894,7 +908,7 @@ proc sawdem_core::draw_core {} {
     set compdac_width [expr {[lindex $bounds 2] * 0.005}]
     set compdac_height [expr {[lindex $bounds 3] * 0.005}]
     draw_peak
-    draw_hpf
+    set hpf [draw_hpf]
 
     load sawdem_core
     box 0 0 0 0
@@ -905,12 +919,14 @@ proc sawdem_core::draw_core {} {
     foreach net $signals {
         dict set rows $net [expr {$compdac_height + 2.0 + 1.2 * [dict size $rows]}]
     }
+
+    # High-pass row level with the peak detector's upper unit, 1.34 um from its plate
     set peak_x 4.0
     set peak_y [expr {[dict get $rows ibias] + 3.5}]
-    set hpf_x [expr {$peak_x + 79.0}]
-    set hpf_y [expr {$peak_y + 14.0}]
-    set right [expr {max($hpf_x + 70.7, $compdac_width)}]
-    set top [expr {$peak_y + 84.6}]
+    set hpf_x [expr {$peak_x + 33.2}]
+    set hpf_y [expr {$peak_y + 68.4 - [dict get $hpf row]}]
+    set right [expr {max($hpf_x + [dict get $hpf width], $compdac_width)}]
+    set top [expr {max($peak_y + 84.6, $hpf_y + [dict get $hpf height] + 1.0)}]
 
     box ${peak_x}um ${peak_y}um ${peak_x}um ${peak_y}um
     getcell sawdem_peak child 0 0
@@ -930,10 +946,30 @@ proc sawdem_core::draw_core {} {
         pin $net m3 $x1 [expr {$y2 - 2.0}] [expr {$x1 + 2.0}] $y2
     }
 
+    # Find where each row ends: its last pad or high-pass port
+    set inputs {inp vref inn hp}
+    set pads {}
+    dict for {net pad} $::sawdem_compdac::pins {
+        if {[dict exists $inputs $net]} {
+            set net [dict get $inputs $net]
+        }
+        dict set pads $net $pad
+    }
+    set drops {}
+    dict for {net x} [dict get $hpf exits] {
+        dict set drops $net [expr {$hpf_x + $x}]
+    }
+    set ends [dict create vss $right vdd $right]
+    foreach {net x} [concat [dict map {net pad} $pads {lindex $pad 0}] $drops] {
+        if {![dict exists $ends $net] || [dict get $ends $net] < $x + 0.5} {
+            dict set ends $net [expr {$x + 0.5}]
+        }
+    }
+
     # Channel rows, the signals labelled at the left edge
     foreach {net y} $rows {
         set start [expr {$net eq "vss" ? -4.0 : $net eq "vdd" ? -7.0 : -10.0}]
-        rect m2 $start [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+        rect m2 $start [expr {$y - 0.25}] [dict get $ends $net] [expr {$y + 0.25}]
         if {$net in {vss vdd}} {
             via via2 $start $y 0.4 0.3
         } else {
@@ -942,30 +978,37 @@ proc sawdem_core::draw_core {} {
     }
 
     # Comparator pads up to their rows
-    dict for {net pad} $::sawdem_compdac::pins {
+    dict for {net pad} $pads {
+        if {$net eq "hp"} continue
         lassign $pad x y
         rect m3 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {[dict get $rows $net] + 0.3}]
         via via2 $x [dict get $rows $net] 0.4 0.3
     }
 
-    # High-pass ports down and left to their rows, clear of the comparator's pads
-    set index 0
-    set step 0
-    foreach net {hp vref hold hold_b vdd vss} {
-        if {$net ne "hold_b"} {
-            set x [expr {$hpf_x - 7.0 + $index + 0.25}]
-            set y [expr {$hpf_y - 6.6 - $index}]
-            set level [expr {$peak_y + 1.6 - 0.9 * $step}]
-            set drop [expr {$peak_x + 56.25 + $step}]
-            set row [dict get $rows $net]
-            rect m3 [expr {$x - 0.25}] [expr {$level - 0.25}] [expr {$x + 0.25}] $y
-            rect m3 [expr {$drop - 0.25}] [expr {$level - 0.25}] [expr {$x + 0.25}] [expr {$level + 0.25}]
-            rect m3 [expr {$drop - 0.25}] [expr {$row - 0.3}] [expr {$drop + 0.25}] [expr {$level + 0.25}]
-            via via2 $drop $row 0.4 0.3
-            incr step
-        }
-        incr index
+    # High-pass ports straight down to their rows
+    dict for {net x} $drops {
+        if {$net eq "hp"} continue
+        set row [dict get $rows $net]
+        rect m3 [expr {$x - 0.25}] [expr {$row - 0.3}] [expr {$x + 0.25}] [expr {$hpf_y - 1.5}]
+        via via2 $x $row 0.4 0.3
     }
+
+    # Run hp across the channel to the comparator's inverting input, above the rows
+    # The crossing is kept short and right of the trim pads, so no trim row passes under it.
+    lassign [dict get $pads hp] pad_x pad_y
+    set hp_x [dict get $drops hp]
+    set level [expr {[dict get $rows ibias] + 1.6}]
+    rect m3 [expr {$pad_x - 0.25}] $pad_y [expr {$pad_x + 0.25}] [expr {$level + 0.25}]
+    rect m3 [expr {$pad_x - 0.25}] [expr {$level - 0.25}] [expr {$hp_x + 0.25}] \
+        [expr {$level + 0.25}]
+    rect m3 [expr {$hp_x - 0.25}] [expr {$level - 0.25}] [expr {$hp_x + 0.25}] [expr {$hpf_y - 1.5}]
+    pin hp m3 [expr {$pad_x - 0.25}] [expr {$level - 0.25}] [expr {$pad_x + 0.25}] \
+        [expr {$level + 0.25}]
+
+    # Summing node, labelled where the high-pass brings it down
+    lassign [dict get $hpf sum] x y
+    pin sum m3 [expr {$hpf_x + $x - 0.25}] [expr {$hpf_y + $y - 0.25}] \
+        [expr {$hpf_x + $x + 0.25}] [expr {$hpf_y + $y}]
 
     # Peak detector inputs, supply and plates
     set yc 9.6
@@ -975,10 +1018,12 @@ proc sawdem_core::draw_core {} {
     }
     rect m2 -7.5 [expr {$peak_y + $yc + 0.9}] $peak_x [expr {$peak_y + $yc + 4.5}]
     via via2 -7.0 [expr {$peak_y + $yc + 2.7}] 0.4 3.0
-    rect m3 [expr {$peak_x + 2.0}] [expr {$peak_y + 82.0}] [expr {$peak_x + 45.0}] [expr {$top + 5.0}]
+    rect m3 [expr {$peak_x + 2.0}] [expr {$peak_y + 82.0}] [expr {$peak_x + 30.0}] \
+        [expr {$top + 5.0}]
 
-    # Envelope from the peak detector to the high-pass plate
-    rect m3 [expr {$peak_x + 67.0}] [expr {$peak_y + 40.0}] [expr {$hpf_x + 3.0}] [expr {$peak_y + 44.0}]
+    # Envelope up from the peak detector's port to the input plates' bar
+    rect m3 [expr {$peak_x + 67.0}] [expr {$peak_y + 36.2}] [expr {$peak_x + 67.8}] \
+        [expr {$hpf_y + [dict get $hpf env] + 0.35}]
 }
 
 # Draw everything and write the layout into the current folder
