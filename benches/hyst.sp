@@ -1,6 +1,6 @@
 * sawdem comparator hysteresis, trim DAC at mid-code
 .param vdd=1.8
-.param span=20m rate=0.1 settle=5u
+.param span=30m rate=0.1 settle=5u rf=2.8Meg
 .param ramp={2*span/(rate*1e3)} slow={2*ramp}
 .param turn1={settle+ramp} end1={settle+2*ramp}
 .param turn2={end1+slow} stop={end1+2*slow}
@@ -13,9 +13,12 @@ rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
-* Two triangles about vref from a 10 kohm source, the second at half the rate
-vtriangle drive vref pwl(0 {-span} {settle} {-span} {turn1} {span} {end1} {-span} {turn2} {span} {stop} {-span})
-rdrive drive hp 10k
+* Two triangles of current into the summing node, the second at half the rate
+* hp is the high-pass OTA's output and cannot be driven, so Rf turns this
+* current into the ramp at hp, about vref less hp = current times rf. A
+* current source leaves sum unloaded.
+iramp 0 sum pwl(0 {-span/rf} {settle} {-span/rf} {turn1} {span/rf} {end1} {-span/rf}
++ {turn2} {span/rf} {stop} {-span/rf})
 
 * Control from kit cells: hysteresis on, hold low, code 16
 vhigh high 0 {vdd}
@@ -37,7 +40,7 @@ cwire out 0 5f
 cdata data 0 5f
 
 .save v(hp) v(vref) v(out)
-* Limit the step to 200 ns, 20 uV of the faster ramp
+* Limit the step to 200 ns, about 20 uV of the faster ramp
 .tran 20n {stop} 0 200n
 
 .control

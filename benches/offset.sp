@@ -1,21 +1,32 @@
 * sawdem comparator offset before and after the trim search
-.param vdd=1.8
-.param release=13u searched=21u nohyst=33.5u stop=43.5u
+.param vdd=1.8 rf=2.8Meg span=25m rate=10 lag=2.5u
+.param lead={rate*1e3*lag}
+.param fall1=4u top1=9u bottom1=14u rest1=16.5u
+.param release=17u searched=25u
+.param fall2=27.5u top2=32.5u nohyst=37.5u top3=42.5u stop=47.5u
 .param clock_start={release-1u}
 
 .include ../spice/sawdem.spice
 .include ../spice/sawdem_logic.spice
 
-* Supply and bias
-vsupply supply 0 pwl(0 0 1u {vdd})
+* Supply and bias, up before the first operating point so that hp starts at rest
+vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
-* Ramps of 10 mV/us at hp: before trim, after trim, then with hysteresis off
-vramp ramp 0 pwl(0 {vdd/2-25m} 2u {vdd/2-25m} 7u {vdd/2+25m} 12u {vdd/2-25m} {release} {vdd/2}
-+ {searched} {vdd/2} 23.5u {vdd/2-25m} 28.5u {vdd/2+25m} {nohyst} {vdd/2-25m} 38.5u {vdd/2+25m} {stop} {vdd/2-25m})
-rramp ramp hp 10k
+* Current into the summing node: rest, ramps before trim, rest, ramps after
+* trim, then with hysteresis off
+* Rf turns the current into ramps of 10 mV/us at hp, about vref less hp =
+* current times rf. Each ramp carries a lead of rate times lag, about Rf Cf,
+* so that hp follows the ramps without the high-pass lag. The current is zero
+* while hp's resting level is read, and a current source leaves sum unloaded.
+iramp 0 sum pwl(0 0 1.5u 0 1.5001u {-lead/rf} {fall1} {(-span-lead)/rf} {fall1+1n} {(-span+lead)/rf}
++ {top1} {(span+lead)/rf} {top1+1n} {(span-lead)/rf} {bottom1} {(-span-lead)/rf} {bottom1+1n} {(-span+lead)/rf}
++ {rest1} {lead/rf} {rest1+1n} 0 {searched+1u} 0 {searched+1.0001u} {-lead/rf}
++ {fall2} {(-span-lead)/rf} {fall2+1n} {(-span+lead)/rf} {top2} {(span+lead)/rf} {top2+1n} {(span-lead)/rf}
++ {nohyst} {(-span-lead)/rf} {nohyst+1n} {(-span+lead)/rf} {top3} {(span+lead)/rf} {top3+1n} {(span-lead)/rf}
++ {stop} {(-span-lead)/rf})
 
 * Bench clock in place of the carrier, running only from shortly before
 * release to the end of the search
@@ -39,7 +50,7 @@ xlogic clock rst_n comp_logic trim4_logic trim3_logic trim2_logic trim1_logic tr
 + hold_logic hyst_cal cal_done sawdem_logic
 bhyst hyst_en_logic 0 v=(time < {nohyst}) ? v(hyst_cal) : 0
 
-.save v(data) v(hp) v(vref) v(cal_done) v(rst_n)
+.save v(data) v(hp) v(vref) v(hold) v(cal_done) v(rst_n)
 .tran 2n {stop} 0 5n
 
 .control
@@ -48,6 +59,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata offset.txt v(data) v(hp) v(vref) v(cal_done) v(rst_n)
+wrdata offset.txt v(data) v(hp) v(vref) v(hold) v(cal_done) v(rst_n)
 .endc
 .end

@@ -1,6 +1,6 @@
 * sawdem trim DAC range, codes 0, 16 and 31 with hysteresis off
-.param vdd=1.8
-.param span=40m settle=1u ramp=8u segment={settle+2*ramp}
+.param vdd=1.8 rf=2.8Meg
+.param span=50m settle=3u ramp=10u segment={settle+2*ramp}
 .param start1={segment} start2={2*segment} stop={3*segment}
 
 .include ../spice/sawdem_core.spice
@@ -11,11 +11,12 @@ rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
-* One triangle of 10 mV/us about vref for each code, from a 10 kohm source
-vtriangle drive vref pwl(0 {-span} {settle} {-span} {settle+ramp} {span} {segment} {-span}
-+ {start1+settle} {-span} {start1+settle+ramp} {span} {start2} {-span}
-+ {start2+settle} {-span} {start2+settle+ramp} {span} {stop} {-span})
-rdrive drive hp 10k
+* One triangle of current into the summing node for each code
+* Rf turns it into about 10 mV/us at hp. hp lags the current by Rf Cf, about
+* 2.5 us, so the span is wide enough to leave hp 20 mV or more either side.
+iramp 0 sum pwl(0 {-span/rf} {settle} {-span/rf} {settle+ramp} {span/rf} {segment} {-span/rf}
++ {start1+settle} {-span/rf} {start1+settle+ramp} {span/rf} {start2} {-span/rf}
++ {start2+settle} {-span/rf} {start2+settle+ramp} {span/rf} {stop} {-span/rf})
 
 * Codes 0, 16 and 31 in turn, changed while out is low
 vmsb msb 0 pwl(0 0 {start1} 0 {start1+1n} {vdd})

@@ -267,6 +267,17 @@ proc measure::midpoint {thresholds} {
     return [expr {([dict get $thresholds rise] + [dict get $thresholds fall]) / 2.0}]
 }
 
+# Take the threshold midpoint less the input's resting level
+#
+# The input is the comparator's differential input, and the resting level its
+# mean over a window with no drive, so an amplifier's offset ahead of the
+# comparator does not count as the comparator's.
+proc measure::offset_from_rest {xs input output level from to rest_from rest_to} {
+    set rest [mean $xs $input $rest_from $rest_to]
+    set middle [midpoint [thresholds $xs $input $output $level $from $to]]
+    return [expr {$middle - $rest}]
+}
+
 # Count wrong chips, each sampled at its centre plus a fixed delay
 proc measure::chip_errors {xs data chips start chip_time delay vdd} {
     set errors 0

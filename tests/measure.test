@@ -254,6 +254,39 @@ test thresholds-missing {an output that never falls fails} -body {
     measure::thresholds [dict get $w time] [measure::column $w hp] [measure::column $w out] 0.9 0 3.5e-6
 } -returnCodes error -match glob -result {*never crosses 0.9 on a fall*}
 
+# Offset against hp's resting level
+proc resting_offset {args} {
+    set w [waves resting.txt]
+    set input [measure::difference $w vref hp]
+    measure::offset_from_rest [dict get $w time] $input [measure::column $w data] 0.9 1e-6 10e-6 {*}$args
+}
+
+test resting-thresholds {data rises with vref less hp at +7 mV and falls at -3 mV} -body {
+    set w [waves resting.txt]
+    set thresholds [measure::thresholds [dict get $w time] [measure::difference $w vref hp] [measure::column $w data] 0.9 1e-6 10e-6]
+    list [format %.4f [dict get $thresholds rise]] [format %.4f [dict get $thresholds fall]]
+} -result {0.0070 -0.0030}
+
+test resting-offset {the midpoint less a resting level 2 mV off vref is +4 mV} -body {
+    resting_offset 0.1e-6 0.9e-6
+} -match near -result {0.004 0.0001}
+
+test resting-offset-vref {read with no rest window it would be the +2 mV against vref} -body {
+    set w [waves resting.txt]
+    set input [measure::difference $w vref hp]
+    measure::midpoint [measure::thresholds [dict get $w time] $input [measure::column $w data] 0.9 1e-6 10e-6]
+} -match near -result {0.002 0.0001}
+
+test resting-outside {a rest window past the end fails} -body {
+    resting_offset 10e-6 11e-6
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test resting-no-switch {a ramp window where data never switches fails} -body {
+    set w [waves resting.txt]
+    set input [measure::difference $w vref hp]
+    measure::offset_from_rest [dict get $w time] $input [measure::column $w data] 0.9 0 1e-6 0.1e-6 0.9e-6
+} -returnCodes error -match glob -result {*never crosses*}
+
 # Chips
 proc chips_of {name} {
     set w [waves $name]

@@ -6,7 +6,7 @@ measure::main {
     set waves [measure::load [file join [measure::run_folder] hyst.txt]]
     set time [measure::column $waves time]
     set out [measure::column $waves out]
-    set input [measure::difference $waves hp vref]
+    set input [measure::difference $waves vref hp]
     set level [expr {$vdd / 2}]
 
     # Split the two triangles where the input first returns to its bottom

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] .. measure.tcl]
 
 # Triangle of each code in the trim deck, in seconds
-set segment 17e-6
+set segment 23e-6
 set codes {0 16 31}
 
 measure::main {
@@ -10,7 +10,7 @@ measure::main {
     set waves [measure::load [file join [measure::run_folder] trim.txt]]
     set time [measure::column $waves time]
     set out [measure::column $waves out]
-    set input [measure::difference $waves hp vref]
+    set input [measure::difference $waves vref hp]
 
     # Take each trip point as the midpoint of the rising and falling thresholds
     foreach code $codes index {0 1 2} {

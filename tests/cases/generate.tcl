@@ -52,6 +52,36 @@ proc triangle_rows {} {
     return $rows
 }
 
+# Return hp resting 2 mV above vref, then a triangle at hp
+#
+# The comparator's input is vref less hp. data rises where it reaches +7 mV
+# and falls where it reaches -3 mV, so the midpoint is +2 mV against vref and
+# +4 mV against the resting level of -2 mV.
+proc resting_rows {} {
+    set vref 0.9
+    set rows {}
+    set data 0.0
+    for {set step 0} {$step <= 10000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        if {$time < 1e-6} {
+            set input -0.002
+        } elseif {$time < 2e-6} {
+            set input [expr {-0.002 - 0.018e6 * ($time - 1e-6)}]
+        } elseif {$time < 6e-6} {
+            set input [expr {-0.02 + 0.01e6 * ($time - 2e-6)}]
+        } else {
+            set input [expr {0.02 - 0.01e6 * ($time - 6e-6)}]
+        }
+        if {$input >= 0.007} {
+            set data 1.8
+        } elseif {$input <= -0.003} {
+            set data 0.0
+        }
+        lappend rows [list $time [expr {$vref - $input}] $vref $data]
+    }
+    return $rows
+}
+
 # Return a data waveform for chips 1 0 0 1 0 1 1 0, each edge 0.6 us late
 proc chip_rows {chips {middle -1}} {
     set rows {}
@@ -169,6 +199,7 @@ puts "generate: waveforms in $folder"
 
 write_waves [file join $folder square.txt] {time v(clk)} [square_rows]
 write_waves [file join $folder triangle.txt] {time v(hp) v(vref) v(out)} [triangle_rows]
+write_waves [file join $folder resting.txt] {time v(hp) v(vref) v(data)} [resting_rows]
 write_waves [file join $folder chips.txt] {time v(data)} [chip_rows {1 0 0 1 0 1 1 0}]
 write_waves [file join $folder chips_flipped.txt] {time v(data)} [chip_rows {1 0 0 1 1 1 1 0}]
 write_waves [file join $folder chips_middle.txt] {time v(data)} [chip_rows {1 0 0 1 0 1 1 0} 6]
