@@ -26,6 +26,11 @@ proc characterise::simulate {name {extra {}}} {
     set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd \
         @HOLD@ [dict get $names hold] @MID@ [dict get $names mid] @STAGE@ [dict get $names stage]]
     set text [string map [concat $extra $map] $text]
+
+    # Give every wrdata its run folder by absolute path
+    # A deck copied out of the run folder and run again by hand from the
+    # project root would otherwise leave its waveforms there.
+    set text [regsub -all -line {^(\s*wrdata\s+)([^/\s]\S*)} $text "\\1$folder/\\2"]
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
@@ -33,6 +38,7 @@ proc characterise::simulate {name {extra {}}} {
 
     progress "simulating $name"
     set start [clock milliseconds]
+    cd $folder
     if {[catch {exec ngspice -b $deck > [file join $folder $name.log] 2>@1} message]} {
         error "ngspice failed on $name: $message (see $name.log)"
     }

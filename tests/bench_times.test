@@ -1,0 +1,57 @@
+# Bench time tests
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests]
+set script [file join $root scripts bench_times.tcl]
+
+# Make a run folder with its files written at the given times
+proc make_run {folder files} {
+    file mkdir $folder
+    foreach {name time} $files {
+        close [open [file join $folder $name] w]
+        file mtime [file join $folder $name] $time
+    }
+}
+
+set base 1800000000
+set signoff [makeDirectory bench_times_signoff]
+puts "bench_times.test: run folders in $signoff"
+make_run [file join $signoff spec edge tt] [list run.sp $base run.log.cmd $base run.log [expr {$base + 40}]]
+make_run [file join $signoff spec edge ss_hot] [list run.sp $base run.log.cmd $base run.log [expr {$base + 60}]]
+make_run [file join $signoff spec model tt] [list run.log.cmd $base run.log [expr {$base + 300}]]
+make_run [file join $signoff spec logic_flow tt] [list run.log.cmd $base run.log [expr {$base + 900}]]
+make_run [file join $signoff spec old tt] [list run.sp $base run.log [expr {$base + 20}]]
+make_run [file join $signoff spec broken tt] [list run.log.cmd $base]
+
+proc times {} {
+    exec tclsh $::script $::signoff
+}
+
+test deck-runs {two deck runs add up} -body {
+    regexp -inline -line {^edge .*$} [times]
+} -match regexp -result {edge\s+2 runs\s+100 s}
+
+test command-run {a command bench is timed from its command line} -body {
+    list [regexp -inline -line {^model .*$} [times]] [regexp -inline -line {^logic_flow .*$} [times]]
+} -match regexp -result {model\s+1 runs\s+300 s.*logic_flow\s+1 runs\s+900 s}
+
+test deck-only {a folder with only the deck and the log is timed from the deck} -body {
+    regexp -inline -line {^old .*$} [times]
+} -match regexp -result {old\s+1 runs\s+20 s}
+
+test unfinished {a run with no log is said to be untimed} -body {
+    regexp -inline -line {^broken .*$} [times]
+} -match regexp -result {broken\s+0 runs\s+0 s\s+\(1 not timed}
+
+test total {the total is the sum of the runs} -body {
+    regexp -inline -line {^total .*$} [times]
+} -match regexp -result {total\s+1320 s}
+
+test no-folder {a folder with no spec folder fails} -body {
+    exec tclsh $script [file join $signoff nothing]
+} -returnCodes error -match glob -result {*usage*}
+
+cleanupTests
