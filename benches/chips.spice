@@ -1,7 +1,7 @@
 * Chip pattern on the carrier amplitude
-* The deck sets the control variable chips ahead of this file. Each chip
-* steps the amplitude node amp of source vamp at its boundary, so start must
-* fall on a carrier zero crossing.
+* The deck sets the control variable chips, and may set idle_time, ahead of
+* this file. Each chip steps the amplitude node amp of source vamp at its
+* boundary, so start must fall on a carrier zero crossing.
 
 .csparam start={start}
 .csparam chip={chip}
@@ -15,7 +15,12 @@ foreach level $chips
 end
 
 * Step the amplitude at each boundary, unmodulated before the first chip
-let points = vector(4 * count + 4)
+* and, where the deck sets idle_time, for that long after the last
+let size = 4 * count + 4
+if $?idle_time
+  let size = size + 2
+end
+let points = vector(size)
 let points[0] = 0
 let points[1] = 1
 let points[2] = start
@@ -30,10 +35,18 @@ foreach level $chips
   let index = index + 4
   let boundary = boundary + chip
 end
+if $?idle_time
+  let points[index] = boundary + 1n
+  let points[index + 1] = 1
+end
 alter @vamp[pwl] = points
 
-* Stop just after the last chip
-let finish = boundary + 100n
+* Stop just after the last chip, or after the idle
+if $?idle_time
+  let finish = boundary + $idle_time + 100n
+else
+  let finish = boundary + 100n
+end
 
 * Hand the chips to the post script
 echo $chips > chips.txt

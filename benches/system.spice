@@ -1,7 +1,7 @@
 * Whole-circuit bench body
-* Shared by system, system_40m and system_long. Supply up in 1 us, reset
-* released 5 us later, and the deck's chips sent lead after release, which
-* leaves each deck about 2.5 us after the search at its carrier.
+* Shared by system, system_40m, system_12 and system_long. Supply up in 1 us,
+* reset released 5 us later, and the deck's chips sent lead after release,
+* which leaves each deck about 2.5 us after the search at its carrier.
 
 .include ../spice/sawdem.spice
 .include ../spice/sawdem_logic.spice

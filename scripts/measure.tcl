@@ -278,6 +278,18 @@ proc measure::offset_from_rest {xs input output level from to rest_from rest_to}
     return [expr {$middle - $rest}]
 }
 
+# Subtract a waveform's mean over a window from every value
+proc measure::less_rest {xs ys from to} {
+    set rest [mean $xs $ys $from $to]
+    return [lmap value $ys {expr {$value - $rest}}]
+}
+
+# Count edges of a logic waveform within a window
+proc measure::edge_count {xs ys level from to} {
+    lassign [window $xs $ys $from $to] wx wy
+    return [llength [crossings $wx $wy $level either]]
+}
+
 # Count wrong chips, each sampled at its centre plus a fixed delay
 proc measure::chip_errors {xs data chips start chip_time delay vdd} {
     set errors 0
@@ -295,11 +307,13 @@ proc measure::chip_errors {xs data chips start chip_time delay vdd} {
     return $errors
 }
 
-# Find the weakest excursion of hp past vref after a change of chip
+# Find the weakest excursion past the resting level after a change of chip
 #
-# Into a 1 chip the excursion is the largest hp less vref within that chip,
-# into a 0 chip the largest vref less hp. The chip before the first is the
-# idle level. The waveform must cover every chip.
+# offset is the comparator's input less its resting level, vref less hp less
+# the same before the pattern, so it rises with the carrier. Into a 1 chip the
+# excursion is its largest value within that chip, into a 0 chip the largest
+# negative one. The chip before the first is the idle level. The waveform
+# must cover every chip.
 proc measure::hp_edge {xs offset chips start chip_time idle} {
     if {![llength $chips]} {
         error "measure: no chips given"
@@ -363,6 +377,42 @@ proc measure::step_delays {xs amp data vdd} {
     return [dict create fall $fall rise $rise fall_step $fall_step rise_step $rise_step]
 }
 
+# Delays of data from two carrier steps in turn, from a time on
+#
+# The first step after from may go either way and the second goes back. Data
+# must follow the first step before the second comes. Returns the direction
+# of the first step, both step times and both delays.
+proc measure::pair_delays {xs amp data vdd from} {
+    set middle [expr {(1.0 + [tcl::mathfunc::min {*}$amp]) / 2}]
+    set half [expr {$vdd / 2}]
+    set rises [lmap x [crossings $xs $amp $middle rise] {expr {$x > $from ? $x : [continue]}}]
+    set falls [lmap x [crossings $xs $amp $middle fall] {expr {$x > $from ? $x : [continue]}}]
+    if {![llength $rises] || ![llength $falls]} {
+        error "measure: no pair of carrier steps after $from"
+    }
+    if {[lindex $rises 0] < [lindex $falls 0]} {
+        set first rise
+        set second fall
+        set first_step [lindex $rises 0]
+        set second_step [lindex [lmap x $falls {expr {$x > $first_step ? $x : [continue]}}] 0]
+    } else {
+        set first fall
+        set second rise
+        set first_step [lindex $falls 0]
+        set second_step [lindex [lmap x $rises {expr {$x > $first_step ? $x : [continue]}}] 0]
+    }
+    if {$second_step eq ""} {
+        error "measure: the carrier never steps back after $first_step"
+    }
+    set first_delay [expr {[first_crossing $xs $data $half $first $first_step] - $first_step}]
+    if {$first_delay > $second_step - $first_step} {
+        error "measure: data followed the first step of the pair only after the second"
+    }
+    set second_delay [expr {[first_crossing $xs $data $half $second $second_step] - $second_step}]
+    return [dict create first $first $first $first_delay $second $second_delay \
+        first_step $first_step second_step $second_step]
+}
+
 # Take the slower edge and the difference between the two
 proc measure::edge_figures {rise fall} {
     return [dict create delay [expr {max($rise, $fall)}] asymmetry [expr {abs($rise - $fall)}]]
@@ -376,6 +426,25 @@ proc measure::trim_figures {trip_bottom trip_middle trip_top} {
     set down [expr {$trip_middle - $trip_top}]
     set up [expr {$trip_bottom - $trip_middle}]
     return [dict create halfrange [expr {min($down, $up)}] lsb [expr {($trip_bottom - $trip_top) / 31.0}]]
+}
+
+# Phase margin and unity-gain frequency of a loop gain in dB and degrees
+#
+# The loop must have gain at the lowest frequency and a phase near zero there,
+# which a loop closed with the wrong sign does not.
+proc measure::phase_margin {frequency gain phase} {
+    if {[llength $frequency] != [llength $gain] || [llength $frequency] != [llength $phase]} {
+        error "measure: frequency, gain and phase differ in length"
+    }
+    if {[lindex $gain 0] <= 0} {
+        error "measure: the loop gain is below 0 dB at the lowest frequency"
+    }
+    if {abs([lindex $phase 0]) > 30} {
+        error "measure: the loop phase starts at [lindex $phase 0] deg, not near 0, so the feedback sign is wrong"
+    }
+    set unity [first_crossing $frequency $gain 0 fall [lindex $frequency 0]]
+    set margin [expr {180.0 + [value_at $frequency $phase $unity]}]
+    return [dict create margin $margin unity $unity]
 }
 
 proc measure::report {name value} {

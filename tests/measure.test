@@ -195,6 +195,31 @@ test step-delays-flat {data that never moves fails} -body {
     measure::step_delays [dict get $w time] [dict get $w v(amp)] $flat 1.8
 } -returnCodes error -match glob -result {*no fall crossing*}
 
+# Delays of a pair of steps 2 us apart
+proc pair_of {name} {
+    set w [waves $name]
+    measure::pair_delays [dict get $w time] [dict get $w v(amp)] [dict get $w v(data)] 1.8 1e-6
+}
+
+test pair-rise-first {a rise timed at 200 ns, then a fall at 450 ns} -body {
+    set pair [pair_of pair_rise_first.txt]
+    list [dict get $pair first] [format %.1f [expr {[dict get $pair rise] * 1e9}]] [format %.1f [expr {[dict get $pair fall] * 1e9}]]
+} -result {rise 200.5 450.5}
+
+test pair-fall-first {a fall timed at 450 ns, then a rise at 200 ns} -body {
+    set pair [pair_of pair_fall_first.txt]
+    list [dict get $pair first] [format %.1f [expr {[dict get $pair fall] * 1e9}]] [format %.1f [expr {[dict get $pair rise] * 1e9}]]
+} -result {fall 450.5 200.5}
+
+test pair-late {data that follows the first step only after the second fails} -body {
+    pair_of pair_late.txt
+} -returnCodes error -match glob -result {*only after the second}
+
+test pair-none {no steps after the window start fails} -body {
+    set w [waves pair_rise_first.txt]
+    measure::pair_delays [dict get $w time] [dict get $w v(amp)] [dict get $w v(data)] 1.8 5e-6
+} -returnCodes error -match glob -result {*no pair of carrier steps*}
+
 proc startup_end {args} {
     set w [waves startup.txt]
     measure::good_run_end [dict get $w time] [measure::column $w clk] 0.9 0 {*}$args
@@ -319,10 +344,12 @@ test ripple-flat {a straight ramp has none} -body {
     measure::ripple {0 1 2} {0 1 2} 0 2
 } -match near -result {0 1e-12}
 
-# Edge excursions at hp
+# Edge excursions at hp, against its resting level before the chips
 proc edge_of {name {chips {1 0 0 1 0 1 1 0}} {idle 1}} {
     set w [waves $name]
-    measure::hp_edge [dict get $w time] [measure::difference $w hp vref] $chips 1e-6 2e-6 $idle
+    set time [dict get $w time]
+    set offset [measure::less_rest $time [measure::difference $w vref hp] 0 1e-6]
+    measure::hp_edge $time $offset $chips 1e-6 2e-6 $idle
 }
 
 test edge-first-weak {a weak first falling edge is found} -body {
@@ -348,6 +375,31 @@ test edge-from-idle {leaving the idle level is an edge} -body {
 test edge-idle-low {with a low idle level the first chip is no edge} -body {
     edge_of edges_from_idle.txt {0 1 1 0 1 0 0 1} 0
 } -match near -result {0.014 1e-6}
+
+test edge-against-vref {read against vref, the weakest edge would lose the 3 mV resting level} -body {
+    set w [waves edges_rise_weak.txt]
+    measure::hp_edge [dict get $w time] [measure::difference $w vref hp] {1 0 0 1 0 1 1 0} 1e-6 2e-6 1
+} -match near -result {0.009 1e-6}
+
+test edge-swapped-sign {hp taken the wrong way up finds no excursion, far from the 11 mV} -body {
+    set w [waves edges_first_weak.txt]
+    set time [dict get $w time]
+    set offset [measure::less_rest $time [measure::difference $w hp vref] 0 1e-6]
+    expr {[measure::hp_edge $time $offset {1 0 0 1 0 1 1 0} 1e-6 2e-6 1] <= 0.001}
+} -result 1
+
+test rest-outside {a resting window before the waveform fails} -body {
+    measure::less_rest {0 1 2} {1 1 1} -1 0.5
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test edges-counted {three 20 MHz pulses in 120 ns give six edges} -body {
+    set w [waves square.txt]
+    measure::edge_count [dict get $w time] [measure::column $w clk] 0.9 0 120e-9
+} -result 6
+
+test edges-none {a flat level has no edges} -body {
+    measure::edge_count {0 1 2} {1.8 1.8 1.8} 0.9 0 2
+} -result 0
 
 test edge-no-chips {an empty chip list fails} -body {
     edge_of edges_first_weak.txt {}
@@ -401,6 +453,33 @@ test trim-wrong-way {a DAC that acts the wrong way gives a negative range} -body
 test trim-lsb {31 steps over 24.8 mV are 0.8 mV} -body {
     dict get [measure::trim_figures 12.4 0.0 -12.4] lsb
 } -match near -result {0.8 1e-9}
+
+# Phase margin
+proc margin_of {name} {
+    set w [waves $name]
+    measure::phase_margin [dict get $w frequency] [dict get $w loop_db] [dict get $w loop_deg]
+}
+
+test margin-known {80 dB with poles at 1 kHz and 20 MHz has 65.5 deg at 9.10 MHz} -body {
+    set loop [margin_of loop.txt]
+    list [format %.1f [dict get $loop margin]] [format %.2f [expr {[dict get $loop unity] / 1e6}]]
+} -result {65.5 9.10}
+
+test margin-inverted {a loop closed with the wrong sign fails} -body {
+    margin_of loop_inverted.txt
+} -returnCodes error -match glob -result {*feedback sign is wrong}
+
+test margin-no-gain {a loop below 0 dB at the lowest frequency fails} -body {
+    measure::phase_margin {1e3 1e4} {-1 -20} {0 -45}
+} -returnCodes error -match glob -result {*below 0 dB*}
+
+test margin-no-crossing {a loop that never falls to 0 dB fails} -body {
+    measure::phase_margin {1e3 1e4 1e5} {60 50 40} {0 -45 -90}
+} -returnCodes error -match glob -result {*no fall crossing*}
+
+test margin-short-column {a phase column shorter than frequency fails} -body {
+    measure::phase_margin {1e3 1e4 1e5} {60 50 40} {0 -45}
+} -returnCodes error -match glob -result {*differ in length}
 
 # Reports
 test report-format {a figure prints as name = value} -body {

@@ -3,7 +3,10 @@ source [file join [file dirname [info script]] .. measure.tcl]
 
 set chip_time 2e-6
 set sample_delay 0.5e-6
+set rest_time 0.5e-6
+set idle_time 10e-6
 set bench [expr {$argc ? [lindex $argv 0] : "system"}]
+set wave_file [expr {$bench eq "system_forced" ? "system_forced.txt" : "system.txt"}]
 
 # Read the codes that a forced-trim deck searched and applied
 proc forced_codes {path} {
@@ -28,7 +31,7 @@ measure::main {
     set vdd $env(SIGNOFF_VDD)
     set folder [measure::run_folder]
     set chips [measure::load_chips [file join $folder chips.txt]]
-    set waves [measure::load [file join $folder $bench.txt]]
+    set waves [measure::load [file join $folder $wave_file]]
     set time [measure::column $waves time]
     set data [measure::column $waves data]
     set half [expr {$vdd / 2}]
@@ -56,8 +59,22 @@ measure::main {
         measure::report supply_ua [expr {-($supply + $bias) * 1e6}]
     }
 
-    # Take the weakest excursion of hp past vref after a change of chip
-    set offset [measure::difference $waves xdut.hp xdut.vref]
+    # Take the weakest excursion of hp past its resting level before the chips
+    set rest_from [expr {$start - $rest_time}]
+    if {$bench ne "system_forced" && $done > $rest_from} {
+        error "the search ended at [expr {$done * 1e6}] us, after hp's resting level was to be read"
+    }
+    set input [measure::difference $waves xdut.vref xdut.hp]
+    set offset [measure::less_rest $time $input $rest_from $start]
     set edge [measure::hp_edge $time $offset $chips $start $chip_time 1]
     measure::report hp_edge_mv [expr {$edge * 1e3}]
+
+    # Count data edges in the idle after the chips, from half a chip on
+    if {$bench eq "system_12"} {
+        set stop [expr {$start + [llength $chips] * $chip_time}]
+        if {[lindex $time end] < $stop + $idle_time} {
+            error "the run ends [expr {([lindex $time end] - $stop) * 1e6}] us after the chips, short of the idle"
+        }
+        measure::report idle_edges [measure::edge_count $time $data $half [expr {$stop + $chip_time / 2}] [lindex $time end]]
+    }
 }

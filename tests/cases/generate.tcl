@@ -110,13 +110,16 @@ proc sine_rows {} {
 
 # Return hp and vref for chips from 1 us on, with a pulse at each change
 #
-# Each pulse peaks 0.3 us into its chip at the value given for that chip
-# index and falls to a quarter of it by the chip's end. A chip with no change
-# decays to a quarter of where it began.
+# hp rests 3 mV above vref and moves against the carrier, so each peak is
+# given as vref less hp less its resting value. Each pulse peaks 0.3 us into
+# its chip at the value given for that chip index and falls to a quarter of it
+# by the chip's end. A chip with no change decays to a quarter of where it
+# began.
 proc pulse_rows {chips idle peaks} {
     set vref 0.9
+    set rest [expr {$vref + 0.003}]
     set start 1e-6
-    set rows [list [list 0.0 $vref $vref] [list $start $vref $vref]]
+    set rows [list [list 0.0 $rest $vref] [list $start $rest $vref]]
     set offset 0.0
     set before $idle
     set index 0
@@ -124,16 +127,16 @@ proc pulse_rows {chips idle peaks} {
         set from [expr {$start + $index * 2e-6}]
         if {$chip != $before} {
             set peak [dict get $peaks $index]
-            lappend rows [list [expr {$from + 0.3e-6}] [expr {$vref + $peak}] $vref]
+            lappend rows [list [expr {$from + 0.3e-6}] [expr {$rest - $peak}] $vref]
             set offset [expr {$peak / 4}]
         } else {
             set offset [expr {$offset / 4}]
         }
-        lappend rows [list [expr {$from + 2e-6}] [expr {$vref + $offset}] $vref]
+        lappend rows [list [expr {$from + 2e-6}] [expr {$rest - $offset}] $vref]
         set before $chip
         incr index
     }
-    lappend rows [list [expr {$start + $index * 2e-6 + 0.5e-6}] [expr {$vref + $offset / 4}] $vref]
+    lappend rows [list [expr {$start + $index * 2e-6 + 0.5e-6}] [expr {$rest - $offset / 4}] $vref]
     return $rows
 }
 
@@ -180,6 +183,40 @@ proc step_rows {fall_delay rise_delay} {
     return $result
 }
 
+# Return a carrier stepped at 2 us and back at 4 us, the first step up or
+# down, with data following each step after its own delay
+proc pair_rows {first first_delay second_delay} {
+    set low 0.667
+    if {$first eq "rise"} {
+        lassign [list $low 1 0.0 1.8] before after data_before data_after
+    } else {
+        lassign [list 1 $low 1.8 0.0] before after data_before data_after
+    }
+    set amp [list [list 0 $before] [list 2e-6 $before] [list 2.001e-6 $after] [list 4e-6 $after] \
+                 [list 4.001e-6 $before] [list 6e-6 $before]]
+    set first_edge [expr {2e-6 + $first_delay}]
+    set second_edge [expr {4e-6 + $second_delay}]
+    set data [list [list 0 $data_before] [list $first_edge $data_before] [list [expr {$first_edge + 2e-9}] $data_after] \
+                  [list $second_edge $data_after] [list [expr {$second_edge + 2e-9}] $data_before] [list 6e-6 $data_before]]
+    set times [lsort -real -unique [concat [lmap row $amp {lindex $row 0}] [lmap row $data {lindex $row 0}]]]
+    return [lmap time $times {list $time [interpolate $amp $time] [interpolate $data $time]}]
+}
+
+# Return a loop gain of 80 dB with poles at 1 kHz and 20 MHz, in dB and degrees
+proc loop_rows {{sign 1}} {
+    set rows {}
+    for {set point 0} {$point <= 320} {incr point} {
+        set frequency [expr {10 * 10 ** ($point / 40.0)}]
+        set magnitude [expr {1e4 / sqrt((1 + ($frequency / 1e3) ** 2) * (1 + ($frequency / 2e7) ** 2))}]
+        set phase [expr {-(atan($frequency / 1e3) + atan($frequency / 2e7)) * 180 / acos(-1)}]
+        if {$sign < 0} {
+            set phase [expr {$phase + 180}]
+        }
+        lappend rows [list $frequency [expr {20 * log10($magnitude)}] $phase]
+    }
+    return $rows
+}
+
 # Return the value of a piecewise-linear list of time and value pairs
 proc interpolate {points time} {
     lassign [lindex $points 0] t0 v0
@@ -212,6 +249,11 @@ write_waves [file join $folder edges_wrong_sign.txt] {time v(hp) v(vref)} [pulse
 write_waves [file join $folder edges_from_idle.txt] {time v(hp) v(vref)} [pulse_rows {0 1 1 0 1 0 0 1} 1 {0 -0.009 1 0.020 3 -0.015 4 0.014 5 -0.016 7 0.018}]
 write_waves [file join $folder steps.txt] {time v(amp) v(data)} [step_rows 300e-9 200e-9]
 write_waves [file join $folder steps_late.txt] {time v(amp) v(data)} [step_rows 4.5e-6 200e-9]
+write_waves [file join $folder pair_rise_first.txt] {time v(amp) v(data)} [pair_rows rise 200e-9 450e-9]
+write_waves [file join $folder pair_fall_first.txt] {time v(amp) v(data)} [pair_rows fall 450e-9 200e-9]
+write_waves [file join $folder pair_late.txt] {time v(amp) v(data)} [pair_rows rise 2.2e-6 450e-9]
+write_waves [file join $folder loop.txt] {frequency loop_db loop_deg} [loop_rows]
+write_waves [file join $folder loop_inverted.txt] {frequency loop_db loop_deg} [loop_rows -1]
 write_waves [file join $folder ripple.txt] {time v(hp)} [ripple_rows]
 write_waves [file join $folder startup.txt] {time v(clk)} [startup_rows]
 write_waves [file join $folder ramp.txt] {time v(ramp)} {{0 0} {0.5 0.5} {1 1}}
