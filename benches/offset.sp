@@ -1,7 +1,7 @@
 * sawdem comparator offset before and after the trim search
 .param vdd=1.8 rf=2.8Meg span=25m rate=10 lag=2.5u
 .param lead={rate*1e3*lag}
-.param fall1=4u top1=9u bottom1=14u rest1=16.5u
+.param fall1=4u top1=9u bottom1=14u return1=16.5u
 .param release=17u searched=25u
 .param fall2=27.5u top2=32.5u nohyst=37.5u top3=42.5u stop=47.5u
 .param clock_start={release-1u}
@@ -21,9 +21,9 @@ ibias_source bias_rail ibias 10u
 * current times rf. Each ramp carries a lead of rate times lag, about Rf Cf,
 * so that hp follows the ramps without the high-pass lag. The current is zero
 * while hp's resting level is read, and a current source leaves sum unloaded.
-iramp 0 sum pwl(0 0 1.5u 0 1.5001u {-lead/rf} {fall1} {(-span-lead)/rf} {fall1+1n} {(-span+lead)/rf}
+iramp 0 sum pwl(0 0 1.5u 0 1.501u {-lead/rf} {fall1} {(-span-lead)/rf} {fall1+1n} {(-span+lead)/rf}
 + {top1} {(span+lead)/rf} {top1+1n} {(span-lead)/rf} {bottom1} {(-span-lead)/rf} {bottom1+1n} {(-span+lead)/rf}
-+ {rest1} {lead/rf} {rest1+1n} 0 {searched+1u} 0 {searched+1.0001u} {-lead/rf}
++ {return1} {lead/rf} {return1+1n} 0 {searched+1u} 0 {searched+1.001u} {-lead/rf}
 + {fall2} {(-span-lead)/rf} {fall2+1n} {(-span+lead)/rf} {top2} {(span+lead)/rf} {top2+1n} {(span-lead)/rf}
 + {nohyst} {(-span-lead)/rf} {nohyst+1n} {(-span+lead)/rf} {top3} {(span+lead)/rf} {top3+1n} {(span-lead)/rf}
 + {stop} {(-span-lead)/rf})

@@ -68,8 +68,10 @@ optran 1 1 1 0 1u 0
 
 * Search for the null as the logic does, with hold high and hysteresis off
 * Each trial is an operating point, where the carrier sine is at zero. A trial
-* with no operating point, an undecided data level or hp off vref stops the
-* run before the trim file is written, so the post fails.
+* with no operating point, an undecided data level or hp more than 10 mV off
+* vref stops the run before the trim file is written, so the post fails. hp
+* rests at vref plus the high-pass OTA's offset while hold is high, so the
+* bound is a few times that offset's spread and catches only a reset that fails.
 set code = 0
 set valid = 1
 foreach weight 16 8 4 2 1
@@ -101,7 +103,7 @@ foreach weight 16 8 4 2 1
         set valid = 0
       end
     end
-    if abs(held) > 1m
+    if abs(held) > 10m
       set valid = 0
     end
   end
