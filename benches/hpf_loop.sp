@@ -15,7 +15,9 @@ ibias_source bias_rail ibias 10u
 * the OTA's non-inverting input and sum its inverting one, so with the drive
 * on vref the loop gain is T = v(sum) / (v(vref) - v(sum)). This is H over
 * (1/beta - H) with 1/beta = v(hp)/v(sum) read at each frequency, so the
-* poles that Cin's series resistor adds to beta are counted.
+* rise of beta where Cin's series resistor lifts its bottom plate is counted.
+* vref also reaches sum through the pair's tail, which reads the margin a few
+* degrees high near the crossover.
 xref vref_buffer vbias ibias vdd 0 sawdem_ref
 vdrive vref vref_buffer dc 0 ac 1
 

@@ -10,12 +10,14 @@ rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
-* Input about vref, held at hp through a small resistor
-vinput drive vref dc 0 ac 1
+* Comparator input, vref less hp, with hp held through a small resistor
+* The resistor overrides the high-pass OTA's output while the comparator's own
+* noise is taken, and is opened for the noise at hp.
+vinput vref drive dc 0 ac 1
 rdrive drive hp 1m
 
-* Current into hp, which sets its level once hp is left free
-iinput vref hp dc 0 ac 1
+* Current into the summing node, which sets hp through Rf once hp is free
+iinput 0 sum dc 0 ac 1
 
 * Control from kit cells: hysteresis off, hold low, code 16
 vhigh high 0 {vdd}
@@ -90,27 +92,29 @@ set density_1k = "$&density_1k"
 set density_1m = "$&density_1m"
 wrdata noise_input.txt density_nv
 
-* Free hp and pull it about 11 mV below the trip point (20 nA in the
-* high-pass resistor), because out at its trip point couples back into a free
-* hp and would hide the noise of the path ahead
+* Free hp and pull the input about 11 mV below the trip point (4 nA in Rf),
+* because out at its trip point couples back into hp and would hide the noise
+* of the path ahead
 alter vinput dc = 0
 alter rdrive = 1e12
-alter iinput dc = -2e-8
+alter iinput dc = -4e-9
 op
 let free_error = abs(v(out) - half)
 set free_error = "$&free_error"
 echo "noise: hp free at $&v(hp) V against vref $&v(vref) V, out $&v(out) V"
 
 * Weight the noise at hp by the comparator's band
-noise v(hp, vref) iinput dec 20 1k 10G
+noise v(vref, hp) iinput dec 20 1k 10G
 setplot previous
 let hp_density_1k = onoise_spectrum[0] * 1e9
 let hp_area = integ(onoise_spectrum^2 * {$held_plot}.weight)
 let hp_uv = sqrt(hp_area[length(hp_area) - 1]) * 1e6
 let operation_uv = sqrt(hp_uv^2 + $input_uv^2)
+let operation_mv = operation_uv * 1e-3
 set hp_density_1k = "$&hp_density_1k"
 set hp_uv = "$&hp_uv"
 set operation_uv = "$&operation_uv"
+set operation_mv = "$&operation_mv"
 
 * Print the figures only with out balanced at the trip point, then far from it
 if $held_error < 0.1
@@ -123,6 +127,8 @@ if $held_error < 0.1
   if $free_error > 0.5
     echo "hp_noise_uv = $hp_uv"
     echo "operation_noise_uv = $operation_uv"
+    echo "noise: noise_mv is an estimate from .noise at the trip point"
+    echo "noise_mv = $operation_mv"
     echo "hp_density_1k_nv = $hp_density_1k"
   end
 end
