@@ -27,10 +27,11 @@ proc characterise::simulate {name {extra {}}} {
         @HOLD@ [dict get $names hold] @MID@ [dict get $names mid] @STAGE@ [dict get $names stage]]
     set text [string map [concat $extra $map] $text]
 
-    # Give every wrdata its run folder by absolute path
+    # Give every wrdata and print file its run folder by absolute path
     # A deck copied out of the run folder and run again by hand from the
     # project root would otherwise leave its waveforms there.
     set text [regsub -all -line {^(\s*wrdata\s+)([^/\s]\S*)} $text "\\1$folder/\\2"]
+    set text [regsub -all -line {^(\s*print\s.*>\s*)([^/\s]\S*)\s*$} $text "\\1$folder/\\2"]
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
