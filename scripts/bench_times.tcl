@@ -5,15 +5,16 @@ if {$argc != 1 || ![file isdirectory [file join $folder spec]]} {
     exit 1
 }
 
-# Time one run from its command line or deck to its log
-# signoff writes run.log.cmd as a run starts, for decks and commands alike,
-# and older folders have only the deck, run.sp.
+# Time one run from its command line to its log
+# signoff writes NAME.log.cmd as a run starts and NAME.log as it ends, with
+# NAME run for a deck and command for a command bench. Older folders have
+# only the deck, run.sp, for the start.
 proc run_seconds {run} {
-    set log [file join $run run.log]
-    foreach start {run.log.cmd run.sp} {
-        set path [file join $run $start]
-        if {[file exists $path] && [file exists $log]} {
-            return [expr {[file mtime $log] - [file mtime $path]}]
+    foreach {start end} {run.log.cmd run.log command.log.cmd command.log run.sp run.log} {
+        set start [file join $run $start]
+        set end [file join $run $end]
+        if {[file exists $start] && [file exists $end]} {
+            return [expr {[file mtime $end] - [file mtime $start]}]
         }
     }
     return ""

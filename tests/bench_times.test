@@ -17,14 +17,16 @@ proc make_run {folder files} {
 }
 
 set base 1800000000
+file delete -force [file join [temporaryDirectory] bench_times_signoff]
 set signoff [makeDirectory bench_times_signoff]
 puts "bench_times.test: run folders in $signoff"
 make_run [file join $signoff spec edge tt] [list run.sp $base run.log.cmd $base run.log [expr {$base + 40}]]
 make_run [file join $signoff spec edge ss_hot] [list run.sp $base run.log.cmd $base run.log [expr {$base + 60}]]
-make_run [file join $signoff spec model tt] [list run.log.cmd $base run.log [expr {$base + 300}]]
-make_run [file join $signoff spec logic_flow tt] [list run.log.cmd $base run.log [expr {$base + 900}]]
+make_run [file join $signoff spec model tt] [list command.log.cmd $base command.log [expr {$base + 300}] envelope.sp [expr {$base + 10}]]
+make_run [file join $signoff spec logic_flow tt] [list command.log.cmd $base command.log [expr {$base + 900}]]
 make_run [file join $signoff spec old tt] [list run.sp $base run.log [expr {$base + 20}]]
 make_run [file join $signoff spec broken tt] [list run.log.cmd $base]
+make_run [file join $signoff spec broken ss_hot] [list command.log.cmd $base]
 
 proc times {} {
     exec tclsh $::script $::signoff
@@ -44,7 +46,7 @@ test deck-only {a folder with only the deck and the log is timed from the deck} 
 
 test unfinished {a run with no log is said to be untimed} -body {
     regexp -inline -line {^broken .*$} [times]
-} -match regexp -result {broken\s+0 runs\s+0 s\s+\(1 not timed}
+} -match regexp -result {broken\s+0 runs\s+0 s\s+\(2 not timed}
 
 test total {the total is the sum of the runs} -body {
     regexp -inline -line {^total .*$} [times]
