@@ -1,7 +1,7 @@
 * sawdem envelope edge delay, 50 ohm carrier source at the pads
 .param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2 later=0
 .param low={(1-depth)/(1+depth)} set_step={3u+later} fall_step={7u+later} rise_step={12.5u+later}
-.param settle_step={18u+later} pair_rise={23.5u+later} pair_fall={25.5u+later} stop={26.5u+later}
+.param pair_fall={14.5u+later} stop={15.5u+later}
 
 .include ../spice/sawdem.spice
 
@@ -11,13 +11,13 @@ rsupply supply vdd 0.5
 vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
-* Carrier, stepped at zero crossings: up to set data high, then down and up,
-* then down to settle and a rise and a fall 2 us apart
-* The pair goes up first because the fall after a rise is the slower second
-* edge. later moves every step to show that the first ones are settled.
+* Carrier, stepped at zero crossings: up to set data high, then down, up and
+* down again 2 us later
+* The rise and the fall after it form the 2 us pair, because the fall after a
+* rise is the slower second edge. later moves every step to show that the
+* first ones are settled.
 vamp amp 0 pwl(0 {low} {set_step} {low} {set_step+1n} 1 {fall_step} 1 {fall_step+1n} {low}
-+ {rise_step} {low} {rise_step+1n} 1 {settle_step} 1 {settle_step+1n} {low}
-+ {pair_rise} {low} {pair_rise+1n} 1 {pair_fall} 1 {pair_fall+1n} {low})
++ {rise_step} {low} {rise_step+1n} 1 {pair_fall} 1 {pair_fall+1n} {low})
 bsource1 source1 0 v={vin_pk}*v(amp)*sin({2*3.141592653589793*fc}*time)
 bsource2 source2 0 v={-vin_pk}*v(amp)*sin({2*3.141592653589793*fc}*time)
 rsource1 source1 ac1 50

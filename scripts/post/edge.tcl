@@ -23,14 +23,14 @@ measure::main {
     measure::report delay_ns [expr {[dict get $figures delay] * 1e9}]
     measure::report asymmetry_ns [expr {[dict get $figures asymmetry] * 1e9}]
 
-    # Time the last two steps, 2 us apart, from 1 us after the one before
+    # Time the last two steps, 2 us apart
     if {$bench eq "edge"} {
         set middle [expr {(1.0 + [tcl::mathfunc::min {*}$amp]) / 2}]
         set carrier_steps [measure::crossings $time $amp $middle either]
-        if {[llength $carrier_steps] < 6} {
-            error "the carrier steps [llength $carrier_steps] times, not 6"
+        if {[llength $carrier_steps] < 4} {
+            error "the carrier steps [llength $carrier_steps] times, not 4"
         }
-        set pair [measure::pair_delays $time $amp $data $vdd [expr {[lindex $carrier_steps end-2] + 1e-6}]]
+        set pair [measure::pair_delays $time $amp $data $vdd [expr {[lindex $carrier_steps end-1] - 0.1e-6}]]
         measure::report pair_rise_ns [expr {[dict get $pair rise] * 1e9}]
         measure::report pair_fall_ns [expr {[dict get $pair fall] * 1e9}]
         measure::report delay_2us_ns [expr {max([dict get $pair rise], [dict get $pair fall]) * 1e9}]
