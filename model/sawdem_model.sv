@@ -36,14 +36,18 @@ module sawdem_model (
     real peak_gain        = setting("peak_gain", 0.68);
     real peak_offset_v    = setting("peak_offset_v", 0.35);
     real peak_charge_ns   = setting("peak_charge_ns", 10.0);
-    real peak_bleed_us    = setting("peak_bleed_us", 1.4);
+    real peak_bleed_us    = setting("peak_bleed_us", 0.5);
     real ripple_mv        = setting("ripple_mv", 1.0);
     real lp1_ns           = setting("lp1_ns", 80.0);
-    real lp2_ns           = setting("lp2_ns", 90.0);
+    real lp2_ns           = setting("lp2_ns", 75.0);
     real peak_cap_ratio   = setting("peak_cap_ratio", 2.0);
     real lp_cap_ratio     = setting("lp_cap_ratio", 1.0);
-    real hp_gain          = setting("hp_gain", 1.0);
-    real hp_us            = setting("hp_us", 10.0);
+    real hp_gain          = setting("hp_gain", 4.0);
+    real hp_us            = setting("hp_us", 2.5);
+    real hp_band_mhz      = setting("hp_band_mhz", 4.0);
+    real hp_offset_mv     = setting("hp_offset_mv", 0.0);
+    real hp_headroom_v    = setting("hp_headroom_v", 0.25);
+    real hp_floor_v       = setting("hp_floor_v", 0.15);
     real hyst_mv          = setting("hyst_mv", 10.0);
     real offset_mv        = setting("offset_mv", 0.0);
     real search_offset_mv = setting("search_offset_mv", 0.0);
@@ -64,6 +68,8 @@ module sawdem_model (
     real middle;
     real env;
     real env_slope;
+    real vref;
+    real highpassed;
     real hp;
     real charge;
     logic decision;
@@ -113,7 +119,9 @@ module sawdem_model (
         middle = peak;
         env = peak;
         env_slope = 0.0;
-        hp = 0.0;
+        vref = vdd / 2.0;
+        highpassed = 0.0;
+        hp = vref + hp_offset_mv * 1e-3;
         charge = 0.0;
         decision = 1'b1;
         data = 1'b1;
@@ -152,39 +160,58 @@ module sawdem_model (
         rippled = peak + ripple_mv * 1e-3 * (0.5 - fraction(2.0 * fc_hz * now));
     endtask
 
-    // Two low-pass sections as an RC ladder, and the high-pass about vref
+    // Two low-pass sections as an RC ladder
     //
     // lp1_ns and lp2_ns are each section's resistor times its own capacitor;
-    // the cap ratios are the hold and env capacitors over the mid capacitor.
-    // hp_gain is the series capacitor over itself plus the load at hp.
+    // the cap ratios are the hold capacitor and Cin over the mid capacitor.
+    // Cin ends on the OTA's summing node, which stays at vref.
     task automatic step_filters();
         middle = middle + dt * ((rippled - middle) / (lp1_ns * 1e-9)
                                 - lp_cap_ratio * (middle - env) / (lp2_ns * 1e-9));
         env_slope = (middle - env) / (lp2_ns * 1e-9);
         env = env + dt * env_slope;
-        if (hold) begin
-            hp = 0.0;
-        end else begin
-            hp = hp + dt * (hp_gain * env_slope - hp / (hp_us * 1e-6));
-        end
     endtask
 
-    // Comparator with hysteresis and trim
+    // Inverting high-pass amplifier
     //
-    // While hold is asserted the inputs are shorted and the sign of the
-    // trimmed offset alone decides. Otherwise the output turns once the
+    // hp = vref + offset - gain * (env through one high-pass pole, Rf Cf),
+    // through the OTA's closed-loop band and clipped at its output limits.
+    // Hold shorts Cf and Rf, which clears the high-pass state.
+    task automatic step_amplifier();
+        real target;
+        real band_s;
+        real high;
+        if (hold) begin
+            highpassed = 0.0;
+        end else begin
+            highpassed = highpassed + dt * (env_slope - highpassed / (hp_us * 1e-6));
+        end
+        target = vref + hp_offset_mv * 1e-3 - hp_gain * highpassed;
+        band_s = 1.0 / (2.0 * PI * hp_band_mhz * 1e6);
+        hp = hp + (target - hp) * (1.0 - $exp(-dt / band_s));
+        high = vdd - hp_headroom_v;
+        hp = hp > high ? high : (hp < hp_floor_v ? hp_floor_v : hp);
+    endtask
+
+    // Comparator with hysteresis and trim, on vref less hp
+    //
+    // While hold is asserted hp rests at vref plus the OTA's offset, and the
+    // first stage's level against the trimmed search threshold decides, so
+    // the search nulls both offsets. Otherwise the output turns once the
     // overdrive past the active threshold has integrated to comp_charge_mvns.
     task automatic step_comparator();
         real trim_mv;
+        real input_mv;
         real threshold;
         real level;
         real overdrive;
         logic next;
         trim_mv = (real'(trim) - 16.0) * lsb_mv;
+        input_mv = (vref - hp) * 1e3;
         next = decision;
         if (hold) begin
             threshold = search_offset_mv - trim_mv;
-            level = vdd / 2.0 + search_gain * (0.0 - threshold);
+            level = vdd / 2.0 + search_gain * (input_mv - threshold);
             level = level < 0.0 ? 0.0 : (level > vdd ? vdd : level);
             next = level > vdd / 2.0;
             charge = 0.0;
@@ -193,7 +220,7 @@ module sawdem_model (
             if (hyst_en) begin
                 threshold = decision ? threshold - hyst_mv / 2.0 : threshold + hyst_mv / 2.0;
             end
-            overdrive = decision ? threshold - hp * 1e3 : hp * 1e3 - threshold;
+            overdrive = decision ? threshold - input_mv : input_mv - threshold;
             if (overdrive > 0.0) begin
                 charge = charge + overdrive * dt_ns;
             end else begin
@@ -236,6 +263,7 @@ module sawdem_model (
             step_pads();
             step_peak();
             step_filters();
+            step_amplifier();
             step_comparator();
             step_clock();
             #(dt_ns);

@@ -243,9 +243,6 @@ module logic_bench;
     initial begin
         string name;
 
-        // Take a high-pass near the design's 2 us. At 10 us a single chip
-        // leaving the idle level brings hp back only to about vref.
-        model.hp_us = 2.0;
         source_pk = vin_pk;
         rst_n = 1'b0;
         #1000.0;
