@@ -130,39 +130,56 @@ proc characterise::rise_time {ladder high low tau_bleed tau_charge} {
     return [hold_crossing $ladder $low $target $tau_charge $tau_bleed [expr {($high + $low) / 2}]]
 }
 
-# Capacitance to vss on each inner node of the peak detector, from the netlist
+# Capacitance on each inner node of the peak detector, from the netlist
 #
 # Only the MIM units count: the ratios are what the model needs, and every
-# unit scales alike with the corner.
+# unit scales alike with the corner. env's capacitor is Cin, which ends on the
+# summing node. The schematic keeps each block's own net names inside its
+# subcircuit, and the extracted core is flat.
 proc characterise::ladder_caps {} {
     variable names
     global env
     set channel [open $env(SIGNOFF_NETLIST) r]
     set text [read $channel]
     close $channel
-    set nodes [list [dict get $names hold] xhold [dict get $names mid] xmid env xenv]
-    foreach {node key} $nodes {
+    set flat [list [dict get $names hold] hold [dict get $names mid] mid env env sum sum vss vss]
+    set local {
+        sawdem_peak {hold hold mid mid env env vss vss}
+        sawdem_hpf {env env sum sum vss vss}
+    }
+    set plates {hold {vss} mid {vss} env {vss sum}}
+    foreach key {hold mid env} {
         set area($key) 0.0
     }
+    set map $flat
     foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
+            set map [expr {[dict exists $local $cell] ? [dict get $local $cell] : $flat}]
+            continue
+        }
         if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s} $line -> top bottom]} {
             continue
         }
-        if {![regexp {\ml=([0-9.e+-]+)} $line -> length] || ![regexp {\mw=([0-9.e+-]+)} $line -> width]} {
+        if {![regexp -nocase {\ml=([0-9.e+-]+)} $line -> length] || ![regexp -nocase {\mw=([0-9.e+-]+)} $line -> width]} {
             error "no size in the netlist line: $line"
         }
-        foreach {node key} $nodes {
-            if {$top eq $node && $bottom eq "vss" || $bottom eq $node && $top eq "vss"} {
+        if {![dict exists $map $top] || ![dict exists $map $bottom]} {
+            continue
+        }
+        set top [dict get $map $top]
+        set bottom [dict get $map $bottom]
+        dict for {key others} $plates {
+            if {$top eq $key && $bottom in $others || $bottom eq $key && $top in $others} {
                 set area($key) [expr {$area($key) + $length * $width}]
             }
         }
     }
-    foreach {node key} $nodes {
+    foreach key {hold mid env} {
         if {$area($key) <= 0} {
-            error "no MIM capacitor from $node to vss in the netlist"
+            error "no MIM capacitor on $key in the netlist"
         }
     }
-    return [list [expr {$area(xhold) / $area(xmid)}] [expr {$area(xenv) / $area(xmid)}]]
+    return [list [expr {$area(hold) / $area(mid)}] [expr {$area(env) / $area(mid)}]]
 }
 
 # Least-squares rate of a ladder section, y' = (u - y)/tau - load
@@ -190,15 +207,31 @@ proc characterise::section_tau {time input output load from to} {
     return [expr {$denominator / $numerator}]
 }
 
-# Least-squares high-pass, x' = gain*e' - x/tau
-proc characterise::highpass_fit {time env x from to} {
+# Pass samples through a one-pole low-pass that starts at the first sample
+proc characterise::lowpass {time values tau} {
+    set state [lindex $values 0]
+    set result [list $state]
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+        v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set state [expr {$state + (0.5 * ($v0 + $v1) - $state) * (1.0 - exp(-($t1 - $t0) / $tau))}]
+        lappend result $state
+    }
+    return $result
+}
+
+# Least-squares inverting high-pass behind a band, x' = -gain*eb' - x/tau
+#
+# eb is e through the amplifier's band. x is measured from its rest level.
+# Returns the gain, tau and the rms error of the fitted response.
+proc characterise::highpass_fit {time e x band from to} {
+    set banded [lowpass $time $e $band]
     set see 0.0
     set sex 0.0
     set sxx 0.0
     set sed 0.0
     set sxd 0.0
     foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
-        e0 [lrange $env 0 end-1] e1 [lrange $env 1 end] \
+        e0 [lrange $banded 0 end-1] e1 [lrange $banded 1 end] \
         x0 [lrange $x 0 end-1] x1 [lrange $x 1 end] {
         if {$t0 < $from || $t1 > $to} {
             continue
@@ -213,9 +246,50 @@ proc characterise::highpass_fit {time env x from to} {
         set sxd [expr {$sxd + $decay * $dx}]
     }
     set determinant [expr {$see * $sxx - $sex * $sex}]
-    set gain [expr {($sed * $sxx - $sxd * $sex) / $determinant}]
+    if {$determinant == 0} {
+        error "the high-pass fit has no step to work on"
+    }
+    set slope [expr {($sed * $sxx - $sxd * $sex) / $determinant}]
     set rate [expr {($see * $sxd - $sex * $sed) / $determinant}]
-    return [list $gain [expr {1.0 / $rate}]]
+    if {$rate <= 0} {
+        error "the high-pass fit gives no decay"
+    }
+
+    # Run the fitted response against the measured one
+    set response [measure::value_at $time $x $from]
+    set squares 0.0
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+        e0 [lrange $banded 0 end-1] e1 [lrange $banded 1 end] x1 [lrange $x 1 end] {
+        if {$t0 < $from || $t1 > $to} {
+            continue
+        }
+        set response [expr {($response + $slope * ($e1 - $e0)) * exp(-$rate * ($t1 - $t0))}]
+        set squares [expr {$squares + ($response - $x1) ** 2 * ($t1 - $t0)}]
+    }
+    return [list [expr {-$slope}] [expr {1.0 / $rate}] [expr {sqrt($squares / ($to - $from))}]]
+}
+
+# Band that gives the closest high-pass fit, by golden-section search
+#
+# Returns the gain, tau and band time constant.
+proc characterise::highpass_band {time e x from to} {
+    set low [expr {log(2e-9)}]
+    set high [expr {log(500e-9)}]
+    set golden [expr {(sqrt(5.0) - 1) / 2}]
+    for {set n 0} {$n < 30} {incr n} {
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        set error_left [lindex [highpass_fit $time $e $x [expr {exp($left)}] $from $to] 2]
+        set error_right [lindex [highpass_fit $time $e $x [expr {exp($right)}] $from $to] 2]
+        if {$error_left < $error_right} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    set band [expr {exp(($low + $high) / 2)}]
+    lassign [highpass_fit $time $e $x $band $from $to] gain tau
+    return [list $gain $tau $band]
 }
 
 # Envelope path: attenuators, peak detector, low-pass and high-pass
@@ -269,10 +343,30 @@ proc characterise::envelope {} {
     dict set found peak_bleed_us [expr {$tau_bleed * 1e6}]
     dict set found ripple_mv [expr {[measure::ripple $time $hold 2.8e-6 $fall_step] * 1e3}]
 
-    # High-pass over both steps
-    lassign [highpass_fit $time $env $x $fall_step $stop] hp_gain hp_tau
+    # High-pass gain, time constant and band over both steps, about hp's rest
+    set rest [measure::mean $time $x [expr {$fall_step - 0.3e-6}] $fall_step]
+    set x [lmap value $x {expr {$value - $rest}}]
+    lassign [highpass_band $time $env $x $fall_step $stop] hp_gain hp_tau band
     dict set found hp_gain $hp_gain
     dict set found hp_us [expr {$hp_tau * 1e6}]
+    dict set found hp_band_mhz [expr {1.0 / (2 * 3.141592653589793 * $band) / 1e6}]
+    return $found
+}
+
+# High-pass amplifier: offset in reset and output limits
+proc characterise::amplifier {} {
+    variable vdd
+    simulate amplifier
+    set waves [waves amplifier.txt]
+    set time [measure::column $waves time]
+    set hp [measure::column $waves hp]
+    set x [measure::difference $waves hp vref]
+    set hold_end 2e-6
+    set sweep 3e-6
+    set stop [lindex $time end]
+    dict set found hp_offset_mv [expr {[measure::mean $time $x 1.5e-6 $hold_end] * 1e3}]
+    dict set found hp_headroom_v [expr {$vdd - [measure::extreme $time $hp $sweep $stop max]}]
+    dict set found hp_floor_v [measure::extreme $time $hp $sweep $stop min]
     return $found
 }
 
@@ -295,7 +389,7 @@ proc characterise::comparator {} {
     simulate comparator_ramp
     set waves [waves ramp.txt]
     set time [measure::column $waves time]
-    set input [measure::difference $waves drive vref]
+    set input [measure::difference $waves vref hp]
     set data [measure::column $waves data]
     set middle [expr {$vdd / 2}]
     set rising [measure::value_at $time $input [measure::first_crossing $time $data $middle rise 0]]
@@ -312,13 +406,13 @@ proc characterise::comparator {} {
         foreach bit {4 3 2 1 0} {
             lappend codes "alter vtrim$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]"
         }
-        lappend codes op "print v(data) v(xcore.[dict get $names stage]) > code$code.txt"
+        lappend codes op "print v(data) v(xcore.[dict get $names stage]) v(hp) v(vref) > code$code.txt"
     }
     simulate comparator_dc [list @CODES@ [join $codes \n]]
     foreach code {12 20} {
         set waves [waves sweep$code.txt]
-        set sweep [lindex [dict values $waves] 0]
-        set trip($code) [measure::first_crossing $sweep [measure::column $waves data] $middle rise -1]
+        set input [measure::difference $waves vref hp]
+        set trip($code) [measure::first_crossing $input [measure::column $waves data] $middle fall -1]
     }
     set lsb [expr {($trip(12) - $trip(20)) / 8 * 1e3}]
     if {$lsb <= 0} {
@@ -327,13 +421,17 @@ proc characterise::comparator {} {
     dict set found lsb_mv $lsb
 
     # Search: first stage level against code, interpolated at mid-supply
+    #
+    # hp rests at vref plus the OTA's offset here, and the model adds that
+    # offset itself, so the search threshold is referred to vref less hp.
     set stage xcore.[dict get $names stage]
     set previous [printed code0.txt "v($stage)"]
     for {set code 1} {$code < 32} {incr code} {
         set level [printed code$code.txt "v($stage)"]
         if {$previous < $middle && $level >= $middle} {
             set crossing [expr {$code - 1 + ($middle - $previous) / ($level - $previous)}]
-            dict set found search_offset_mv [expr {($crossing - 16) * $lsb}]
+            set input [expr {([printed code$code.txt v(vref)] - [printed code$code.txt v(hp)]) * 1e3}]
+            dict set found search_offset_mv [expr {$input + ($crossing - 16) * $lsb}]
             dict set found search_gain [expr {($level - $previous) / $lsb}]
             break
         }
@@ -365,7 +463,10 @@ proc characterise::delay {thresholds} {
             set time [expr {$time + 2e-6}]
         }
     }
-    simulate comparator_step [list @STEPS@ $points @STOP@ $time]
+
+    # Write the steps as hp less vref, which is their negative
+    set points [lmap {when value} $points {list $when [expr {-$value}]}]
+    simulate comparator_step [list @STEPS@ [concat {*}$points] @STOP@ $time]
     set waves [waves step.txt]
     set t [measure::column $waves time]
     set data [measure::column $waves data]
@@ -440,13 +541,18 @@ proc characterise::figure {figures name} {
     return [dict get $figures $name]
 }
 
-# Chip errors against one setting at a time, with the rest at the locked point
+# Parameters with the offset left after trim set to value, in mV
 #
-# The offset sweep moves the comparator's own offset away from the point the
-# search nulls, so it sets the offset left after trim.
+# The search nulls its own threshold against hp's rest level, so moving the
+# decode offset away from the search offset leaves that much after trim.
+proc characterise::forced_offset {parameters value} {
+    dict set parameters offset_mv [expr {[dict get $parameters search_offset_mv] + $value}]
+    return $parameters
+}
+
+# Chip errors against one setting at a time, with the rest at the locked point
 proc characterise::sweeps {parameters} {
     variable folder
-    set search [dict get $parameters search_offset_mv]
     set sweeps {
         depth_pct {5 7.5 10 12.5 15 20 25 30}
         carrier_mhz {20 25 30 35 40}
@@ -468,7 +574,7 @@ proc characterise::sweeps {parameters} {
                 input_v {lappend arguments vin_pk $value}
                 rate_kbps {lappend arguments rate_bps [expr {$value * 1e3}]}
                 hysteresis_mv {dict set changed hyst_mv $value}
-                offset_after_trim_mv {dict set changed offset_mv [expr {$search + $value}]}
+                offset_after_trim_mv {set changed [forced_offset $parameters $value]}
             }
             set figures [model_run $changed $arguments]
             puts $channel [join [list $sweep $value [figure $figures chip_errors] [figure $figures chips]] ,]
@@ -489,7 +595,7 @@ proc characterise::main {} {
 
     # Characterise each block at this corner
     set parameters [dict create vdd $vdd]
-    set parameters [dict merge $parameters [attenuator] [envelope]]
+    set parameters [dict merge $parameters [attenuator] [envelope] [amplifier]]
     set thresholds [comparator]
     set parameters [dict merge $parameters $thresholds [delay $thresholds] [clock_figures]]
     dict for {name value} $parameters {
@@ -525,10 +631,19 @@ proc characterise::main {} {
         measure::report $name [figure [model_run $parameters [concat {mode decode} $arguments]] chip_errors]
     }
 
+    # Decode with the offset left after trim forced either way
+    foreach {name value} {chip_errors_64_neg3 -3 chip_errors_64_pos3 3} {
+        set forced [forced_offset $parameters $value]
+        measure::report $name [figure [model_run $forced {mode decode pattern prbs chips 64 seed 1}] chip_errors]
+    }
+
     # Sweep only when asked, outside sign-off
     if {[info exists env(SIGNOFF_SWEEPS)] && $env(SIGNOFF_SWEEPS)} {
         sweeps $parameters
     }
 }
 
-measure::main characterise::main
+# Run unless sourced by the tests
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    measure::main characterise::main
+}

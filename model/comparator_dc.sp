@@ -1,7 +1,7 @@
 * sawdem comparator trim step and search decision
 .include @HEADER@
 .include @NETLIST@
-.param vdd=@VDD@
+.param vdd=@VDD@ rf=2.8meg
 
 * Supply and bias, with the reference's bias diode
 vsupply supply 0 {vdd}
@@ -10,11 +10,12 @@ vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 xdiode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Mid-rail reference from the bench; hp driven about it
+* Mid-rail reference from the bench; hp moved about it by a current out of
+* the summing node, which Rf turns into a voltage, so hp is free in hold
 vmid mid 0 {vdd/2}
 rmid mid vref 200
-vdrive drive vref 0
-rdrive drive hp 100
+vdrive drive 0 0
+gdrive sum 0 drive 0 {1/rf}
 
 * Controls, trim at mid-code
 vtrim4 trim4 0 {vdd}
@@ -39,13 +40,13 @@ alter vtrim4 dc=0
 alter vtrim3 dc=@VDD@
 alter vtrim2 dc=@VDD@
 dc vdrive -25m 25m 0.1m
-wrdata sweep12.txt v(data)
+wrdata sweep12.txt v(hp) v(vref) v(data)
 alter vtrim4 dc=@VDD@
 alter vtrim3 dc=0
 dc vdrive -25m 25m 0.1m
-wrdata sweep20.txt v(data)
+wrdata sweep20.txt v(hp) v(vref) v(data)
 
-* Step every code with the inputs held at vref
+* Step every code in hold, with hp at vref plus the OTA's offset
 alter vhold dc=@VDD@
 alter vdrive dc=0
 @CODES@

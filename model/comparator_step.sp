@@ -10,11 +10,10 @@ vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 xdiode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Mid-rail reference from the bench; hp stepped past each threshold
+* Mid-rail reference from the bench; hp forced and stepped past each threshold
 vmid mid 0 {vdd/2}
 rmid mid vref 200
-vdrive drive vref pwl(@STEPS@)
-rdrive drive hp 100
+vdrive hp vref pwl(@STEPS@)
 
 * Controls: trim at mid-code, hysteresis on, hold low
 vtrim4 trim4 0 {vdd}
@@ -28,7 +27,7 @@ vhold hold 0 0
 xcore vref vref hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 cdata data 0 5f
 
-.save v(drive) v(vref) v(data)
+.save v(hp) v(vref) v(data)
 .tran 1n @STOP@ 0 2n
 
 .control
@@ -37,6 +36,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata step.txt v(drive) v(vref) v(data)
+wrdata step.txt v(hp) v(vref) v(data)
 .endc
 .end

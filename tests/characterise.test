@@ -1,0 +1,125 @@
+# Model characterisation tests
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model characterise.tcl]
+configure -tmpdir [file join $root build tests]
+file mkdir [file join $root build tests]
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance}
+}}}
+
+# Envelope step through an inverting high-pass amplifier
+#
+# env steps by 30 mV through an 80 ns pole at 1 us and back at 4 us, and hp
+# follows with the given gain, time constant and band, sampled every 1 ns.
+proc amplifier_response {gain tau band} {
+    set step 0.1e-9
+    set e 0.0
+    set highpassed 0.0
+    set x 0.0
+    set time {}
+    set envelope {}
+    set output {}
+    for {set n 0} {$n <= 60000} {incr n} {
+        set t [expr {$n * $step}]
+        if {$n % 10 == 0} {
+            lappend time $t
+            lappend envelope $e
+            lappend output $x
+        }
+        set target [expr {$t > 1e-6 && $t < 4e-6 ? 0.03 : 0.0}]
+        set change [expr {($target - $e) * $step / 80e-9}]
+        set e [expr {$e + $change}]
+        set highpassed [expr {$highpassed + $change - $highpassed * $step / $tau}]
+        set x [expr {$x + (-$gain * $highpassed - $x) * $step / $band}]
+    }
+    return [list $time $envelope $output]
+}
+
+test highpass-known {gain, time constant and band of a known amplifier} -body {
+    lassign [amplifier_response 4.0 2.5e-6 40e-9] time envelope output
+    lassign [characterise::highpass_band $time $envelope $output 0.5e-6 6e-6] gain tau band
+    list [format %.2f $gain] [format %.2f [expr {$tau * 1e6}]] [format %.0f [expr {$band * 1e9}]]
+} -match glob -result {4.0? 2.[45]? [34]?}
+
+test highpass-gain-six {a larger gain and a shorter time constant are told apart} -body {
+    lassign [amplifier_response 6.0 1.5e-6 40e-9] time envelope output
+    lassign [characterise::highpass_band $time $envelope $output 0.5e-6 6e-6] gain tau
+    list [format %.1f $gain] [format %.1f [expr {$tau * 1e6}]]
+} -result {6.0 1.5}
+
+test highpass-non-inverting {hp moving with env gives a negative gain} -body {
+    lassign [amplifier_response -4.0 2.5e-6 40e-9] time envelope output
+    lindex [characterise::highpass_band $time $envelope $output 0.5e-6 6e-6] 0
+} -match near -result {-4.0 0.1}
+
+test highpass-no-step {an envelope that never moves fails} -body {
+    characterise::highpass_fit {0 1e-9 2e-9 3e-9} {0.5 0.5 0.5 0.5} {0 0 0 0} 40e-9 0 3e-9
+} -returnCodes error -result {the high-pass fit has no step to work on}
+
+test lowpass-pole {a one-pole low-pass reaches 1 - 1/e after one time constant} -body {
+    set time {}
+    set values {0.0}
+    for {set n 0} {$n <= 200} {incr n} {
+        lappend time [expr {$n * 1e-9}]
+    }
+    lappend values {*}[lrepeat 200 1.0]
+    lindex [characterise::lowpass $time $values 50e-9] 50
+} -match near -result {0.632 0.01}
+
+test forced-offset-both-ways {the decode offset moves from the search offset by the value} -body {
+    set parameters {offset_mv 0.9 search_offset_mv 0.2}
+    list [dict get [characterise::forced_offset $parameters -3] offset_mv] \
+        [dict get [characterise::forced_offset $parameters 3] offset_mv]
+} -result {-2.8 3.2}
+
+# Netlists for the ladder's capacitor ratios
+proc write_netlist {name text} {
+    return [makeFile $text $name]
+}
+
+set schematic {
+.subckt sawdem_peak a1 a2 env vdd vss
+XC1 hold vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XC2 hold vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XC3 mid vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+.ends
+.subckt sawdem_hpf env hp sum vref hold ibias vdd vss
+XC1 sum env sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1
+XC2 sum env sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1
+XC3 sum env sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1
+XC4 sum env sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1
+XC5 sum hp sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1
+.ends
+}
+
+test ladder-schematic {ratios from the blocks' own net names} -body {
+    set ::env(SIGNOFF_NETLIST) [write_netlist schematic.spice $schematic]
+    set characterise::names {hold xpeak.hold mid xpeak.mid stage xcomp.stage2}
+    lmap ratio [characterise::ladder_caps] {format %.3f $ratio}
+} -result {2.000 1.960}
+
+test ladder-flat {ratios from a flat extraction, Cf left out} -body {
+    set ::env(SIGNOFF_NETLIST) [write_netlist flat.spice {
+.subckt sawdem_core a1 a2 hp sum vref hold vdd vss
+X0 xpeak_hold vss sky130_fd_pr__cap_mim_m3_1 l=30 w=60
+X1 vss xpeak_mid sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X2 env sum sky130_fd_pr__cap_mim_m3_1 l=21 w=42
+X3 sum hp sky130_fd_pr__cap_mim_m3_1 l=21 w=21
+.ends
+}]
+    set characterise::names {hold xpeak_hold mid xpeak_mid stage xcomp_stage2}
+    lmap ratio [characterise::ladder_caps] {format %.3f $ratio}
+} -result {2.000 0.980}
+
+test ladder-no-cin {a netlist without Cin fails} -body {
+    set ::env(SIGNOFF_NETLIST) [write_netlist no_cin.spice [string map {"sum env" "sum hp"} $schematic]]
+    set characterise::names {hold xpeak.hold mid xpeak.mid stage xcomp.stage2}
+    characterise::ladder_caps
+} -returnCodes error -result {no MIM capacitor on env in the netlist}
+
+cleanupTests
