@@ -443,6 +443,46 @@ proc characterise::comparator {} {
     return $found
 }
 
+# Delay against overdrive as d0 + charge / overdrive^power
+#
+# Takes lists of overdrives in mV and delays in ns, and returns d0, charge
+# and power. d0 is scanned below the shortest delay, and the rest is a
+# straight line on log scales.
+proc characterise::delay_fit {overdrives delays} {
+    set best {}
+    set shortest [tcl::mathfunc::min {*}$delays]
+    if {$shortest <= 0} {
+        error "a comparator delay is not positive"
+    }
+    set count [llength $overdrives]
+    for {set n 0} {$n < 100} {incr n} {
+        set d0 [expr {$shortest * $n / 100.0}]
+        set xs [lmap overdrive $overdrives {expr {log($overdrive)}}]
+        set ys [lmap delay $delays {expr {log($delay - $d0)}}]
+        set mx [expr {[tcl::mathop::+ {*}$xs] / $count}]
+        set my [expr {[tcl::mathop::+ {*}$ys] / $count}]
+        set sxy 0.0
+        set sxx 0.0
+        foreach x $xs y $ys {
+            set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+            set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        }
+        set slope [expr {$sxy / $sxx}]
+        set squares 0.0
+        foreach x $xs y $ys {
+            set squares [expr {$squares + ($y - $my - $slope * ($x - $mx)) ** 2}]
+        }
+        if {$best eq "" || $squares < [lindex $best 0]} {
+            set best [list $squares $d0 [expr {exp($my - $slope * $mx)}] [expr {-$slope}]]
+        }
+    }
+    lassign $best squares d0 charge power
+    if {$power <= 0} {
+        error "the comparator gets no faster with overdrive"
+    }
+    return [list $d0 $charge $power]
+}
+
 # Comparator delay against overdrive, from steps past each threshold
 proc characterise::delay {thresholds} {
     variable vdd
@@ -450,7 +490,7 @@ proc characterise::delay {thresholds} {
     set offset [expr {[dict get $thresholds offset_mv] * 1e-3}]
     set rising [expr {$offset + $hyst / 2}]
     set falling [expr {$offset - $hyst / 2}]
-    set overdrives {3e-3 12e-3}
+    set overdrives {3e-3 12e-3 40e-3}
     set level [expr {$falling - 10e-3}]
     set points [list 0 $level]
     set time 1e-6
@@ -471,16 +511,15 @@ proc characterise::delay {thresholds} {
     set t [measure::column $waves time]
     set data [measure::column $waves data]
     set delays {}
-    foreach step $steps edge {rise fall rise fall} {
-        lappend delays [expr {[measure::first_crossing $t $data [expr {$vdd / 2}] $edge $step] - $step}]
+    foreach {rise_step fall_step} $steps {
+        set rise [expr {[measure::first_crossing $t $data [expr {$vdd / 2}] rise $rise_step] - $rise_step}]
+        set fall [expr {[measure::first_crossing $t $data [expr {$vdd / 2}] fall $fall_step] - $fall_step}]
+        lappend delays [expr {($rise + $fall) / 2 * 1e9}]
     }
-    lassign $delays rise_small fall_small rise_large fall_large
-    set small [expr {($rise_small + $fall_small) / 2 * 1e9}]
-    set large [expr {($rise_large + $fall_large) / 2 * 1e9}]
-    lassign [lmap overdrive $overdrives {expr {$overdrive * 1e3}}] od_small od_large
-    set charge [expr {($small - $large) / (1.0 / $od_small - 1.0 / $od_large)}]
+    lassign [delay_fit [lmap overdrive $overdrives {expr {$overdrive * 1e3}}] $delays] d0 charge power
+    dict set found comp_delay_ns $d0
     dict set found comp_charge_mvns $charge
-    dict set found comp_delay_ns [expr {$large - $charge / $od_large}]
+    dict set found comp_power $power
     return $found
 }
 

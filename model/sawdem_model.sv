@@ -53,8 +53,9 @@ module sawdem_model (
     real search_offset_mv = setting("search_offset_mv", 0.0);
     real lsb_mv           = setting("lsb_mv", 0.83);
     real search_gain      = setting("search_gain", 0.5);
-    real comp_charge_mvns = setting("comp_charge_mvns", 60.0);
-    real comp_delay_ns    = setting("comp_delay_ns", 120.0);
+    real comp_charge_mvns = setting("comp_charge_mvns", 420.0);
+    real comp_power       = setting("comp_power", 0.66);
+    real comp_delay_ns    = setting("comp_delay_ns", 0.0);
     real clock_duty       = setting("clock_duty", 0.5);
     real clock_min_v      = setting("clock_min_v", 0.3);
 
@@ -198,7 +199,10 @@ module sawdem_model (
     // While hold is asserted hp rests at vref plus the OTA's offset, and the
     // first stage's level against the trimmed search threshold decides, so
     // the search nulls both offsets. Otherwise the output turns once the
-    // overdrive past the active threshold has integrated to comp_charge_mvns.
+    // overdrive past the active threshold, in mV raised to comp_power, has
+    // integrated to comp_charge_mvns. A step then takes comp_charge_mvns over
+    // overdrive to the comp_power, which follows the transistors from 3 to
+    // 40 mV where a plain integral of the overdrive does not.
     task automatic step_comparator();
         real trim_mv;
         real input_mv;
@@ -222,7 +226,7 @@ module sawdem_model (
             end
             overdrive = decision ? threshold - input_mv : input_mv - threshold;
             if (overdrive > 0.0) begin
-                charge = charge + overdrive * dt_ns;
+                charge = charge + $pow(overdrive, comp_power) * dt_ns;
             end else begin
                 charge = 0.0;
             end

@@ -77,6 +77,30 @@ test forced-offset-both-ways {the decode offset moves from the search offset by 
         [dict get [characterise::forced_offset $parameters 3] offset_mv]
 } -result {-2.8 3.2}
 
+test delay-known {delay, charge and power of a known comparator} -body {
+    set delays [lmap overdrive {3 12 40} {expr {20 + 400 / $overdrive ** 0.7}}]
+    lmap value [characterise::delay_fit {3 12 40} $delays] {format %.2f $value}
+} -match glob -result {2?.?? 40?.?? 0.70}
+
+test delay-order {the fit does not depend on the order of the steps} -body {
+    set forward [characterise::delay_fit {3 12 40} {204 83 37}]
+    set backward [characterise::delay_fit {40 12 3} {37 83 204}]
+    expr {$forward eq $backward}
+} -result 1
+
+test delay-transistor {the tt comparator steps give a power near two thirds} -body {
+    lassign [characterise::delay_fit {3 12 40} {203.75 83.4 37.5}] d0 charge power
+    list [expr {$d0 < 10}] [format %.2f $power]
+} -result {1 0.6?} -match glob
+
+test delay-slower-with-overdrive {a comparator that slows with overdrive fails} -body {
+    characterise::delay_fit {3 12 40} {37 83 204}
+} -returnCodes error -result {the comparator gets no faster with overdrive}
+
+test delay-not-positive {a zero delay fails} -body {
+    characterise::delay_fit {3 12 40} {100 50 0}
+} -returnCodes error -result {a comparator delay is not positive}
+
 # Netlists for the ladder's capacitor ratios
 proc write_netlist {name text} {
     return [makeFile $text $name]
