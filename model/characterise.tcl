@@ -597,7 +597,7 @@ proc characterise::sweeps {parameters} {
         carrier_mhz {20 25 30 35 40}
         input_v {1 1.5 2 3 4 5}
         rate_kbps {100 250 350 500}
-        hysteresis_mv {2 4 6 8 10 12 16 20}
+        hysteresis_mv {4 8 12 16 20 24 28 32}
         offset_after_trim_mv {-6 -4 -3 -2 -1 0 1 2 3 4 6}
     }
     set channel [open [file join $folder sweeps.csv] w]
