@@ -279,9 +279,9 @@ Envelope tail missing from the model
    ss_hot fell to 9.1%, and the worst over the corners is 9.1%.
 
 High-pass gain below one
-   hp moved 0.94 to 0.96 of env's step in the block runs, because the
-   comparator's input and the hold switch load hp. The model's high-pass
-   carries this as hp_gain, fitted with its time constant by least squares.
+   With the passive high-pass of the first core, hp moved 0.94 to 0.96 of
+   env's step in the block runs, because the comparator's input and the hold
+   switch loaded hp. The model carried this as a gain below one.
 
 A first bit of 0 after idle at ss_hot
    The model decodes the 8-chip pattern at every corner, but at ss_hot both
@@ -317,3 +317,84 @@ Shorter runs at the default reltol
    which no row judges, and the supply current rose 0.3%. The edge deck's
    steps were not moved earlier, because 1 us earlier raised the ss_hot
    fall delay from 551 to 589 ns.
+
+Amplifier band read from a charge step
+   The first fit of the active high-pass stepped a charge into sum through
+   100 fF. Cin's far end is env, which reaches AC ground only through the
+   21 kohm second low-pass resistor, so sum first jumped by 122 mV, and
+   the charge shared with the ladder came back over microseconds. At ss_hot
+   this gave a band of 15.9 MHz, a gain of 3.06 and 6.6 us, and a model
+   fall delay 50% longer than the transistors'. The gain, Rf Cf and band
+   now come from the envelope run alone, with env passed through the band
+   before the least-squares fit of the high-pass and the band chosen for
+   the smallest error of the fitted response (3.8, 3.3 us and 3.3 MHz at
+   ss_hot). The amplifier deck gives only the offset in reset and the
+   output limits.
+
+Comparator delay on a fast ramp
+   With the gain of 4, hp crosses the thresholds about four times faster,
+   and the model's rise delay at tt was 15.0% longer than the transistors'
+   (237 against 206 ns). The comparator had been modelled as integrating
+   its overdrive, with the delay fitted from steps of 3 and 12 mV, which
+   overstates the delay at large overdrive (55 against 37 ns at 40 mV).
+   Steps of 3, 6, 12, 24 and 40 mV at tt gave 204, 132, 83, 52 and 37 ns,
+   close to a power of -0.66 of the overdrive. The model now integrates the
+   overdrive raised to ``comp_power``, fitted with the charge and a fixed
+   delay from steps of 3, 12 and 40 mV, and the worst edge error over the
+   corners is 7.5% (schematic).
+
+High-pass gain and time constant
+--------------------------------
+
+The high-pass amplifier's gain and Rf Cf were chosen on the model before
+the layout was redrawn. Each corner's model takes the parameters fitted by
+the ``model`` bench on the schematics (``signoff sim signoff/sawdem.toml
+model --corner C --schematic``), and ``scripts/highpass_choice.tcl`` scales
+the fitted gain and Rf Cf from the drawn 4 and 2.5 us to each choice. The
+gain is changed through Cf, because Cin is also the second low-pass
+capacitor, so the band is scaled by the feedback factor 1 / (gain + 1).
+
+The fitted amplifier at the drawn sizes is given below.
+
+======== ==== ========== ========== =========== ========= =========
+Corner   Gain Rf Cf (us) Band (MHz) Offset (mV) Top (V)   Floor (V)
+======== ==== ========== ========== =========== ========= =========
+tt       3.81 2.60       4.13       0.32        1.74      0.34
+ss_cold  3.82 3.12       4.22       -1.91       1.59      0.21
+ss_hot   3.83 3.33       3.28       -0.56       1.57      0.27
+ff_hot   3.78 2.07       3.87       2.39        1.87      0.46
+======== ==== ========== ========== =========== ========= =========
+
+Every case decodes after calibration with the coil (Q = 30) at 250 kb/s:
+the 64-chip and the 12-chip pseudo-random patterns (seed 1) and the locked
+8-chip pattern, with the offset left after trim forced to -3, 0 and
++3 mV, at 20 and 40 MHz, 1 and 5 V peak, and 20% and 10% index. That is
+36 cases at each index and corner. The table gives the chip errors summed
+over the 36 cases at 20% and at 10% index. These are model figures with
+each corner's parameters fitted from the schematics.
+
+==== ========== ======== ======== ======== ========
+Gain Rf Cf (us) tt       ss_cold  ss_hot   ff_hot
+==== ========== ======== ======== ======== ========
+2    1.5        0 / 68   0 / 32   0 / 162  0 / 38
+2    2.5        0 / 71   0 / 46   4 / 170  0 / 41
+2    4          4 / 81   6 / 58   13 / 181 0 / 39
+4    1.5        0 / 0    0 / 0    0 / 0    0 / 0
+4    2.5        0 / 0    0 / 0    0 / 4    0 / 0
+4    4          0 / 4    0 / 4    4 / 10   0 / 0
+6    1.5        0 / 0    0 / 0    0 / 0    0 / 0
+6    2.5        0 / 0    0 / 0    0 / 0    0 / 0
+6    4          0 / 0    0 / 2    0 / 6    0 / 0
+==== ========== ======== ======== ======== ========
+
+The model does not support keeping Rf Cf at 2.5 us with a gain of 4. At
+ss_hot, where the fitted Rf Cf is 3.3 us, both pseudo-random patterns lose
+one chip at 10% index, 20 MHz and 1 V with the offset at 0 and +3 mV, so
+the stretch row on a 10% index fails there. A gain of 2 loses chips at
+10% index at every corner. Rf Cf of 1.5 us at a gain of 4 decodes every
+case, which needs only a shorter Rf (about 1700 um of the same poly), and
+it also shortens the model's edge delay at ss_hot from 440 to 332 ns. A
+gain of 6 at 1.5 us decodes down to 6% index at ss_hot against 9% for a
+gain of 4, but needs a Cf of two thirds of a unit or six Cin units, which
+moves the ladder. Rf Cf goes to 1.5 us, and the gain stays at 4.
+
