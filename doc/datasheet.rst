@@ -40,8 +40,10 @@ How it works
 
 Each coil terminal is divided by 7 in a capacitive attenuator. A full-wave
 source-follower peak detector and two RC low-pass sections give the envelope
-(env). A high-pass about a buffered mid-rail reference (vref) turns each
-envelope edge into a pulse at hp, and a comparator with switchable hysteresis
+(env). An active high-pass about a buffered mid-rail reference (vref), a
+one-stage amplifier with a gain of -4 set by a ratio of MIM units, turns each
+envelope edge into a pulse at hp. hp moves against the envelope, so it drives
+the comparator's inverting input, and a comparator with switchable hysteresis
 holds the chip level between pulses. A 5-bit current DAC shifts the
 comparator's threshold for the trim. A self-biased inverter chain squares the
 carrier from a1 into a clock, and it stays still until a carrier arrives.
@@ -207,7 +209,13 @@ cal_done takes 6.45 us at 20 MHz and 3.23 us at 40 MHz.
      - search result
      - stays until reset, with cal_done high
 
-While hold is high, the comparator inputs and hp sit at vref. Hysteresis is
+While hold is high, a switch closes across the high-pass feedback network, so
+hp rests at vref plus the high-pass amplifier's own offset, and the
+comparator compares it with vref. The search therefore nulls the amplifier's
+offset together with the comparator's, at the level that hp swings about
+during decode. This departs from holding hp at vref itself, which would leave
+the amplifier's offset untrimmed. The offset figures in the table are referred
+to that resting level. Hysteresis is
 off during the search and comes back on in latch, so the comparator is left
 high, which is the idle level. Keep the carrier unmodulated from the release
 of rst_n until cal_done rises. The testbenches start the first message 2.5 us
@@ -341,17 +349,14 @@ noise folded down by the carrier and the effect of the clocked logic.
 The comparator runs with hysteresis off, hold low and the trim at code 16.
 Its input is held at the trip point, found by bisection, so that the first
 stage is balanced and the output sits at mid-rail. The noise at the output is
-referred to hp through the comparator's gain at 1 kHz, which weights it by the
-comparator's own band. For the path ahead of it, hp is left to the high-pass
-and pulled about 10 mV off the trip point, because a balanced comparator
-couples its output back into a free hp. The noise at hp is then weighted by
-the same band. Both are integrated from 1 kHz to 10 GHz. Noise below 1 kHz
-acts as a slow drift of the offset.
-
-The density at hp at 1 kHz matches the thermal noise of the 0.55 Mohm
-high-pass resistor (95 nV/rtHz at 27 C), which shows that the kit's poly
-resistors make noise in this run. At every corner the total stays below
-0.1 mV rms, so six sigma of it is a small share of the hysteresis.
+referred to its input through the comparator's gain at 1 kHz, which weights it
+by the comparator's own band. For the path ahead of it, hp is freed and its
+level is set by a small current into the high-pass summing node, so the noise
+at hp holds the high-pass amplifier, its feedback resistor and the envelope
+path, weighted by the same band. Both are integrated from 1 kHz to 10 GHz.
+Noise below 1 kHz acts as a slow drift of the offset. The figure noise_mv is
+their root-sum-square, which the design keeps under 0.5 mV rms at every
+corner, a small share of the hysteresis.
 
 .. include:: datasheet_table.rst
    :start-after: .. noise estimate

@@ -412,3 +412,36 @@ gain of 6 at 1.5 us decodes down to 6% index at ss_hot against 9% for a
 gain of 4, but needs a Cf of two thirds of a unit or six Cin units, which
 moves the ladder. Rf Cf goes to 1.5 us, and the gain stays at 4.
 
+Rf is now 1680 um of 0.35 um poly, drawn as the same 125 segments at
+13.44 um each. Refitted on the extracted core at ss_hot (``signoff sim
+signoff/sawdem.toml model --corner ss_hot``), Rf Cf is 2.2 us and the
+model decodes every pattern with no chip error, 10% index included, with an
+edge delay of 394 ns and 2.2% from the transistors.
+
+Hysteresis near its upper limit
+   With the gain in the high-pass the decode margin no longer rests on a low
+   hysteresis, so the floor moved to 9 mV at every crossing of the
+   specification's ranges. Cross-coupled loads at 1.33 times the diode
+   loads gave 14.3 mV at fs, 1.62 V, 85 C but 22.8 mV at ss_hot
+   (schematic, a ramp of 0.06 mV/us at hp), within 1.2 mV of the 24 mV
+   limit. At 1.28 times (6.9 um) the extracted core gives 12.2 (ff_hot) to
+   16.9 mV (ss_hot) at the locked corners and 10.1 mV at fs, 1.62 V, 85 C,
+   the lowest crossing (``hyst``, doc/crossings.rst).
+
+Carrier ripple at hp above the plan's 1 mV
+   At 5 V and 20 MHz the ripple at hp is 2.85 mV peak to peak at tt
+   (``edge``, schematic). Above the amplifier's band the carrier passes
+   from sum to hp through Cf. One more MIM unit from hp to vss cut it to
+   1.1 mV but slowed the rise 2 us after a fall at ss_hot from 462 to
+   508 ns (schematic). It was not kept, because the ripple is a quarter of
+   the smallest hysteresis and hp swings several hundred millivolts at 5 V.
+   ``ripple_mv`` is printed at every corner.
+
+Pattern lead after release
+   The whole-circuit decks start the pattern 9 us (20 MHz) and 6 us
+   (40 MHz) after reset release, not 12 us. The search ends 6.45 us and
+   3.23 us after release, so 2.5 and 2.8 us of unmodulated carrier remain,
+   longer than the high-pass settling after hold opens (Rf Cf, 1.2 to
+   2.2 us over the corners). The shorter lead saves run time and also tests
+   a message that follows the search closely.
+

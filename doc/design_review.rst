@@ -189,3 +189,67 @@ the model followed them within 10% on edge delay.
        and the specification's 8 mV floor at ff_hot holds it up.
      - The model's own rows ``model_decode_12`` and ``model_decode_64`` at
        every corner (open at ss_hot in signoff/pending), and doc/sweeps.rst.
+
+Review of the high-pass with gain
+---------------------------------
+
+The drawn core met every locked row, but at ss_hot decoding rested on about
+1 mV: a message that starts with bit 0 and the trim forced 3 mV off null
+both lost chips, and the model lost chips at every corner with 3 mV of
+offset left after trim (rows D2 and M1). The high-pass therefore became a
+one-pole amplifier with a gain of 4 (Cin of four MIM units, Cf of one, and
+a res_high_po Rf across Cf), whose offset joins the trim search. The
+revised plan was read once more, with only the specification, before it
+was built. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The search nulls the comparator against hp's resting level, which
+       is vref plus the amplifier's offset. A threshold midpoint read
+       against vref would also report that offset, and at 1 mV sigma the
+       worst of 30 samples passes 3 mV about every other seed. The search
+       also no longer holds the high-pass output exactly at the reference.
+     - Breaks the offset row, and departs from the specification's search
+       condition.
+     - The offset before and after trim is referred to hp's resting level,
+       read in the same run with hold low and no ramp current. The
+       departure is stated below and in the datasheet.
+     - ``offset`` at 30 samples (``after_abs_mv``, ``before_mv``,
+       ``hp_rest_mv``), and the tcltest case of a resting level 2 mV off
+       vref.
+   * - G2
+     - With Cin straight on env, the last low-pass section would slow from
+       75 to about 345 ns and the bleed would also discharge Cin. Worked by
+       hand at ss_hot, 1 V, with steps 2 us apart: 780 to 930 ns of delay.
+     - Breaks edge delay and probably asymmetry.
+     - Cin is the second low-pass section's capacitor through its 21 kohm
+       series resistor, the env capacitor is gone, and the bleed is sized
+       on hold, mid and Cin together. Rf Cf is 1.5 us, chosen on the model.
+     - ``edge`` at every corner with ``edge_delay_2us`` (own row, 700 ns),
+       ``core_edge`` on the core configuration, and ``system_12``.
+   * - G3
+     - The plan's CPU times were below the measured ones, and the high-pass
+       adds a bench, a whole-circuit run and an amplifier in every run that
+       holds the core.
+     - CI past 30 minutes.
+     - The 2 us edge pair reuses the last rise of the edge deck, so each
+       edge run grows by 2 us only.
+     - The bench times that ``.ci/run`` prints.
+
+Departure from the specification's search condition
+   The specification holds the high-pass output at the reference while
+   the search runs. With gain in the high-pass, hp is held at the
+   reference as the amplifier renders it: the reset switch closes across
+   Cf and Rf, so hp rests at vref plus the amplifier's own offset, and the
+   comparator compares it with vref. The search then nulls the amplifier's
+   and the comparator's offsets together, which is the level that the
+   signal swings about during decode. Holding hp at vref itself would leave
+   the amplifier's offset (1.4 mV sigma) untrimmed.

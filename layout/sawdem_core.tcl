@@ -234,7 +234,7 @@ proc sawdem_core::draw_peak {} {
 # the amplifier and reset switch in one tier below
 proc sawdem_core::draw_hpf {} {
     set unit 21
-    set feedback {0.35 22.4 125}
+    set feedback {0.35 13.44 125}
     set pair {8 2}
     set load {8 4}
     set tail {6 2}

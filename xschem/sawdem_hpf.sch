@@ -31,11 +31,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 100 0 0 {name=C5 model=cap_mim_m3_1 W=21 
 C {devices/lab_pin.sym} 1280 70 0 0 {name=l9 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1280 130 0 0 {name=l10 sig_type=std_logic lab=hp}
 T {Cf: one unit, gain -4 by unit ratio} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R1 W=0.35 L=2800 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R1 W=0.35 L=1680 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 70 0 0 {name=l11 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1600 130 0 0 {name=l12 sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {Rf: 2.8 M with Cf for 2.5 us} 1560 150 0 0 0.2 0.2 {}
+T {Rf: 1.7 M with Cf for 1.5 us, chosen on the model} 1560 150 0 0 0.2 0.2 {}
 T {reset switch} -60 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 340 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l14 sig_type=std_logic lab=hp}
