@@ -441,7 +441,7 @@ Pattern lead after release
    The whole-circuit decks start the pattern 9 us (20 MHz) and 6 us
    (40 MHz) after reset release, not 12 us. The search ends 6.45 us and
    3.23 us after release, so 2.5 and 2.8 us of unmodulated carrier remain,
-   longer than the high-pass settling after hold opens (Rf Cf, 1.2 to
+   longer than the high-pass settling after hold opens (Rf Cf, 1.4 to
    2.2 us over the corners). The shorter lead saves run time and also tests
    a message that follows the search closely.
 

@@ -129,12 +129,15 @@ covered as follows.
      - Budget: the weakest excursion is at least half the static
        hysteresis plus 6 mV at every corner. Two high-pass units and a
        smaller input pair raise the excursion, and the hysteresis sits just
-       above its floor at ff_hot. The budget is not met (9.7 to 11.0 mV
-       against 12.1 mV), see the design notes.
+       above its floor at ff_hot. The passive high-pass missed it (9.7 to
+       11.0 mV against 12.1 mV). With the gain of row G2 the budget is
+       twice half the static hysteresis plus 3 mV (22.9 mV), met with
+       41.8 mV at ss_hot on the extracted core.
      - ``hp_edge_budget`` on ``system``; ``system_forced`` with the trim 3
        or 4 steps off null, both signs, at ss_cold, ss_hot and ff_hot
-       (0 errors at ss_cold and ff_hot, 1 or 2 at ss_hot, open in
-       signoff/pending); the 20-chip pattern that leaves idle with a single
+       (0 errors at ss_cold and ff_hot, 1 or 2 at ss_hot with the passive
+       high-pass, and 0 everywhere with the gain of row G2 and its
+       review); the 20-chip pattern that leaves idle with a single
        low chip, once at ff_hot (``make long``: 0 errors, ``hp_edge_mv``
        9.09 mV, extracted core).
    * - D3
@@ -188,7 +191,8 @@ the model followed them within 10% on edge delay.
        process is the lever (the model loses no chip with 8 mV at ss_hot),
        and the specification's 8 mV floor at ff_hot holds it up.
      - The model's own rows ``model_decode_12`` and ``model_decode_64`` at
-       every corner (open at ss_hot in signoff/pending), and doc/sweeps.rst.
+       every corner (open at ss_hot with the passive high-pass, met at every
+       corner with the gain in the high-pass), and doc/sweeps.rst.
 
 Review of the high-pass with gain
 ---------------------------------
@@ -222,9 +226,9 @@ was built. No limit was eased.
      - The offset before and after trim is referred to hp's resting level,
        read in the same run with hold low and no ramp current. The
        departure is stated below and in the datasheet.
-     - ``offset`` at 30 samples (``after_abs_mv``, ``before_mv``,
-       ``hp_rest_mv``), and the tcltest case of a resting level 2 mV off
-       vref.
+     - ``offset`` at 30 samples (``after_abs_mv`` 1.65 mV at most,
+       ``before_mv`` 2.6 mV sigma, ``hp_rest_mv``), and the tcltest case of
+       a resting level 2 mV off vref.
    * - G2
      - With Cin straight on env, the last low-pass section would slow from
        75 to about 345 ns and the bleed would also discharge Cin. Worked by
@@ -233,8 +237,12 @@ was built. No limit was eased.
      - Cin is the second low-pass section's capacitor through its 21 kohm
        series resistor, the env capacitor is gone, and the bleed is sized
        on hold, mid and Cin together. Rf Cf is 1.5 us, chosen on the model.
-     - ``edge`` at every corner with ``edge_delay_2us`` (own row, 700 ns),
-       ``core_edge`` on the core configuration, and ``system_12``.
+     - ``edge`` at every corner with ``edge_delay_2us`` (own row, 700 ns;
+       494 ns at ss_hot, 1 V, extracted core), ``core_edge`` on the core
+       configuration, and ``system_12``. A first edge pair 1 us later moved
+       ``delay_ns`` by 0.3% at most (tt and ss_hot, schematic, with Rf Cf
+       still at 2.5 us), so the first
+       steps are settled.
    * - G3
      - The plan's CPU times were below the measured ones, and the high-pass
        adds a bench, a whole-circuit run and an amplifier in every run that
@@ -242,7 +250,10 @@ was built. No limit was eased.
      - CI past 30 minutes.
      - The 2 us edge pair reuses the last rise of the edge deck, so each
        edge run grows by 2 us only.
-     - The bench times that ``.ci/run`` prints.
+     - The bench times that ``.ci/run`` prints. The sign-off still took
+       about 65 minutes in the last local run, with ``system_12`` the
+       longest bench, so this row stays open (``ci_time`` in
+       signoff/pending).
 
 Departure from the specification's search condition
    The specification holds the high-pass output at the reference while
@@ -252,4 +263,9 @@ Departure from the specification's search condition
    comparator compares it with vref. The search then nulls the amplifier's
    and the comparator's offsets together, which is the level that the
    signal swings about during decode. Holding hp at vref itself would leave
-   the amplifier's offset (1.4 mV sigma) untrimmed.
+   the amplifier's offset (1.6 mV sigma over the 30 samples of ``offset``)
+   untrimmed.
+
+   A whole-circuit run at 5.5 V peak, 40 MHz and ff_hot (``system_40m``
+   with ``vin_pk`` 5.5, extracted core, outside CI) decodes with no chip
+   error, with hp clipped at the rails and recovering through Rf.

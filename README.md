@@ -5,70 +5,72 @@ sawdem is the in-band data demodulator of a wireless-power receiver on SKY130. I
 ```
  ac1 ─┬─ atten ── a1 ──┐                                   trim[4:0], hold, hyst_en
       │                ├─ peak ── env ── hpf ── hp ── comp ─┬──────── data
- ac2 ─┼─ atten ── a2 ──┘   (SF x2, bleed,      │      │     │
-      │                     2 x RC low-pass)  vref ─ ref    └─ comp_out ─┐
+ ac2 ─┼─ atten ── a2 ──┘   (SF x2, bleed,  (gain -4,  │     │
+      │                     2 x RC low-pass) one pole) vref ─ ref  └─ comp_out ─┐
       └── a1 ── clksq ── clk ──────────────────────────────────────── cal (SV logic, /16)
 ```
 
-Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follower peak detector and two RC low-pass sections give the envelope. An AC-coupling high-pass turns each envelope edge into a pulse about a buffered mid-rail reference, and a comparator with hysteresis holds the chip level between pulses. A 5-bit current DAC trims the comparator offset. The carrier squarer is a self-biased inverter with a Schmitt stage, so it stays still until a carrier arrives.
+Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follower peak detector and two RC low-pass sections give the envelope. An active high-pass, a one-stage amplifier with a gain of -4 set by a ratio of MIM units and a single pole, turns each envelope edge into a pulse about a buffered mid-rail reference at hp. hp moves against the envelope, so it drives the comparator's inverting input, and the comparator's hysteresis holds the chip level between pulses. While the trim search runs, hp rests at the reference plus the amplifier's own offset, so the search nulls both offsets (a departure from the specification's wording, explained in [doc/design_review.rst](doc/design_review.rst)). A 5-bit current DAC trims the comparator offset. The carrier squarer is a self-biased inverter with a Schmitt stage, so it stays still until a carrier arrives.
 
 ## Results
 
-Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml in CI (21 minutes on 8 cores), at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, the curves, and a guide to using the IP.
+Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass amplifier, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
 
 | row | limit | result | where |
 |---|---|---|---|
 | chip errors, 20 MHz, 1 V peak (function_tt, decode_20m) | 0 | 0 | every corner |
 | calibration time, 20 MHz | 10 us at most | 6.46 us | ss_cold |
 | chip errors, 40 MHz, 5 V peak (decode_40m) | 0 | 0 | tt |
-| supply current, 40 MHz, bias included (power) | 260 uA at most | 108 uA | tt, 1 V peak (97 uA at 5 V) |
-| edge delay | 700 ns at most | 552 ns | ss_hot, 1 V |
-| edge asymmetry | 200 ns at most | 110 ns | ss_hot, 40 MHz, 1 V |
-| offset after trim, 30 mismatch samples | 3 mV at most | 1.78 mV | tt, sample 14 |
-| untrimmed offset sigma (stretch) | none | 2.02 mV | tt, 30 samples |
+| supply current, 40 MHz, bias included (power) | 260 uA at most | 125 uA | tt, 1 V peak (116 uA at 5 V) |
+| edge delay | 700 ns at most | 328 ns | ss_hot, 1 V |
+| edge asymmetry | 200 ns at most | 90 ns | ss_hot, 40 MHz, 5 V |
+| offset after trim, referred to hp's resting level, 30 mismatch samples | 3 mV at most | 1.65 mV | tt, sample 23 |
+| untrimmed offset sigma (stretch) | none | 2.6 mV | tt, 30 samples |
 | trim half-range | 0 at least | 11.2 mV | ss_cold |
-| trim range over untrimmed sigma (goal) | 4 at least | 5.5 | tt |
-| hysteresis, static | 8 to 24 mV | 8.9 to 12.2 mV | ff_hot to ss_hot |
+| trim range over untrimmed sigma (goal) | 4 at least | 4.3 | ss_cold range, tt sigma |
+| hysteresis, static | 8 to 24 mV | 12.2 to 16.8 mV | ff_hot to ss_hot |
 | clock duty cycle | 45 to 55% | 48.7 to 51.8% | ff_hot to ss_cold |
 | clock start-up | 5 us at most | 2.40 us | ss_cold |
-| reference buffer phase margin | 45 deg at least | 96.9 deg | ss_cold |
-| core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 538 ns | ss_hot, extracted core alone |
+| reference buffer phase margin | 45 deg at least | 95.1 deg | ss_cold |
+| core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 326 ns | ss_hot, extracted core alone |
+| high-pass amplifier phase margin with its input network and the comparator (own row hpf_loop) | 45 deg at least | 114 deg | ss_cold |
+| edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 494 ns | ss_hot, 1 V |
+| chip errors, the 12-chip pattern of seed 1, which starts with bit 0, and idle edges after it (own rows) | 0 | 0 and 0 | every corner |
+| weakest hp excursion past its resting level, 20 MHz, 1 V (own row hp_edge_budget) | 22.9 mV at least | 41.8 mV | ss_hot |
+| chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 | ss_cold and ss_hot (4 steps), ff_hot (3 steps) |
 | largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.43 V | ff_hot |
 | clock edges before a late carrier, with injected noise (own row) | 0 | 0 | every corner |
-| chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 at ss_cold (4 steps) and ff_hot (3 steps); 1 and 2 at ss_hot (4 steps) | open at ss_hot |
-| weakest hp excursion, 20 MHz, 1 V (own row hp_edge_budget) | 12.1 mV at least | 9.7 to 11.0 mV | open, ff_hot to ss_cold |
-| model edge delay against the transistors, same corner (model_agreement) | 15% at most | 9.1% | ss_hot |
-| model at 10% index, 64 chips (stretch) | 0 | 7 to 34 | unmet, see below |
-| model at 500 kb/s, 64 chips (stretch) | 0 | 26 to 38 | unmet, see below |
+| model edge delay against the transistors, same corner (model_agreement) | 15% at most | 7.6% | tt |
+| model at 10% index, 64 chips (stretch) | 0 | 0 | every corner |
+| model at 500 kb/s, 64 chips (stretch) | 0 | 0 to 9 | unmet, ss_hot worst |
 | logic bench failures around the model (logic_bench) | 0 | 0 | RTL, Verilator |
 | outputs unknown after reset (logic_reset) | 0 | 0 | RTL, Icarus |
 | router and DRC violations of the stock flow (logic_route) | 0 | 0 | routed logic |
 | worst slack, slow and fast, 5% derate (logic_slack) | 0 ns at least | 0.161 ns | routed logic, hold at fast |
-| supply current with the logic's share from the flow (goal) | 260 uA at most | 169 uA | tt |
-| model chip errors, the 8-chip pattern (own row model_decode) | 0 | 0 | every corner |
-| model edge delay (own row model_edge_delay) | 700 ns at most | 629 ns | ss_hot |
-| model chip errors, 12 and 64 pseudo-random chips (own rows) | 0 | 0, and 1 at ss_hot | open at ss_hot |
+| supply current with the logic's share from the flow (goal) | 260 uA at most | 186 uA | tt |
+| model chip errors, the 8-chip, 12-chip and 64-chip patterns, and 64 chips with the offset forced to -3 and +3 mV (own rows) | 0 | 0 | every corner |
+| model edge delay (own row model_edge_delay) | 700 ns at most | 394 ns | ss_hot |
 
 Some of the project's own figures from the same run, which are not rows:
 
 | figure | result | note |
 |---|---|---|
-| hp_edge_mv | 9.68 (ff_hot), 10.29 (tt), 10.30 (ss_hot), 10.99 mV (ss_cold) | weakest excursion of hp past vref at a chip change, 20 MHz, 1 V, no mismatch |
-| supply_ua, 20 MHz, 1 V | 105 (tt), 77.6 (ss_cold), 87.1 (ss_hot), 147 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 59 uA at ff_hot |
-| rate_change_mv | 0.15 to 0.20 mV | hysteresis change when the ramp rate halves |
-| lsb_mv | 0.74 (ss_cold) to 0.91 mV (ff_hot) | trim step, input-referred |
-| nohyst_mv | -1.99 to 4.12 mV over the 30 samples | trip point after trim with hysteresis off, tt |
-| ripple_mv | 0.42 mV at ff_hot and 0.26 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the 0.2 mV the plan budgets |
+| hp_edge_mv | 41.8 (ss_hot) to 46.7 mV (ss_cold) | weakest excursion of hp past its resting level at a chip change, 20 MHz, 1 V, no mismatch |
+| supply_ua, 20 MHz, 1 V | 122 (tt), 94.4 (ss_cold), 104 (ss_hot), 164 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 59 uA at ff_hot |
+| hp_rest_mv | 1.6 mV sigma over the 30 samples | hp's resting level less vref, the high-pass amplifier's own offset |
+| rate_change_mv | 0.09 to 0.14 mV | hysteresis change when the ramp rate halves |
+| lsb_mv | 0.75 (ss_cold) to 0.92 mV (ff_hot) | trim step at the comparator input |
+| ripple_mv | 3.58 mV at ff_hot and 2.17 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the plan's 1 mV (see the design notes) |
 
-The model's sweeps of chip errors against index, carrier, input level, data rate, hysteresis and the offset left after trim are in [doc/sweeps.rst](doc/sweeps.rst). The stretch rows are not met: at 10% index the hp excursion is about as wide as the hysteresis band, and at 500 kb/s the edge delay and the coil's envelope delay reach the fixed sampling point. At ss_hot the model loses the second chip of a message that starts with bit 0, and a transistor run of the same 12 chips loses it too (row M1 of doc/design_review.rst).
+A whole-circuit run at 5.5 V peak, 40 MHz and ff_hot (system_40m, extracted core, outside CI) decodes with no chip error, and hp clips at the rails there and recovers through the feedback resistor.
 
-The hysteresis holds at the crossings of the specification's ranges except at fs, 1.62 V and 85 C (7.1 mV), see [doc/crossings.rst](doc/crossings.rst). Its spread over the 30 mismatch samples at tt is in [doc/mismatch.rst](doc/mismatch.rst). The forced-trim runs at ss_hot and the hp excursion budget are open, because the envelope step at 1 V and the spread of the hysteresis over process leave the rising threshold within about 1 mV of the hp peak at ss_hot; [doc/design_notes.rst](doc/design_notes.rst) records the three attempts.
+The model's sweeps of chip errors against index, carrier, input level, data rate, hysteresis and the offset left after trim are in [doc/sweeps.rst](doc/sweeps.rst). The 500 kb/s stretch row is not met: the edge delay and the coil's envelope delay reach the fixed sampling point after a 1 us chip's centre. The hysteresis holds at every crossing of the specification's ranges, 10.1 mV at fs, 1.62 V and 85 C being the lowest, see [doc/crossings.rst](doc/crossings.rst). How the gain and the time constant of the high-pass were chosen on the model is in [doc/design_notes.rst](doc/design_notes.rst).
 
 ![Whole circuit at tt: carrier amplitude, hp less vref, and data](doc/system_tt.png)
 
-The plot shows the `system` run at tt on the extracted core, made with `make plots` (it needs gnuplot). The small kinks at the falling decisions are the comparator's kick back into hp, which follows each decision (row D4 of doc/design_review.rst).
+The plot shows the `system` run at tt on the extracted core, made with `make plots` (it needs gnuplot), from before the high-pass had gain.
 
-The core layout is 171.7 um by 218.7 um (37,546 um2), drawn by layout/sawdem_core.tcl from the PDK's device generators: the followers in an isolated p-well, the MIM and poly resistor units, the comparator's input pair as a common centroid with dummies, its loads matched side by side with dummies, and the DAC's unit stacks in a common-centroid array with dummies, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
+The core layout is 177.5 um by 215.0 um (38,158 um2), drawn by layout/sawdem_core.tcl from the PDK's device generators: the followers in an isolated p-well, the MIM and poly resistor units, the high-pass amplifier's input pair as a common centroid with dummies and its five MIM units (four for Cin, one for Cf) in one row over the folded feedback resistor, the comparator's input pair as a common centroid with dummies, its loads matched side by side with dummies, and the DAC's unit stacks in a common-centroid array with dummies, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
 
 ![Core layout](doc/sawdem_core_layout.png)
 
