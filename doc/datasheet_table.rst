@@ -49,41 +49,41 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``power``: mean supply current with a 40 MHz carrier, bias input included
      - at most 260
-     - 97.2
-     - 97.2 to 108
-     - 108
+     - 116
+     - 116 to 125
+     - 125
      - uA
      - ``system_40m``, extracted core
      - met
    * - ``edge_delay``: envelope step at the pads to the data output, the slower of rise and fall
      - at most 700
-     - 143
-     - 191 to 342
-     - 552
+     - 113
+     - 150 to 211
+     - 328
      - ns
      - ``edge``, extracted core
      - met
    * - ``edge_asymmetry``: magnitude of rise delay less fall delay
      - at most 200
-     - 18.9
-     - 33.8 to 59.1
-     - 110
+     - 2.79
+     - 30.7 to 50.0
+     - 89.6
      - ns
      - ``edge``, extracted core
      - met
    * - ``offset``: magnitude of the threshold midpoint after the trim search, fixed-seed mismatch
      - at most 3
-     - 0.0384
-     - 0.0384 to 1.78
-     - 1.78
+     - 0.0587
+     - 0.0587 to 1.65
+     - 1.65
      - mV
      - ``offset``, extracted core
      - met
    * - ``offset_untrimmed_sigma``: spread of the threshold midpoint before trim; bound by the goal trim_cover_sigma
      - none
-     - 2.02
-     - 2.02
-     - 2.02
+     - 2.61
+     - 2.61
+     - 2.61
      - mV
      - ``offset``, extracted core
      - measured (stretch)
@@ -97,17 +97,17 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``trim_cover_sigma`` (goal): spec.trim_range / spec.offset_untrimmed_sigma
      - at least 4
-     - 5.53
+     - 4.27
      -
-     - 5.53
+     - 4.27
      -
      - from the rows above
      - met
    * - ``hysteresis``: upper less lower threshold with hysteresis enabled
      - 8 to 24
-     - 8.91
-     - 11.5
      - 12.2
+     - 15.5
+     - 16.8
      - mV
      - ``hyst``, extracted core
      - met
@@ -129,33 +129,33 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``ref_stability``: phase margin of the mid-rail reference buffer with its load
      - at least 45
+     - 95.1
+     - 95.7
      - 96.9
-     - 97.6
-     - 99.2
      - deg
      - ``ref_loop``, schematic reference, extracted core as load
      - met
    * - ``model_agreement``: model edge delay against the transistors at the same corner, worse of rise and fall
      - at most 15
-     - 3.29
-     - 6.52
-     - 9.10
+     - 2.20
+     - 7.55
+     - 7.55
      - %
      - ``model``, real-number model, parameters from block runs on the extracted core
      - met
    * - ``stretch_depth``: model at 10% index
      - at most 0
-     - 7
-     - 23
-     - 34
+     - 0
+     - 0
+     - 0
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - unmet (stretch)
+     - met (stretch)
    * - ``stretch_rate``: model at 500 kb/s
      - at most 0
-     - 26
-     - 34
-     - 38
+     - 0
+     - 1
+     - 9
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
      - unmet (stretch)
@@ -217,12 +217,12 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``decode_trim_off_ss_hot``: whole circuit, 20 MHz, 1 V peak, trim forced 4 steps (lsb_mv 0.86) either side of its searched null: chip errors
      - at most 0
-     - 1
+     - 0
      -
-     - 2
+     - 0
      - chips
      - ``system_forced``, extracted core
-     - unmet, open in signoff/pending
+     - met
    * - ``decode_trim_off_ff_hot``: whole circuit, 20 MHz, 1 V peak, trim forced 3 steps (lsb_mv 0.91) either side of its searched null: chip errors
      - at most 0
      - 0
@@ -231,14 +231,46 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - chips
      - ``system_forced``, extracted core
      - met
-   * - ``hp_edge_budget``: weakest hp excursion past vref at a chip change, 20 MHz, 1 V peak: half the largest static hysteresis over the corners (12.2 mV, ss_hot) plus 3 mV of offset and 3 mV of overdrive
-     - at least 12.1
-     - 9.68
-     - 10.3
-     - 11.0
+   * - ``hp_edge_budget``: weakest hp excursion past its resting level at a chip change, 20 MHz, 1 V peak: twice half the largest static hysteresis over the corners (16.9 mV, ss_hot) plus 3 mV of offset
+     - at least 22.9
+     - 41.8
+     - 45.3
+     - 46.7
      - mV
      - ``system``, extracted core
-     - unmet, open in signoff/pending
+     - met
+   * - ``decode_12``: whole circuit and logic, 20 MHz, 1 V peak, 20% index, the 12-chip pseudo-random pattern (seed 1, first bit 0): chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``system_12``, extracted core
+     - met
+   * - ``idle_after_12``: data edges in the 10 us of unmodulated carrier after the 12-chip pattern
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - edges
+     - ``system_12``, extracted core
+     - met
+   * - ``edge_delay_2us``: envelope step at the pads to data, for a fall 2 us after a rise (Manchester's shortest interval)
+     - at most 700
+     - 179
+     - 243 to 316
+     - 494
+     - ns
+     - ``edge``, extracted core
+     - met
+   * - ``hpf_loop``: phase margin of the high-pass amplifier's loop with its input network and the comparator as load
+     - at least 45
+     - 114
+     - 119
+     - 121
+     - deg
+     - ``hpf_loop``, extracted core
+     - met
    * - ``model_decode``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 8-chip pattern after calibration: chip errors
      - at most 0
      - 0
@@ -249,9 +281,9 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``model_edge_delay``: model, 50-ohm source, 20 MHz, 1 V peak: envelope step to data, the slower of rise and fall
      - at most 700
-     - 326
-     - 430
-     - 629
+     - 192
+     - 262
+     - 394
      - ns
      - ``model``, real-number model, parameters from block runs on the extracted core
      - met
@@ -259,18 +291,34 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - at most 0
      - 0
      - 0
-     - 1
+     - 0
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - unmet, open in signoff/pending
+     - met
    * - ``model_decode_64``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, a 64-chip pseudo-random pattern (seed 1): chip errors
      - at most 0
      - 0
      - 0
-     - 1
+     - 0
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
-     - unmet, open in signoff/pending
+     - met
+   * - ``model_decode_64_neg3``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 64-chip pattern (seed 1) with the offset left after trim forced to -3 mV: chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - met
+   * - ``model_decode_64_pos3``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 64-chip pattern (seed 1) with the offset left after trim forced to +3 mV: chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted core
+     - met
    * - ``logic_supply``: mean supply current of the routed trim logic at 40 MHz, 1.8 V, default switching activity; bound by the goal power_with_logic_ua
      - none
      - 60.8
@@ -281,9 +329,9 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - measured (stretch)
    * - ``power_with_logic_ua`` (goal): spec.power + spec.logic_supply
      - at most 260
-     - 169
+     - 186
      -
-     - 169
+     - 186
      -
      - from the rows above
      - met
@@ -307,9 +355,9 @@ Figures from ``signoff run signoff/sawdem_core.toml`` at the locked corners tt, 
      - Status
    * - ``edge_delay``: envelope step at a1 and a2, through the attenuators' output impedance, to data; the slower of rise and fall
      - at most 700
-     - 258
-     - 334
-     - 538
+     - 160
+     - 209
+     - 326
      - ns
      - ``core_edge``, extracted core
      - met
@@ -330,13 +378,13 @@ From ``signoff run signoff/sawdem_core.toml`` on the core layout.
      - no violation
    * - LVS
      - pass
-     - 176 devices and 15 ports match
+     - 179 devices and 16 ports match
    * - PEX
      - pass
      - 2262 fF and 0 resistors of wiring in build/signoff/sawdem_core/netlists/sawdem_core.spice
    * - Area
      - recorded
-     - 37546 um2
+     - 38158 um2
 
 .. noise estimate
 
@@ -361,48 +409,48 @@ Estimates from ``signoff sim benches/datasheet.toml noise`` (``.noise``, extract
    * - Gain from hp to the comparator output at 1 kHz
      - V/V
      - 26468
-     - 41485
-     - 21694
+     - 41500
+     - 21709
      - 14529
    * - Noise bandwidth of that gain
      - MHz
-     - 0.816
-     - 0.449
-     - 0.883
-     - 1.09
+     - 1.03
+     - 0.588
+     - 1.15
+     - 1.32
    * - Input noise density at 1 kHz
      - nV/rtHz
      - 445
-     - 450
-     - 482
+     - 449
+     - 481
      - 439
    * - Input noise density at 1 MHz
      - nV/rtHz
-     - 39.5
-     - 44.3
-     - 49.4
-     - 41.2
+     - 37.0
+     - 33.8
+     - 43.6
+     - 40.0
    * - Comparator input noise, 1 kHz to 10 GHz through its band
      - uV rms
-     - 53.9
-     - 49.7
-     - 63.8
-     - 58.6
+     - 55.3
+     - 48.2
+     - 64.1
+     - 60.7
    * - High-pass and envelope path at hp, through the same band
      - uV rms
-     - 42.9
-     - 31.9
-     - 49.0
-     - 51.0
+     - 134
+     - 96.9
+     - 153
+     - 163
    * - Both together
      - uV rms
-     - 68.9
-     - 59.1
-     - 80.5
-     - 77.7
+     - 145
+     - 108
+     - 166
+     - 174
    * - Density at hp at 1 kHz (4kTR of the high-pass resistor)
      - nV/rtHz
-     - 96.9
-     - 88.4
-     - 113
-     - 101
+     - 186
+     - 170
+     - 215
+     - 195

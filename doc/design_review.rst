@@ -251,7 +251,7 @@ was built. No limit was eased.
      - The 2 us edge pair reuses the last rise of the edge deck, so each
        edge run grows by 2 us only.
      - The bench times that ``.ci/run`` prints. The sign-off still took
-       about 65 minutes in the last local run, with ``system_12`` the
+       about 90 minutes in the last local run, with ``system_12`` the
        longest bench, so this row stays open (``ci_time`` in
        signoff/pending).
 
