@@ -232,8 +232,18 @@ testbenches sample data at the centre of each chip as sent, delayed by 0.5 us,
 and count a sample between 0.3 and 0.7 VDD as an error. Place your sampling
 points the same way.
 
+The hysteresis in the table is taken at the comparator's inputs (vref less
+hp). Referred to the envelope at env it is a quarter of that, because the
+high-pass has a gain of 4.
+
 Special cases
 -------------
+
+Large input
+   At 5 V peak the envelope step drives hp to the amplifier's
+   output limits. hp recovers through the feedback resistor within the chip,
+   and the edge rows at 5 V and a whole-circuit run at 5.5 V peak, 40 MHz
+   and ff_hot decode with no chip error.
 
 Late carrier
    If you release rst_n before the carrier arrives, sawdem_cal has no clock
