@@ -68,7 +68,7 @@ The model's sweeps of chip errors against index, carrier, input level, data rate
 
 ![Whole circuit at tt: carrier amplitude, hp less vref, and data](doc/system_tt.png)
 
-The plot shows the `system` run at tt on the extracted core, made with `make plots` (it needs gnuplot), from before the high-pass had gain.
+The plot shows the `system` run at tt on the extracted core, made with `make plots` (it needs gnuplot). hp swings against the carrier, about 50 to 70 mV at each chip change, and decays toward its resting level between them.
 
 The core layout is 177.5 um by 215.0 um (38,158 um2), drawn by layout/sawdem_core.tcl from the PDK's device generators: the followers in an isolated p-well, the MIM and poly resistor units, the high-pass amplifier's input pair as a common centroid with dummies and its five MIM units (four for Cin, one for Cf) in one row over the folded feedback resistor, the comparator's input pair as a common centroid with dummies, its loads matched side by side with dummies, and the DAC's unit stacks in a common-centroid array with dummies, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
 
