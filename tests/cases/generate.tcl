@@ -29,6 +29,16 @@ proc square_rows {} {
     return $rows
 }
 
+# Return a comparator output after one input step, with thresholds upper and lower
+proc switched {input out upper lower} {
+    if {$input >= $upper} {
+        return 1.8
+    } elseif {$input <= $lower} {
+        return 0.0
+    }
+    return $out
+}
+
 # Return a triangle at hp with an output that switches at +6 mV and -4 mV
 proc triangle_rows {} {
     set vref 0.9
@@ -42,11 +52,7 @@ proc triangle_rows {} {
         } else {
             set offset [expr {0.02 - 0.01e6 * ($phase - 4e-6)}]
         }
-        if {$offset >= 0.006} {
-            set out 1.8
-        } elseif {$offset <= -0.004} {
-            set out 0.0
-        }
+        set out [switched $offset $out 0.006 -0.004]
         lappend rows [list $time [expr {$vref + $offset}] $vref $out]
     }
     return $rows
@@ -72,11 +78,7 @@ proc resting_rows {} {
         } else {
             set input [expr {0.02 - 0.01e6 * ($time - 6e-6)}]
         }
-        if {$input >= 0.007} {
-            set data 1.8
-        } elseif {$input <= -0.003} {
-            set data 0.0
-        }
+        set data [switched $input $data 0.007 -0.003]
         lappend rows [list $time [expr {$vref - $input}] $vref $data]
     }
     return $rows
