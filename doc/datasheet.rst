@@ -89,8 +89,9 @@ The top cell is sawdem (spice/sawdem.spice).
      - Coil terminals, 1 to 5 V peak about vss, 5.5 V at most.
    * - data
      - output
-     - Recovered chips, high for the unmodulated carrier. Drives a kit buffer
-       input and its wire (20 fF in the testbenches).
+     - Recovered chips, high for the unmodulated carrier. Valid once
+       cal_done has risen, because it follows the trim search until then.
+       Drives a kit buffer input and its wire (20 fF in the testbenches).
    * - clk_logic
      - output
      - Squared carrier through a kit buffer. Connect it to clk of sawdem_cal.
@@ -103,7 +104,9 @@ The top cell is sawdem (spice/sawdem.spice).
        middle of the range.
    * - hold_logic
      - input
-     - High holds both comparator inputs and hp at vref, for the search.
+     - High closes the high-pass reset switch for the search, so hp rests at
+       vref plus the high-pass amplifier's own offset and the comparator
+       compares it with vref.
    * - hyst_en_logic
      - input
      - High enables the comparator's hysteresis.
@@ -152,7 +155,8 @@ The logic is sawdem_cal (rtl/sawdem_cal.sv). Every flop runs on clk.
    * - cal_done
      - output
      - 1
-     - High from the end of the search until the next reset.
+     - High from the end of the search until the next reset. data is
+       valid from its rising edge.
 
 Bias
 ----
