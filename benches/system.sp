@@ -5,9 +5,13 @@
 * 0.03 mV and 0.1% of those at 1e-4
 .option reltol=1e-3
 
-* Bits 1 0 0 1
+* Bits 1 0 0 1 and 10 us of unmodulated carrier, then the 12-chip message
+* and 10 us more
+.include message_12.spice
 .control
+set second_chips = ( $chips )
 set chips = ( 1 0 0 1 0 1 1 0 )
+set idle_time = 10u
 .endc
 
 .include system.spice

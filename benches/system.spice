@@ -1,13 +1,16 @@
 * Whole-circuit bench body
-* Shared by system, system_40m, system_12 and system_long. Supply up in 1 us,
-* reset released 5 us later, and the deck's chips sent lead after release,
-* which leaves each deck about 2.5 us after the search at its carrier.
+* Shared by system, system_40m and system_long. Supply up in 1 us, reset
+* released 3 us later, and the deck's chips sent lead after release, which
+* leaves each deck about 2.5 us after the search at its carrier. The clock
+* starts within 2.4 us of the supply at ss_cold, and the release at 4 us is a
+* whole number of carrier periods from the earlier one at 6 us, at 20 and
+* 40 MHz, so the search sees the carrier at the same phase.
 
 .include ../spice/sawdem.spice
 .include ../spice/sawdem_logic.spice
 .include coil.spice
 
-.param release=6u start={release+lead} chip=2u low={(1-depth)/(1+depth)}
+.param release=4u start={release+lead} chip=2u low={(1-depth)/(1+depth)}
 
 * Supply and bias
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -19,6 +22,13 @@ ibias_source bias_rail ibias 10u
 vamp amp 0 pwl(0 1 1u 1)
 xcoil ac1 ac2 amp bench_coil carrier={fc} peak={vin_pk}
 .include chips.spice
+
+* Sparse solver, and a charge tolerance that lets the clock chain's small
+* nodes take the 1 ns step
+* With ngspice's chgtol of 1e-14, the truncation error of the squarer's and
+* the buffers' small nodes cut the step to 20 to 40 ps at every clock edge,
+* which set half the run time.
+.option klu chgtol=1e-12
 
 * Pattern start marker for the measurement
 vmark mark 0 pwl(0 0 {start} 0 {start+1n} 1)

@@ -5,7 +5,7 @@
 # misses included, to doc/crossings.rst.
 
 set config benches/crossings.toml
-set benches {hyst trim startup clock_late ref_loop}
+set benches {hyst trim startup clock_late ref_loop hpf_loop overdrive}
 set stepped {edge clock}
 set corners {
     ss_cold_nominal "ss, 1.62 V, -40 C, passives typical"

@@ -36,7 +36,6 @@ set sources {
     system {extracted core}
     system_40m {extracted core}
     system_forced {extracted core}
-    system_12 {extracted core}
     hpf_loop {extracted core}
     edge {extracted core}
     offset {extracted core}

@@ -52,6 +52,18 @@ test total {the total is the sum of the runs} -body {
     regexp -inline -line {^total .*$} [times]
 } -match regexp -result {total\s+1320 s}
 
+# Give the folder a report with the faults' time, and a second folder without one
+set channel [open [file join $signoff report.json] w]
+puts $channel {{"verdict": "pass", "checks": {"spec": {"status": "pass", "seconds": 900.0}, "faults": {"status": "pass", "seconds": 123.4}}}}
+close $channel
+set second [makeDirectory bench_times_second]
+make_run [file join $second spec core_edge tt] [list run.log.cmd $base run.log [expr {$base + 80}]]
+
+test two-folders {the sum covers every folder and the faults come from the reports} -body {
+    set output [exec tclsh $script $signoff $second]
+    list [regexp -inline -line {^benches, all folders.*$} $output] [regexp -inline -line {^faults, wall time.*$} $output]
+} -match regexp -result {benches, all folders\s+1400 s.*faults, wall time\s+123 s\s+\(no faults time in the report of bench_times_second\)}
+
 test no-folder {a folder with no spec folder fails} -body {
     exec tclsh $script [file join $signoff nothing]
 } -returnCodes error -match glob -result {*usage*}

@@ -7,6 +7,7 @@ set rest_time 0.5e-6
 set idle_time 10e-6
 set bench [expr {$argc ? [lindex $argv 0] : "system"}]
 set wave_file [expr {$bench eq "system_forced" ? "system_forced.txt" : "system.txt"}]
+set second [expr {$bench eq "system"}]
 
 # Read the codes that a forced-trim deck searched and applied
 proc forced_codes {path} {
@@ -69,12 +70,26 @@ measure::main {
     set edge [measure::hp_edge $time $offset $chips $start $chip_time 1]
     measure::report hp_edge_mv [expr {$edge * 1e3}]
 
-    # Count data edges in the idle after the chips, from half a chip on
-    if {$bench eq "system_12"} {
+    # Sample the second chips, sent after an idle
+    if {$second} {
+        set second_chips [measure::load_chips [file join $folder second_chips.txt]]
+        puts "$bench: then [llength $second_chips] chips: $second_chips"
         set stop [expr {$start + [llength $chips] * $chip_time}]
-        if {[lindex $time end] < $stop + $idle_time} {
-            error "the run ends [expr {([lindex $time end] - $stop) * 1e6}] us after the chips, short of the idle"
+        set second_start [measure::first_crossing $time [measure::column $waves mark] 1.5 rise $start]
+        set second_stop [expr {$second_start + [llength $second_chips] * $chip_time}]
+        measure::report chip_errors_12 [measure::chip_errors $time $data $second_chips $second_start $chip_time $sample_delay $vdd]
+        set offset [measure::less_rest $time $input [expr {$second_start - $rest_time}] $second_start]
+        set edge [measure::hp_edge $time $offset $second_chips $second_start $chip_time 1]
+        measure::report hp_edge_12_mv [expr {$edge * 1e3}]
+
+        # Count data edges in both idles, from half a chip after each message on
+        set edges 0
+        foreach {from to} [list $stop $second_start $second_stop [lindex $time end]] {
+            if {$to < $from + $idle_time - 1e-9} {
+                error "an idle from [expr {$from * 1e6}] us lasts [expr {($to - $from) * 1e6}] us, short of [expr {$idle_time * 1e6}] us"
+            }
+            incr edges [measure::edge_count $time $data $half [expr {$from + $chip_time / 2}] $to]
         }
-        measure::report idle_edges [measure::edge_count $time $data $half [expr {$stop + $chip_time / 2}] [lindex $time end]]
+        measure::report idle_edges $edges
     }
 }
