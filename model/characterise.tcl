@@ -7,6 +7,7 @@ namespace eval characterise {
     variable folder
     variable vdd
     variable names
+    variable edge_timing {hold_end 1.5 set_step 2.0 fall_step 5.0 rise_step 8.5 stop 10.0}
 }
 
 proc characterise::progress {message} {
@@ -385,14 +386,12 @@ proc characterise::attenuator {} {
     return [dict create atten_gain [expr {($a1 + $a2) / 2}]]
 }
 
-# Comparator: thresholds, trim step and the search decision
+# Comparator thresholds with hysteresis
 #
-# The thresholds with hysteresis come from a slow transient ramp, because
-# the sign-off's ngspice settings solve each DC point afresh and lose the
-# latch's state.
-proc characterise::comparator {} {
+# They come from a slow transient ramp, because the sign-off's ngspice
+# settings solve each DC point afresh and lose the latch's state.
+proc characterise::thresholds {} {
     variable vdd
-    variable names
     simulate comparator_ramp
     set waves [waves ramp.txt]
     set time [measure::column $waves time]
@@ -406,8 +405,16 @@ proc characterise::comparator {} {
     }
     dict set found hyst_mv [expr {($rising - $falling) * 1e3}]
     dict set found offset_mv [expr {($rising + $falling) / 2 * 1e3}]
+    return $found
+}
 
-    # Trim step from sweeps without hysteresis, then every code in hold
+# Comparator trim step and the search decision
+proc characterise::trim_step {} {
+    variable vdd
+    variable names
+    set middle [expr {$vdd / 2}]
+
+    # Sweep without hysteresis at two codes, then step every code in hold
     set codes {}
     for {set code 0} {$code < 32} {incr code} {
         foreach bit {4 3 2 1 0} {
@@ -629,7 +636,8 @@ proc characterise::sweeps {parameters} {
     close $channel
 }
 
-proc characterise::main {} {
+# Take the run folder, supply and inner net names of this run
+proc characterise::setup {} {
     variable folder
     variable vdd
     variable names
@@ -638,20 +646,45 @@ proc characterise::main {} {
     set vdd $env(SIGNOFF_VDD)
     cd $folder
     set names [inner_names]
+}
 
-    # Characterise each block at this corner
+# Characterise the blocks that set the model's edges
+#
+# The trim step, the search decision and the clock squarer act only during
+# calibration, so an edge run with the trim at mid-code needs none of them.
+proc characterise::edge_blocks {} {
+    variable vdd
     set parameters [dict create vdd $vdd]
     set parameters [dict merge $parameters [attenuator] [envelope] [amplifier]]
-    set thresholds [comparator]
-    set parameters [dict merge $parameters $thresholds [delay $thresholds] [clock_figures]]
+    set thresholds [thresholds]
+    return [dict merge $parameters $thresholds [delay $thresholds]]
+}
+
+# Run the model's edge steps at the times of the transistor edge run
+proc characterise::model_edge {parameters} {
+    variable edge_timing
+    set arguments {mode edge}
+    foreach {deck model} {hold_end hold_us set_step set_us fall_step fall_us rise_step rise_us stop stop_us} {
+        lappend arguments $model [dict get $edge_timing $deck]
+    }
+    return [model_run $parameters $arguments]
+}
+
+# Model bench: every block, the transistor edge comparison and the decode rows
+proc characterise::main {} {
+    variable edge_timing
+    global env
+    setup
+
+    # Characterise each block at this corner
+    set parameters [dict merge [edge_blocks] [trim_step] [clock_figures]]
     dict for {name value} $parameters {
         measure::report $name $value
     }
 
     # Compare edge delays with the transistors
-    set timing {hold_end 1.5 set_step 2.0 fall_step 5.0 rise_step 8.5 stop 10.0}
-    set transistor [edge_run $timing]
-    set edge [model_run $parameters [list mode edge hold_us 1.5 set_us 2.0 fall_us 5.0 rise_us 8.5 stop_us 10.0]]
+    set transistor [edge_run $edge_timing]
+    set edge [model_edge $parameters]
     set errors {}
     foreach name {rise_ns fall_ns} {
         set measured [dict get $transistor $name]
@@ -661,7 +694,6 @@ proc characterise::main {} {
         lappend errors [expr {abs($modelled - $measured) / $measured * 100}]
     }
     measure::report delay_error_pct [tcl::mathfunc::max {*}$errors]
-    measure::report delay_ns [figure $edge delay_ns]
 
     # Decode on the model
     set locked [model_run $parameters {mode decode pattern locked}]
@@ -689,7 +721,27 @@ proc characterise::main {} {
     }
 }
 
+# Edge bench: the blocks that set the model's edges, then its edge run
+proc characterise::edge_main {} {
+    setup
+    set parameters [edge_blocks]
+    dict for {name value} $parameters {
+        measure::report $name $value
+    }
+    set edge [model_edge $parameters]
+    foreach name {rise_ns fall_ns delay_ns} {
+        measure::report $name [figure $edge $name]
+    }
+}
+
 # Run unless sourced by the tests
 if {[file normalize [info script]] eq [file normalize $argv0]} {
-    measure::main characterise::main
+    switch -- $argv {
+        "" {measure::main characterise::main}
+        edge {measure::main characterise::edge_main}
+        default {
+            puts stderr "characterise: give no argument for the model bench, or edge for its edge bench"
+            exit 1
+        }
+    }
 }
