@@ -670,8 +670,30 @@ proc characterise::model_edge {parameters} {
     return [model_run $parameters $arguments]
 }
 
+# Read the chips of a message from the file that sets them for the benches
+proc characterise::message {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set name [file tail $path]
+    if {![regexp {set chips = \(([^)]*)\)} $text -> chips]} {
+        error "$name sets no chips"
+    }
+    set chips [regexp -all -inline {\S+} $chips]
+    if {[llength $chips] == 0} {
+        error "$name sets an empty chip list"
+    }
+    foreach chip $chips {
+        if {$chip ni {0 1}} {
+            error "$name holds a chip that is neither 0 nor 1: $chip"
+        }
+    }
+    return $chips
+}
+
 # Model bench: every block, the transistor edge comparison and the decode rows
 proc characterise::main {} {
+    variable root
     variable edge_timing
     global env
     setup
@@ -700,12 +722,13 @@ proc characterise::main {} {
     measure::report chip_errors [figure $locked chip_errors]
     measure::report cal_time_us [figure $locked cal_time_us]
     measure::report code [figure $locked code]
-    foreach {name arguments} {
-        chip_errors_12 {pattern prbs chips 12 seed 1}
-        chip_errors_64 {pattern prbs chips 64 seed 1}
-        chip_errors_depth10 {pattern prbs chips 64 seed 1 depth 0.1}
-        chip_errors_500k {pattern prbs chips 64 seed 1 rate_bps 500e3}
-    } {
+    set message [join [message [file join $root benches message_12.spice]] ""]
+    foreach {name arguments} [list \
+        chip_errors_12 [list pattern given chip_list $message] \
+        chip_errors_zeros_12 {pattern prbs chips 12 seed 1} \
+        chip_errors_64 {pattern prbs chips 64 seed 1} \
+        chip_errors_depth10 {pattern prbs chips 64 seed 1 depth 0.1} \
+        chip_errors_500k {pattern prbs chips 64 seed 1 rate_bps 500e3}] {
         measure::report $name [figure [model_run $parameters [concat {mode decode} $arguments]] chip_errors]
     }
 

@@ -116,11 +116,22 @@ module sawdem_model_run;
     task automatic make_chips(output int chips[$]);
         int count;
         int seed;
+        string given;
         logic [6:0] shift;
         logic bit_value;
         chips = {};
         if (pattern == "locked") begin
             chips = {1, 0, 0, 1, 0, 1, 1, 0};
+        end else if (pattern == "given") begin
+            // Take the chips as a string of 0 and 1, first chip first
+            if (!$value$plusargs("chip_list=%s", given) || given.len() == 0) begin
+                $fatal(1, "given: give the chips as +chip_list=0110...");
+            end
+            for (int index = 0; index < given.len(); index++) begin
+                if (given[index] == "0") chips.push_back(0);
+                else if (given[index] == "1") chips.push_back(1);
+                else $fatal(1, "given: chip %0d of '%s' is neither 0 nor 1", index, given);
+            end
         end else if (pattern == "prbs") begin
             if (!$value$plusargs("chips=%d", count)) count = 64;
             if (!$value$plusargs("seed=%d", seed)) seed = 1;

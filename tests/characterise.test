@@ -146,4 +146,30 @@ test ladder-no-cin {a netlist without Cin fails} -body {
     characterise::ladder_caps
 } -returnCodes error -result {no MIM capacitor on env in the netlist}
 
+# Message files in the form the benches include
+test message-good {the chips of a message file, first chip first} -body {
+    characterise::message [makeFile "* message\n.control\nset chips = ( 0 1 1 0 1 0 )\n.endc\n" good.spice]
+} -result {0 1 1 0 1 0}
+
+test message-project {the 12-chip message starts with bit 0 and holds double chips of both levels} -body {
+    set chips [join [characterise::message [file join $root benches message_12.spice]] ""]
+    list [string length $chips] [string range $chips 0 1] [string match *00* $chips] [string match *11* $chips]
+} -result {12 01 1 1}
+
+test message-empty {a message with an empty chip list fails} -body {
+    characterise::message [makeFile "* message\n.control\nset chips = ( )\n.endc\n" empty.spice]
+} -returnCodes error -result {empty.spice sets an empty chip list}
+
+test message-none {a file that sets no chips fails} -body {
+    characterise::message [makeFile "* message\n.control\n.endc\n" none.spice]
+} -returnCodes error -result {none.spice sets no chips}
+
+test message-bad-chip {a chip that is neither 0 nor 1 fails} -body {
+    characterise::message [makeFile "* message\n.control\nset chips = ( 0 1 2 0 )\n.endc\n" bad.spice]
+} -returnCodes error -result {bad.spice holds a chip that is neither 0 nor 1: 2}
+
+test message-missing {a message file that is not there fails} -body {
+    characterise::message [file join [temporaryDirectory] nothing.spice]
+} -returnCodes error -match glob -result {couldn't open *nothing.spice*}
+
 cleanupTests
