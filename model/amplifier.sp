@@ -32,7 +32,9 @@ xcore vref vref hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibia
 cdata data 0 5f
 
 .save v(hp) v(vref)
-.tran 1n {stop} 0 2n
+* Take steps of up to 20 ns, since nothing here is faster than the current ramp
+.option klu
+.tran 1n {stop} 0 20n
 
 .control
 set num_threads=1

@@ -15,7 +15,10 @@ proc characterise::progress {message} {
 }
 
 # Fill a deck template and run it in the run folder
-proc characterise::simulate {name {extra {}}} {
+#
+# The filled deck and its log take the run's name, which defaults to the
+# template's.
+proc characterise::simulate {name {extra {}} {run {}}} {
     variable root
     variable folder
     variable vdd
@@ -33,24 +36,27 @@ proc characterise::simulate {name {extra {}}} {
     # project root would otherwise leave its waveforms there.
     set text [regsub -all -line {^(\s*wrdata\s+)([^/\s]\S*)} $text "\\1$folder/\\2"]
     set text [regsub -all -line {^(\s*print\s.*>\s*)([^/\s]\S*)\s*$} $text "\\1$folder/\\2"]
-    set deck [file join $folder $name.sp]
+    if {$run eq ""} {
+        set run $name
+    }
+    set deck [file join $folder $run.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
 
-    progress "simulating $name"
+    progress "simulating $run"
     set start [clock milliseconds]
     cd $folder
-    if {[catch {exec ngspice -b $deck > [file join $folder $name.log] 2>@1} message]} {
-        error "ngspice failed on $name: $message (see $name.log)"
+    if {[catch {exec ngspice -b $deck > [file join $folder $run.log] 2>@1} message]} {
+        error "ngspice failed on $run: $message (see $run.log)"
     }
-    set channel [open [file join $folder $name.log] r]
+    set channel [open [file join $folder $run.log] r]
     set log [read $channel]
     close $channel
     if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $log line]} {
-        error "ngspice reported a fault on $name: $line"
+        error "ngspice reported a fault on $run: $line"
     }
-    progress [format "%s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    progress [format "%s took %.1f s" $run [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 proc characterise::waves {name} {
@@ -408,13 +414,26 @@ proc characterise::thresholds {} {
     return $found
 }
 
+# DC sweep of vdrive from low to high in mV, on the grid of step from -25 mV
+#
+# Returns the sweep's start, stop and step, widened to whole steps and held
+# within the coarse span, so every pass lands on the same points.
+proc characterise::sweep_window {low high step} {
+    set first [expr {max(0, int(floor(($low + 25.0) / $step + 1e-9)))}]
+    set last [expr {min(int(round(50.0 / $step)), int(ceil(($high + 25.0) / $step - 1e-9)))}]
+    if {$first >= $last} {
+        error "no sweep between $low and $high mV"
+    }
+    return [format "%.1fm %.1fm %.1fm" [expr {-25.0 + $first * $step}] [expr {-25.0 + $last * $step}] $step]
+}
+
 # Comparator trim step and the search decision
 proc characterise::trim_step {} {
     variable vdd
     variable names
     set middle [expr {$vdd / 2}]
 
-    # Sweep without hysteresis at two codes, then step every code in hold
+    # Sweep coarsely without hysteresis at two codes, and step every code in hold
     set codes {}
     for {set code 0} {$code < 32} {incr code} {
         foreach bit {4 3 2 1 0} {
@@ -422,9 +441,22 @@ proc characterise::trim_step {} {
         }
         lappend codes op "print v(data) v(xcore.[dict get $names stage]) v(hp) v(vref) > code$code.txt"
     }
-    simulate comparator_dc [list @CODES@ [join $codes \n]]
+    set span [sweep_window -25 25 1.0]
+    simulate comparator_dc [list @SWEEP12@ $span @SWEEP20@ $span @PASS@ coarse @CODES@ [join $codes \n]] comparator_coarse
+
+    # Sweep again in fine steps about each coarse trip point
+    #
+    # Each DC point is solved afresh, so the fine points give the figures
+    # of a fine sweep over the whole span.
+    set map {@PASS@ fine @CODES@ {}}
     foreach code {12 20} {
-        set waves [waves sweep$code.txt]
+        set waves [waves coarse$code.txt]
+        set rough [measure::first_crossing [measure::column $waves v-sweep] [measure::column $waves data] $middle fall -1]
+        lappend map @SWEEP$code@ [sweep_window [expr {$rough * 1e3 - 1.0}] [expr {$rough * 1e3 + 1.0}] 0.1]
+    }
+    simulate comparator_dc $map comparator_fine
+    foreach code {12 20} {
+        set waves [waves fine$code.txt]
         set input [measure::difference $waves vref hp]
         set trip($code) [measure::first_crossing $input [measure::column $waves data] $middle fall -1]
     }

@@ -20,6 +20,7 @@ xclock a1 a2 clk vdd 0 sawdem_clksq
 cclk clk 0 10f
 
 .save v(amp) v(clk)
+.option klu
 .tran 0.1n {stop} 0 0.2n
 
 .control

@@ -39,12 +39,12 @@ option numdgt=7
 alter vtrim4 dc=0
 alter vtrim3 dc=@VDD@
 alter vtrim2 dc=@VDD@
-dc vdrive -25m 25m 0.1m
-wrdata sweep12.txt v(hp) v(vref) v(data)
+dc vdrive @SWEEP12@
+wrdata @PASS@12.txt v(hp) v(vref) v(data)
 alter vtrim4 dc=@VDD@
 alter vtrim3 dc=0
-dc vdrive -25m 25m 0.1m
-wrdata sweep20.txt v(hp) v(vref) v(data)
+dc vdrive @SWEEP20@
+wrdata @PASS@20.txt v(hp) v(vref) v(data)
 
 * Step every code in hold, with hp at vref plus the OTA's offset
 alter vhold dc=@VDD@

@@ -31,7 +31,9 @@ xcore vref vref hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibia
 cdata data 0 5f
 
 .save v(hp) v(vref) v(data)
-.tran 10n {settle+2*ramp} 0 100n
+* Take steps of up to 0.5 us, which the ramp crosses in 0.05 mV
+.option klu
+.tran 10n {settle+2*ramp} 0 500n
 
 .control
 set num_threads=1

@@ -28,7 +28,9 @@ xcore vref vref hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibia
 cdata data 0 5f
 
 .save v(hp) v(vref) v(data)
-.tran 1n @STOP@ 0 2n
+* Take steps of up to 5 ns between the edges, which set their own
+.option klu
+.tran 1n @STOP@ 0 5n
 
 .control
 set num_threads=1

@@ -38,7 +38,9 @@ xcore a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vd
 cdata data 0 20f
 
 .save v(data) v(amp) v(hp) v(vref)
-.tran 1n {stop} 0 1n
+* Solve with KLU at the edge bench's reltol, in steps of up to 2 ns
+.option klu reltol=1e-3
+.tran 1n {stop} 0 2n
 
 .control
 set num_threads=1

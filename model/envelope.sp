@@ -42,7 +42,9 @@ xcore a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vd
 cdata data 0 5f
 
 .save v(amp) v(pad1) v(a1) v(vbias) v(xcore.@HOLD@) v(xcore.@MID@) v(xcore.env) v(hp) v(vref)
-.tran 1n {stop} 0 1n
+* Take steps of up to 2 ns, 25 a carrier period
+.option klu
+.tran 1n {stop} 0 2n
 
 .control
 set num_threads=1

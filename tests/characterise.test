@@ -146,6 +146,27 @@ test ladder-no-cin {a netlist without Cin fails} -body {
     characterise::ladder_caps
 } -returnCodes error -result {no MIM capacitor on env in the netlist}
 
+# Windows of the comparator's DC sweeps
+test sweep-coarse {the whole span in coarse steps} -body {
+    characterise::sweep_window -25 25 1.0
+} -result {-25.0m 25.0m 1.0m}
+
+test sweep-fine {a fine window widens to the grid about a trip point} -body {
+    characterise::sweep_window 2.27 4.27 0.1
+} -result {2.2m 4.3m 0.1m}
+
+test sweep-grid-point {a window edge on the grid stays there} -body {
+    characterise::sweep_window -3.2 -1.2 0.1
+} -result {-3.2m -1.2m 0.1m}
+
+test sweep-clamped {a window past the span is held within it} -body {
+    characterise::sweep_window 24.3 26.3 0.1
+} -result {24.3m 25.0m 0.1m}
+
+test sweep-outside {a window wholly outside the span fails} -body {
+    characterise::sweep_window 30 32 0.1
+} -returnCodes error -result {no sweep between 30 and 32 mV}
+
 # Message files in the form the benches include
 test message-good {the chips of a message file, first chip first} -body {
     characterise::message [makeFile "* message\n.control\nset chips = ( 0 1 1 0 1 0 )\n.endc\n" good.spice]
