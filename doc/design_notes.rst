@@ -357,6 +357,75 @@ Comparator delay on a fast ramp
    delay from steps of 3, 12 and 40 mV, and the worst edge error over the
    corners is 7.5% (schematic).
 
+Model bench too slow for its budget
+   The model bench took 186 s at tt (one ``signoff sim`` run on a shared
+   8-core machine), most of it in the transistor edge run, the DC sweeps of
+   the trim step and the amplifier run. Its transient decks now solve with
+   KLU and take longer steps where nothing moves fast: up to 20 ns in the
+   amplifier run, 0.5 us on the threshold ramp (0.05 mV at 0.1 mV/us), 5 ns
+   between the comparator steps and 2 ns in the envelope run. The
+   transistor edge run takes the edge bench's reltol of 1e-3 and steps of
+   up to 2 ns. The trim step's sweeps at codes 12 and 20 go over the whole
+   span in 1 mV steps, then in 0.1 mV steps over 2 mV about each trip
+   point. Each DC point is solved afresh, so the fine points are those of
+   the old sweep and ``lsb_mv`` did not move.
+
+   Each change was first run alone at tt on its block's deck, then all of
+   them against the bench before them at the four corners (``model``,
+   extracted core). Chip errors, the calibration time (6.45 us) and the
+   trim code did not change at any corner. The figures that moved most are
+   given below, before and after.
+
+   ==================== =============== =============== =============== ===============
+   Figure               tt              ss_cold         ss_hot          ff_hot
+   ==================== =============== =============== =============== ===============
+   Model rise (ns)      228 / 228.5     258 / 258       315.5 / 315.5   190.5 / 191.5
+   Model fall (ns)      262.5 / 263     333 / 333       394 / 394       192.5 / 193.5
+   Transistor rise (ns) 211.99 / 211.97 247.36 / 247.14 308.72 / 308.76 178.44 / 178.94
+   Transistor fall (ns) 247.40 / 247.56 332.18 / 332.33 396.11 / 396.11 183.51 / 183.45
+   Hysteresis (mV)      16.489 / 16.481 14.506 / 14.496 17.731 / 17.724 13.146 / 13.140
+   Offset (mV)          0.0141 / 0.0137 0.0178 / 0.0181 0.0283 / 0.0281 0.0091 / 0.0095
+   ==================== =============== =============== =============== ===============
+
+   The largest move of a model edge delay is 1 ns (0.5%, ff_hot), of the
+   hysteresis 0.010 mV and of an offset 0.0005 mV. The bench now takes 63 s
+   at tt and 249 s over the four corners, against 769 s before.
+
+   ============ ========== =========
+   Step at tt   Before (s) After (s)
+   ============ ========== =========
+   attenuator   1.1        0.8
+   envelope     16.9       8.8
+   amplifier    29.6       4.2
+   ramp         8.4        2.9
+   steps        10.9       5.3
+   DC sweeps    39.6       8.4
+   clock        3.2        4.0
+   edge run     73.9       26.5
+   ============ ========== =========
+
+Fault run on the whole model bench
+   The planted fault ``bleed_long`` judges ``model_edge_delay``, and a
+   fault reruns its row's bench at every corner, so it ran the whole model
+   bench four times. The row now comes from its own bench, ``model_edge``,
+   which fits only the blocks that set the model's edges (attenuator,
+   envelope path, amplifier, comparator thresholds and delay) and runs the
+   model's edge steps. The trim step and the clock squarer act only during
+   calibration, and the edge steps hold the trim at mid-code. The bench
+   takes 24 s a corner and gives the model bench's edge delays exactly.
+   With the fault planted the row reads 757 ns at ss_hot (443.5 ns at tt),
+   and the fault took 62 s of wall time, build included, with two corners
+   run at a time. ``model_agreement`` needs the transistor edge run, so it
+   stays in the model bench, which keeps the fault short.
+
+A 12-chip pattern with no double chips
+   The model's 12-chip row sent the first 12 chips of the seed-1 pattern,
+   which are six 0 bits and hold no run of two equal chips. It now sends
+   the message of benches/message_12.spice, read from that file, which
+   starts with bit 0 and holds single and double chips of both levels. The
+   six 0 bits keep their own row, ``model_decode_zeros_12``. Both decode
+   with no chip error at every corner (``model``, extracted core).
+
 High-pass gain and time constant
 --------------------------------
 
