@@ -7,6 +7,7 @@ namespace eval characterise {
     variable folder
     variable vdd
     variable names
+    variable edge_timing {hold_end 1.5 set_step 2.0 fall_step 5.0 rise_step 8.5 stop 10.0}
 }
 
 proc characterise::progress {message} {
@@ -14,7 +15,10 @@ proc characterise::progress {message} {
 }
 
 # Fill a deck template and run it in the run folder
-proc characterise::simulate {name {extra {}}} {
+#
+# The filled deck and its log take the run's name, which defaults to the
+# template's.
+proc characterise::simulate {name {extra {}} {run {}}} {
     variable root
     variable folder
     variable vdd
@@ -32,24 +36,27 @@ proc characterise::simulate {name {extra {}}} {
     # project root would otherwise leave its waveforms there.
     set text [regsub -all -line {^(\s*wrdata\s+)([^/\s]\S*)} $text "\\1$folder/\\2"]
     set text [regsub -all -line {^(\s*print\s.*>\s*)([^/\s]\S*)\s*$} $text "\\1$folder/\\2"]
-    set deck [file join $folder $name.sp]
+    if {$run eq ""} {
+        set run $name
+    }
+    set deck [file join $folder $run.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
 
-    progress "simulating $name"
+    progress "simulating $run"
     set start [clock milliseconds]
     cd $folder
-    if {[catch {exec ngspice -b $deck > [file join $folder $name.log] 2>@1} message]} {
-        error "ngspice failed on $name: $message (see $name.log)"
+    if {[catch {exec ngspice -b $deck > [file join $folder $run.log] 2>@1} message]} {
+        error "ngspice failed on $run: $message (see $run.log)"
     }
-    set channel [open [file join $folder $name.log] r]
+    set channel [open [file join $folder $run.log] r]
     set log [read $channel]
     close $channel
     if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $log line]} {
-        error "ngspice reported a fault on $name: $line"
+        error "ngspice reported a fault on $run: $line"
     }
-    progress [format "%s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    progress [format "%s took %.1f s" $run [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 proc characterise::waves {name} {
@@ -385,14 +392,12 @@ proc characterise::attenuator {} {
     return [dict create atten_gain [expr {($a1 + $a2) / 2}]]
 }
 
-# Comparator: thresholds, trim step and the search decision
+# Comparator thresholds with hysteresis
 #
-# The thresholds with hysteresis come from a slow transient ramp, because
-# the sign-off's ngspice settings solve each DC point afresh and lose the
-# latch's state.
-proc characterise::comparator {} {
+# They come from a slow transient ramp, because the sign-off's ngspice
+# settings solve each DC point afresh and lose the latch's state.
+proc characterise::thresholds {} {
     variable vdd
-    variable names
     simulate comparator_ramp
     set waves [waves ramp.txt]
     set time [measure::column $waves time]
@@ -406,8 +411,29 @@ proc characterise::comparator {} {
     }
     dict set found hyst_mv [expr {($rising - $falling) * 1e3}]
     dict set found offset_mv [expr {($rising + $falling) / 2 * 1e3}]
+    return $found
+}
 
-    # Trim step from sweeps without hysteresis, then every code in hold
+# DC sweep of vdrive from low to high in mV, on the grid of step from -25 mV
+#
+# Returns the sweep's start, stop and step, widened to whole steps and held
+# within the coarse span, so every pass lands on the same points.
+proc characterise::sweep_window {low high step} {
+    set first [expr {max(0, int(floor(($low + 25.0) / $step + 1e-9)))}]
+    set last [expr {min(int(round(50.0 / $step)), int(ceil(($high + 25.0) / $step - 1e-9)))}]
+    if {$first >= $last} {
+        error "no sweep between $low and $high mV"
+    }
+    return [format "%.1fm %.1fm %.1fm" [expr {-25.0 + $first * $step}] [expr {-25.0 + $last * $step}] $step]
+}
+
+# Comparator trim step and the search decision
+proc characterise::trim_step {} {
+    variable vdd
+    variable names
+    set middle [expr {$vdd / 2}]
+
+    # Sweep coarsely without hysteresis at two codes, and step every code in hold
     set codes {}
     for {set code 0} {$code < 32} {incr code} {
         foreach bit {4 3 2 1 0} {
@@ -415,9 +441,22 @@ proc characterise::comparator {} {
         }
         lappend codes op "print v(data) v(xcore.[dict get $names stage]) v(hp) v(vref) > code$code.txt"
     }
-    simulate comparator_dc [list @CODES@ [join $codes \n]]
+    set span [sweep_window -25 25 1.0]
+    simulate comparator_dc [list @SWEEP12@ $span @SWEEP20@ $span @PASS@ coarse @CODES@ [join $codes \n]] comparator_coarse
+
+    # Sweep again in fine steps about each coarse trip point
+    #
+    # Each DC point is solved afresh, so the fine points give the figures
+    # of a fine sweep over the whole span.
+    set map {@PASS@ fine @CODES@ {}}
     foreach code {12 20} {
-        set waves [waves sweep$code.txt]
+        set waves [waves coarse$code.txt]
+        set rough [measure::first_crossing [measure::column $waves v-sweep] [measure::column $waves data] $middle fall -1]
+        lappend map @SWEEP$code@ [sweep_window [expr {$rough * 1e3 - 1.0}] [expr {$rough * 1e3 + 1.0}] 0.1]
+    }
+    simulate comparator_dc $map comparator_fine
+    foreach code {12 20} {
+        set waves [waves fine$code.txt]
         set input [measure::difference $waves vref hp]
         set trip($code) [measure::first_crossing $input [measure::column $waves data] $middle fall -1]
     }
@@ -629,7 +668,8 @@ proc characterise::sweeps {parameters} {
     close $channel
 }
 
-proc characterise::main {} {
+# Take the run folder, supply and inner net names of this run
+proc characterise::setup {} {
     variable folder
     variable vdd
     variable names
@@ -638,20 +678,67 @@ proc characterise::main {} {
     set vdd $env(SIGNOFF_VDD)
     cd $folder
     set names [inner_names]
+}
 
-    # Characterise each block at this corner
+# Characterise the blocks that set the model's edges
+#
+# The trim step, the search decision and the clock squarer act only during
+# calibration, so an edge run with the trim at mid-code needs none of them.
+proc characterise::edge_blocks {} {
+    variable vdd
     set parameters [dict create vdd $vdd]
     set parameters [dict merge $parameters [attenuator] [envelope] [amplifier]]
-    set thresholds [comparator]
-    set parameters [dict merge $parameters $thresholds [delay $thresholds] [clock_figures]]
+    set thresholds [thresholds]
+    return [dict merge $parameters $thresholds [delay $thresholds]]
+}
+
+# Run the model's edge steps at the times of the transistor edge run
+proc characterise::model_edge {parameters} {
+    variable edge_timing
+    set arguments {mode edge}
+    foreach {deck model} {hold_end hold_us set_step set_us fall_step fall_us rise_step rise_us stop stop_us} {
+        lappend arguments $model [dict get $edge_timing $deck]
+    }
+    return [model_run $parameters $arguments]
+}
+
+# Read the chips of a message from the file that sets them for the benches
+proc characterise::message {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set name [file tail $path]
+    if {![regexp {set chips = \(([^)]*)\)} $text -> chips]} {
+        error "$name sets no chips"
+    }
+    set chips [regexp -all -inline {\S+} $chips]
+    if {[llength $chips] == 0} {
+        error "$name sets an empty chip list"
+    }
+    foreach chip $chips {
+        if {$chip ni {0 1}} {
+            error "$name holds a chip that is neither 0 nor 1: $chip"
+        }
+    }
+    return $chips
+}
+
+# Model bench: every block, the transistor edge comparison and the decode rows
+proc characterise::main {} {
+    variable root
+    variable edge_timing
+    global env
+    setup
+
+    # Characterise each block at this corner
+    set parameters [dict merge [edge_blocks] [trim_step] [clock_figures]]
     dict for {name value} $parameters {
         measure::report $name $value
     }
 
     # Compare edge delays with the transistors
-    set timing {hold_end 1.5 set_step 2.0 fall_step 5.0 rise_step 8.5 stop 10.0}
-    set transistor [edge_run $timing]
-    set edge [model_run $parameters [list mode edge hold_us 1.5 set_us 2.0 fall_us 5.0 rise_us 8.5 stop_us 10.0]]
+    set transistor [edge_run $edge_timing]
+    set edge [model_edge $parameters]
     set errors {}
     foreach name {rise_ns fall_ns} {
         set measured [dict get $transistor $name]
@@ -661,19 +748,19 @@ proc characterise::main {} {
         lappend errors [expr {abs($modelled - $measured) / $measured * 100}]
     }
     measure::report delay_error_pct [tcl::mathfunc::max {*}$errors]
-    measure::report delay_ns [figure $edge delay_ns]
 
     # Decode on the model
     set locked [model_run $parameters {mode decode pattern locked}]
     measure::report chip_errors [figure $locked chip_errors]
     measure::report cal_time_us [figure $locked cal_time_us]
     measure::report code [figure $locked code]
-    foreach {name arguments} {
-        chip_errors_12 {pattern prbs chips 12 seed 1}
-        chip_errors_64 {pattern prbs chips 64 seed 1}
-        chip_errors_depth10 {pattern prbs chips 64 seed 1 depth 0.1}
-        chip_errors_500k {pattern prbs chips 64 seed 1 rate_bps 500e3}
-    } {
+    set message [join [message [file join $root benches message_12.spice]] ""]
+    foreach {name arguments} [list \
+        chip_errors_12 [list pattern given chip_list $message] \
+        chip_errors_zeros_12 {pattern prbs chips 12 seed 1} \
+        chip_errors_64 {pattern prbs chips 64 seed 1} \
+        chip_errors_depth10 {pattern prbs chips 64 seed 1 depth 0.1} \
+        chip_errors_500k {pattern prbs chips 64 seed 1 rate_bps 500e3}] {
         measure::report $name [figure [model_run $parameters [concat {mode decode} $arguments]] chip_errors]
     }
 
@@ -689,7 +776,27 @@ proc characterise::main {} {
     }
 }
 
+# Edge bench: the blocks that set the model's edges, then its edge run
+proc characterise::edge_main {} {
+    setup
+    set parameters [edge_blocks]
+    dict for {name value} $parameters {
+        measure::report $name $value
+    }
+    set edge [model_edge $parameters]
+    foreach name {rise_ns fall_ns delay_ns} {
+        measure::report $name [figure $edge $name]
+    }
+}
+
 # Run unless sourced by the tests
 if {[file normalize [info script]] eq [file normalize $argv0]} {
-    measure::main characterise::main
+    switch -- $argv {
+        "" {measure::main characterise::main}
+        edge {measure::main characterise::edge_main}
+        default {
+            puts stderr "characterise: give no argument for the model bench, or edge for its edge bench"
+            exit 1
+        }
+    }
 }

@@ -146,4 +146,51 @@ test ladder-no-cin {a netlist without Cin fails} -body {
     characterise::ladder_caps
 } -returnCodes error -result {no MIM capacitor on env in the netlist}
 
+# Windows of the comparator's DC sweeps
+test sweep-coarse {the whole span in coarse steps} -body {
+    characterise::sweep_window -25 25 1.0
+} -result {-25.0m 25.0m 1.0m}
+
+test sweep-fine {a fine window widens to the grid about a trip point} -body {
+    characterise::sweep_window 2.27 4.27 0.1
+} -result {2.2m 4.3m 0.1m}
+
+test sweep-grid-point {a window edge on the grid stays there} -body {
+    characterise::sweep_window -3.2 -1.2 0.1
+} -result {-3.2m -1.2m 0.1m}
+
+test sweep-clamped {a window past the span is held within it} -body {
+    characterise::sweep_window 24.3 26.3 0.1
+} -result {24.3m 25.0m 0.1m}
+
+test sweep-outside {a window wholly outside the span fails} -body {
+    characterise::sweep_window 30 32 0.1
+} -returnCodes error -result {no sweep between 30 and 32 mV}
+
+# Message files in the form the benches include
+test message-good {the chips of a message file, first chip first} -body {
+    characterise::message [makeFile "* message\n.control\nset chips = ( 0 1 1 0 1 0 )\n.endc\n" good.spice]
+} -result {0 1 1 0 1 0}
+
+test message-project {the 12-chip message starts with bit 0 and holds double chips of both levels} -body {
+    set chips [join [characterise::message [file join $root benches message_12.spice]] ""]
+    list [string length $chips] [string range $chips 0 1] [string match *00* $chips] [string match *11* $chips]
+} -result {12 01 1 1}
+
+test message-empty {a message with an empty chip list fails} -body {
+    characterise::message [makeFile "* message\n.control\nset chips = ( )\n.endc\n" empty.spice]
+} -returnCodes error -result {empty.spice sets an empty chip list}
+
+test message-none {a file that sets no chips fails} -body {
+    characterise::message [makeFile "* message\n.control\n.endc\n" none.spice]
+} -returnCodes error -result {none.spice sets no chips}
+
+test message-bad-chip {a chip that is neither 0 nor 1 fails} -body {
+    characterise::message [makeFile "* message\n.control\nset chips = ( 0 1 2 0 )\n.endc\n" bad.spice]
+} -returnCodes error -result {bad.spice holds a chip that is neither 0 nor 1: 2}
+
+test message-missing {a message file that is not there fails} -body {
+    characterise::message [file join [temporaryDirectory] nothing.spice]
+} -returnCodes error -match glob -result {couldn't open *nothing.spice*}
+
 cleanupTests
