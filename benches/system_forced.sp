@@ -48,8 +48,8 @@ ccomp comp_logic 0 5f
 * Run at ngspice's default reltol to save time; the chip errors stay those at 1e-4
 .option reltol=1e-3
 
-* Sparse solver, as in the other whole-circuit decks
-.option klu
+* Sparse solver and charge tolerance, as in the other whole-circuit decks
+.option klu chgtol=1e-12
 
 .csparam trim_high={vdd}
 .csparam forced_shift={shift}

@@ -252,8 +252,59 @@ was built. No limit was eased.
        edge run grows by 2 us only.
      - The bench times that ``.ci/run`` prints. The sign-off still took
        about 90 minutes in the last local run, with ``system_12`` the
-       longest bench, so this row stays open (``ci_time`` in
-       signoff/pending).
+       longest bench. Row H1 takes this over.
+   * - H1
+     - On a clean clone with 8 cores the benches took 10,051 CPU s and the
+       faults 446 s of wall time, 34 minutes in all, and the landing's own
+       CI took 75 minutes. Half the accepted timepoints of a whole-circuit
+       run sit at the clock chain's edges, and every later block adds runs
+       at every corner.
+     - CI refused past 120 minutes, on a machine of 2 cores sooner.
+     - The budget of 6,000 CPU s of benches and 240 s of faults. The
+       whole-circuit decks solve with KLU and a charge tolerance of
+       1e-12 C, one run a corner carries the 8-chip pattern and the
+       12-chip message, and reset is released 2 us sooner. The model
+       bench, the edge, offset and other benches were cut as the design
+       notes say, and the fault ``bleed_long`` runs a short model bench.
+     - The bench times, their sum and the faults' wall time that
+       ``.ci/run`` prints, and the README's table of bench classes. Each
+       moved run is compared with the one before it in
+       doc/design_notes.rst.
+   * - H2
+     - HTWO_CASE
+     - HTWO_SEV
+     - HTWO_FIX
+     - HTWO_COVER
+   * - H3
+     - After the high-pass amplifier was added only ``hyst`` and ``clock``
+       ran again at the crossings of the specification's ranges, so
+       ``edge``, ``trim``, ``hpf_loop``, ``ref_loop``, ``startup``,
+       ``overdrive`` and ``clock_late`` had no crossing run on the design.
+     - The corners are not closed for the new block.
+     - ``make crossings`` runs ``hpf_loop`` and ``overdrive`` too, and ran
+       in full on the final design.
+     - doc/crossings.rst, written from that run alone. HTHREE_MISSES
+   * - H4
+     - The 12-chip message of ``system_12`` and of the model's row, the
+       first bits of x^7 + x^6 + 1 from seed 1, is six 0 bits (chips 0 1 0
+       1 ...), the densest message but with no run of two equal chips.
+     - The row does not test what its name says.
+     - The 12-chip message is bits 0 1 1 0 0 1 (chips 0 1 1 0 1 0 0 1 0 1
+       1 0), written once in benches/message_12.spice. It starts with bit
+       0 and holds single and double chips of both levels. The six 0 bits
+       keep their own model row, ``model_decode_zeros_12``.
+     - ``decode_12``, ``hp_edge_budget_12`` and ``idle_after_patterns`` on
+       ``system`` at every corner, ``model_decode_12`` and
+       ``model_decode_zeros_12`` on ``model``, and the tcltest cases of
+       tests/patterns.test.
+   * - H5
+     - The datasheet's pin table said that hold_logic holds hp at vref,
+       where it rests at vref plus the amplifier's offset, and did not say
+       when data becomes valid, though data toggles through the search.
+     - Misleads an integrator.
+     - The pin table says where hp rests while hold_logic is high, and
+       that data is valid from the rise of cal_done.
+     - doc/datasheet.rst, pin table.
 
 Departure from the specification's search condition
    The specification holds the high-pass output at the reference while

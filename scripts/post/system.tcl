@@ -82,13 +82,21 @@ measure::main {
         set edge [measure::hp_edge $time $offset $second_chips $second_start $chip_time 1]
         measure::report hp_edge_12_mv [expr {$edge * 1e3}]
 
-        # Count data edges in both idles, from half a chip after each message on
+        # Count data edges in both idles, read as chips from the first sampling point on
+        # A message that ends with a low chip returns to the idle level up
+        # to a chip later, as any chip edge may, so the idle is judged from
+        # where its first chip would be sampled. Data low there counts as
+        # an edge.
         set edges 0
         foreach {from to} [list $stop $second_start $second_stop [lindex $time end]] {
             if {$to < $from + $idle_time - 1e-9} {
                 error "an idle from [expr {$from * 1e6}] us lasts [expr {($to - $from) * 1e6}] us, short of [expr {$idle_time * 1e6}] us"
             }
-            incr edges [measure::edge_count $time $data $half [expr {$from + $chip_time / 2}] $to]
+            set sample [expr {$from + $chip_time / 2 + $sample_delay}]
+            if {[measure::value_at $time $data $sample] < $half} {
+                incr edges
+            }
+            incr edges [measure::edge_count $time $data $half $sample $to]
         }
         measure::report idle_edges $edges
     }
