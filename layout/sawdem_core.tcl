@@ -245,10 +245,12 @@ proc sawdem_core::draw_hpf {} {
 
     load sawdem_hpf
 
-    # List the tier: tail, pair ABBA between dummies, reset switch, then loads between dummies
+    # List the tier: tail, pair ABBABAAB between dummies, reset switch, then loads between dummies
     set rown [list [list n {*}$tail vss ibias tail] {gap 1.3} [list dummy nl {*}$pair] \
         [list nl {*}$pair mirror vref tail] [list nl {*}$pair tail sum hp] \
         [list nl {*}$pair hp sum tail] [list nl {*}$pair tail vref mirror] \
+        [list nl {*}$pair hp sum tail] [list nl {*}$pair tail vref mirror] \
+        [list nl {*}$pair mirror vref tail] [list nl {*}$pair tail sum hp] \
         [list dummy nl {*}$pair] {gap 1.3} \
         [list n {*}$inverter_n vss hold hold_b] [list nl {*}$switch_n sum hold hp]]
     set rowp [list [list pl {*}$switch_p sum hold_b hp] [list p {*}$inverter_p hold_b hold vdd] \
@@ -801,11 +803,13 @@ proc sawdem_compdac::draw {} {
         [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
     set wellx $p1
 
-    # place the input pair ABBA between dummies, tail and second-stage mirror beside it
-    set pair {nl 8 1}
+    # place the input pair ABBABAAB between dummies, tail and second-stage mirror beside it
+    set pair {nl 8 2}
     set rown [list {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {n 4 2 vss ibias tail} {gap 1.3} \
         [list dummy {*}$pair] [list {*}$pair tail inp tp] [list {*}$pair tail inn tn] \
-        [list {*}$pair tail inn tn] [list {*}$pair tail inp tp] [list dummy {*}$pair] {gap 1.3} \
+        [list {*}$pair tail inn tn] [list {*}$pair tail inp tp] [list {*}$pair tail inn tn] \
+        [list {*}$pair tail inp tp] [list {*}$pair tail inp tp] [list {*}$pair tail inn tn] \
+        [list dummy {*}$pair] {gap 1.3} \
         {n 2 2 vss mirror mirror} {n 2 2 vss mirror stage2}]
 
     # place the loads, each pair side by side, dummies at the ends

@@ -38,27 +38,47 @@ C {devices/lab_pin.sym} 880 140 0 0 {name=l14 sig_type=std_logic lab=hyst_en}
 C {devices/lab_pin.sym} 920 110 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 140 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {input pair and tail} -60 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=M11 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=M11 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l41 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l42 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {lvt, 16 um2 a side: small load on hp, 1.8 mV sigma} -50 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 660 0 0 {name=M12 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, 64 um2 a side: 1.0 mV sigma, W/L kept for the trim step} -50 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 660 0 0 {name=M12 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l45 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 280 660 0 0 {name=l46 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 320 690 0 0 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 660 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 660 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 660 0 0 {name=M13 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l49 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 580 660 0 0 {name=l50 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 620 690 0 0 {name=l51 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 660 0 0 {name=M14 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 660 0 0 {name=M14 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l53 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 880 660 0 0 {name=l54 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 920 690 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 660 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 660 0 0 {name=M44 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l173 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 2080 660 0 0 {name=l174 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2120 690 0 0 {name=l175 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2120 660 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 660 0 0 {name=M45 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l177 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 2380 660 0 0 {name=l178 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2420 690 0 0 {name=l179 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2420 660 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 660 0 0 {name=M46 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 630 0 0 {name=l181 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 2680 660 0 0 {name=l182 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 2720 690 0 0 {name=l183 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2720 660 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 660 0 0 {name=M47 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 630 0 0 {name=l185 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 2980 660 0 0 {name=l186 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 3020 690 0 0 {name=l187 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 3020 660 0 0 {name=l188 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=M15 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l57 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l58 sig_type=std_logic lab=ibias}

@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 340 550 0 0 {name=l34 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 300 580 0 0 {name=l35 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 340 610 0 0 {name=l36 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 340 580 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {lvt pair for a 0.81 V input, 32 um2 a side: 1 mV sigma} 270 625 0 0 0.2 0.2 {}
+T {lvt pair for a 0.81 V input, 64 um2 a side: 1.0 mV sigma} 270 625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 580 0 0 {name=M7 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 550 0 0 {name=l38 sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 620 580 0 0 {name=l39 sig_type=std_logic lab=sum}
@@ -87,6 +87,26 @@ C {devices/lab_pin.sym} 1300 550 0 0 {name=l46 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1260 580 0 0 {name=l47 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1300 610 0 0 {name=l48 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1300 580 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 580 0 0 {name=M12 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 550 0 0 {name=l58 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1580 580 0 0 {name=l59 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1620 610 0 0 {name=l60 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1620 580 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 580 0 0 {name=M13 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 550 0 0 {name=l62 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 1900 580 0 0 {name=l63 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1940 610 0 0 {name=l64 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1940 580 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 580 0 0 {name=M14 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 550 0 0 {name=l66 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 2220 580 0 0 {name=l67 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 2260 610 0 0 {name=l68 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2260 580 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 580 0 0 {name=M15 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2580 550 0 0 {name=l70 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 2540 580 0 0 {name=l71 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 2580 610 0 0 {name=l72 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2580 580 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 820 0 0 {name=M10 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l50 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l51 sig_type=std_logic lab=mirror}
