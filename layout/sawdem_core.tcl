@@ -378,7 +378,7 @@ proc sawdem_core::draw_hpf {} {
 
 namespace eval sawdem_compdac {
     # load widths (um), each pair side by side as one finger each, dummies at the row ends
-    variable load_w {18 5.4 19 5.4 20 6.9 21 6.9 28 4.6 29 4.6 36 2 37 2}
+    variable load_w {18 5.4 19 5.4 20 6.8 21 6.8 28 4.6 29 4.6 36 2 37 2}
     variable load_l 4
 
     # pad centres (um, lower-left corner of the cell at 0 0)

@@ -108,13 +108,13 @@ C {devices/lab_pin.sym} 280 920 0 0 {name=l74 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 320 890 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 920 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {hysteresis loads} -60 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1180 0 0 {name=M20 L=4 W=6.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1180 0 0 {name=M20 L=4 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l77 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -20 1180 0 0 {name=l78 sig_type=std_logic lab=hyst_p}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1180 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {1.28 x diode: 9 mV or more static at fs, 85 C} -50 1225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1180 0 0 {name=M21 L=4 W=6.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.26 x diode with the L = 2 pair: 9 mV or more static at fs, 85 C} -50 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1180 0 0 {name=M21 L=4 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1210 0 0 {name=l81 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 280 1180 0 0 {name=l82 sig_type=std_logic lab=hyst_n}
 C {devices/lab_pin.sym} 320 1150 0 0 {name=l83 sig_type=std_logic lab=vdd}
