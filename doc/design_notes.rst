@@ -132,6 +132,68 @@ Offset left after trim
    between the search and the decode mode. L = 4 at the same width halves
    their gm and doubles their area, for 0.53 mV sigma.
 
+Trim range short of 5 sigma
+   The trim half-range of 11.2 mV at ss_cold covered 4.3 sigma of the
+   untrimmed offset, 2.6 mV over the 30 samples at tt, once the high-pass
+   amplifier's own offset (``hp_rest_mv``, 1.6 mV sigma) was added to the
+   comparator's. The sigma of 30 samples is itself uncertain by about 13%.
+   In the kit's models only the threshold voltage carries mismatch, with
+   5.46 mV um for nfet_01v8_lvt and 10.9 mV um for pfet_01v8_lvt over the
+   root of the gate area. Operating points at tt (gm of a pair side and of
+   each load) gave the comparator's pair at 16 um2 a side 1.93 mV, its
+   search loads 0.65 mV, the amplifier's pair at 32 um2 a side 1.36 mV and
+   its mirror 0.82 mV (gm of 41 against 136 uS), for 2.59 mV in all. The
+   estimates below keep the trim range at 11.2 mV.
+
+   ====================================== ========= ========== ===== ========
+   Change                                 Amp (mV)  Comp (mV)  Total Coverage
+   ====================================== ========= ========== ===== ========
+   none                                   1.59      2.04       2.59  4.3
+   amplifier pair at 64 um2 a side        1.20      2.04       2.37  4.7
+   the same and its mirror at L = 8       1.03      2.04       2.28  4.9
+   comparator pair at 64 um2 a side       1.59      1.17       1.97  5.7
+   both pairs at 64 um2 a side            1.20      1.17       1.67  6.7
+   ====================================== ========= ========== ===== ========
+
+   The amplifier alone cannot reach 5 sigma, because the comparator's pair
+   is the larger term. Both pairs are now four W = 8, L = 2 devices a side,
+   placed ABBABAAB between dummies. The comparator's side keeps its W/L of
+   16, so its gm and the trim step stay as they were, and no larger LSB is
+   needed. The amplifier's gm rises from 136 to 158 uS a side, which also
+   shrinks the mirror's share. The mirror keeps L = 4, to leave hp's upper
+   output limit where it was.
+
+   The longer comparator pair has less output conductance against the
+   diode loads, which raised the hysteresis from 16.8 to 18.8 mV at ss_hot
+   and from 12.2 to 13.7 mV at ff_hot (``hyst``, extracted core). The
+   cross-coupled loads went from 6.9 to 6.8 um (1.26 times the diode
+   loads), which gives 17.0 mV at ss_hot and 12.2 mV at ff_hot.
+
+   The runs on the extracted core give the figures below, before and after
+   the change, with ``signoff sim`` at the corner named. The amplifier's
+   loop is slower with four times the comparator's gate area on hp, and its
+   phase margin rises.
+
+   ============================================ =============== ===============
+   Figure (bench, corner)                       Before          After
+   ============================================ =============== ===============
+   untrimmed sigma (``offset``, tt, 30 samples) 2.6 mV          1.24 mV
+   hp_rest_mv sigma (``offset``, tt)            1.6 mV          0.87 mV
+   worst offset after trim (``offset``, tt)     1.65 mV         1.24 mV
+   half-range (``trim``, ss_cold)               11.17 mV        10.98 mV
+   trim step (``trim``, ss_cold to ff_hot)      0.75 to 0.92 mV 0.73 to 0.92 mV
+   coverage (goal trim_cover_sigma_design)      4.3             8.8
+   hysteresis (``hyst``, ss_hot)                16.8 mV         17.0 mV
+   hysteresis (``hyst``, ff_hot)                12.2 mV         12.2 mV
+   edge delay (``edge``, ss_hot, 1 V)           328 ns          333 ns
+   fall 2 us after a rise (``edge``, ss_hot)    494 ns          500 ns
+   phase margin (``hpf_loop``, ss_cold)         114 deg         121 deg
+   unity gain (``hpf_loop``, ss_cold)           37.7 MHz        29.3 MHz
+   ============================================ =============== ===============
+
+   The 30 samples give a lower sigma than the estimate of 1.67 mV, which is
+   within the spread of 30 samples. The estimate alone gives 6.7 sigma.
+
 Code 16 off balance
    DAC weights of different widths fell into different model bins and gave
    1.77 uA against 1.66 uA at code 16. Every weight is now built from
