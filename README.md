@@ -14,7 +14,7 @@ Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follo
 
 ## Results
 
-Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass amplifier, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
+Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass amplifier, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. The offset, trim, hysteresis and high-pass loop figures, and the edge figures at ss_hot, come from `signoff sim` runs of the same benches on the extracted core after the input pairs were enlarged (see the design notes), and the other figures from the sign-off run before that change. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -22,21 +22,23 @@ Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.t
 | calibration time, 20 MHz | 10 us at most | 6.46 us | ss_cold |
 | chip errors, 40 MHz, 5 V peak (decode_40m) | 0 | 0 | tt |
 | supply current, 40 MHz, bias included (power) | 260 uA at most | 125 uA | tt, 1 V peak (116 uA at 5 V) |
-| edge delay | 700 ns at most | 328 ns | ss_hot, 1 V |
+| edge delay | 700 ns at most | 333 ns | ss_hot, 1 V |
 | edge asymmetry | 200 ns at most | 90 ns | ss_hot, 40 MHz, 5 V |
-| offset after trim, referred to hp's resting level, 30 mismatch samples | 3 mV at most | 1.65 mV | tt, sample 23 |
-| untrimmed offset sigma (stretch) | none | 2.6 mV | tt, 30 samples |
-| trim half-range | 0 at least | 11.2 mV | ss_cold |
-| trim range over untrimmed sigma (goal) | 4 at least | 4.3 | ss_cold range, tt sigma |
-| hysteresis, static | 8 to 24 mV | 12.2 to 16.8 mV | ff_hot to ss_hot |
+| offset after trim, referred to hp's resting level, 30 mismatch samples | 3 mV at most | 1.24 mV | tt, sample 19 |
+| offset after trim, the same samples (own row offset_design) | 2 mV at most | 1.24 mV | tt, sample 19 |
+| untrimmed offset sigma (stretch) | none | 1.24 mV | tt, 30 samples |
+| trim half-range | 0 at least | 11.0 mV | ss_cold |
+| trim range over untrimmed sigma (goal) | 4 at least | 8.8 | ss_cold range, tt sigma |
+| trim range over untrimmed sigma (own goal trim_cover_sigma_design) | 5 at least | 8.8 | ss_cold range, tt sigma |
+| hysteresis, static | 8 to 24 mV | 12.2 to 17.0 mV | ff_hot to ss_hot |
 | clock duty cycle | 45 to 55% | 48.7 to 51.8% | ff_hot to ss_cold |
 | clock start-up | 5 us at most | 2.40 us | ss_cold |
 | reference buffer phase margin | 45 deg at least | 95.1 deg | ss_cold |
 | core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 326 ns | ss_hot, extracted core alone |
-| high-pass amplifier phase margin with its input network and the comparator (own row hpf_loop) | 45 deg at least | 114 deg | ss_cold |
-| edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 494 ns | ss_hot, 1 V |
+| high-pass amplifier phase margin with its input network and the comparator, in decode and through the reset switch (hpf_stability, hpf_hold_stability) | 45 deg at least | 121 and 113 deg | ss_cold and tt |
+| edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 500 ns | ss_hot, 1 V |
 | chip errors, the 12-chip pattern of seed 1, which starts with bit 0, and idle edges after it (own rows) | 0 | 0 and 0 | every corner |
-| weakest hp excursion past its resting level, 20 MHz, 1 V (own row hp_edge_budget) | 22.9 mV at least | 41.8 mV | ss_hot |
+| weakest hp excursion past its resting level, 20 MHz, 1 V (own row hp_edge_budget) | 23.0 mV at least | 41.8 mV | ss_hot |
 | chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 | ss_cold and ss_hot (4 steps), ff_hot (3 steps) |
 | largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.43 V | ff_hot |
 | clock edges before a late carrier, with injected noise (own row) | 0 | 0 | every corner |
@@ -57,9 +59,9 @@ Some of the project's own figures from the same run, which are not rows:
 |---|---|---|
 | hp_edge_mv | 41.8 (ss_hot) to 46.7 mV (ss_cold) | weakest excursion of hp past its resting level at a chip change, 20 MHz, 1 V, no mismatch |
 | supply_ua, 20 MHz, 1 V | 122 (tt), 94.4 (ss_cold), 104 (ss_hot), 164 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 59 uA at ff_hot |
-| hp_rest_mv | 1.6 mV sigma over the 30 samples | hp's resting level less vref, the high-pass amplifier's own offset |
+| hp_rest_mv | 0.87 mV sigma over the 30 samples | hp's resting level less vref, the high-pass amplifier's own offset |
 | rate_change_mv | 0.09 to 0.14 mV | hysteresis change when the ramp rate halves |
-| lsb_mv | 0.75 (ss_cold) to 0.92 mV (ff_hot) | trim step at the comparator input |
+| lsb_mv | 0.73 (ss_cold) to 0.92 mV (ff_hot) | trim step at the comparator input |
 | ripple_mv | 3.58 mV at ff_hot and 2.17 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the plan's 1 mV (see the design notes) |
 
 A whole-circuit run at 5.5 V peak, 40 MHz and ff_hot (system_40m, extracted core, outside CI) decodes with no chip error, and hp clips at the rails there and recovers through the feedback resistor.
