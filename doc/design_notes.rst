@@ -191,8 +191,10 @@ Trim range short of 5 sigma
    unity gain (``hpf_loop``, ss_cold)           37.7 MHz        29.3 MHz
    ============================================ =============== ===============
 
-   The 30 samples give a lower sigma than the estimate of 1.67 mV, which is
-   within the spread of 30 samples. The estimate alone gives 6.7 sigma.
+   The 30 samples give a lower sigma than the estimate of 1.67 mV. A second
+   draw of 30 samples (``--seed 2``) gives 1.45 mV untrimmed, 0.86 mV for
+   hp_rest_mv and 1.48 mV at worst after trim, which is 7.5 sigma. The
+   core's own edge bench (``core_edge``, ss_hot) moved from 326 to 333 ns.
 
 Code 16 off balance
    DAC weights of different widths fell into different model bins and gave

@@ -34,7 +34,7 @@ Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.t
 | clock duty cycle | 45 to 55% | 48.7 to 51.8% | ff_hot to ss_cold |
 | clock start-up | 5 us at most | 2.40 us | ss_cold |
 | reference buffer phase margin | 45 deg at least | 95.1 deg | ss_cold |
-| core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 326 ns | ss_hot, extracted core alone |
+| core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 333 ns | ss_hot, extracted core alone |
 | high-pass amplifier phase margin with its input network and the comparator, in decode and through the reset switch (hpf_stability, hpf_hold_stability) | 45 deg at least | 121 and 113 deg | ss_cold and tt |
 | edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 500 ns | ss_hot, 1 V |
 | chip errors, the 12-chip pattern of seed 1, which starts with bit 0, and idle edges after it (own rows) | 0 | 0 and 0 | every corner |
