@@ -116,8 +116,11 @@ plots: demo
 	tclsh scripts/plot_system.tcl $(BUILD)/demo/spec/system/tt doc/system_tt.png
 
 # Runs outside CI, recorded in doc/
+# Corners run CROSSING_CORNERS at a time, each with JOBS simulations
+CROSSING_CORNERS ?= 3
 crossings: all
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl corners | xargs -P $(CROSSING_CORNERS) -I{} sh -c 'tclsh scripts/crossings.tcl corner {} > $(BUILD)/crossings_{}.log 2>&1'
+	tclsh scripts/crossings.tcl read
 
 mismatch: all
 	tclsh scripts/mismatch.tcl

@@ -66,8 +66,28 @@ proc step_times {folder} {
     return ""
 }
 
+# List the corners, or run one, for a caller that runs corners side by side
+set mode [expr {$argc ? [lindex $argv 0] : "all"}]
+if {$mode eq "corners"} {
+    puts [join [dict keys $corners] "\n"]
+    exit 0
+}
+if {$mode eq "corner"} {
+    set corner [lindex $argv 1]
+    if {$argc != 2 || ![dict exists $corners $corner]} {
+        puts stderr "crossings: usage: tclsh scripts/crossings.tcl corner NAME, with NAME one of [dict keys $corners]"
+        exit 1
+    }
+    run_corner $config $corner $benches $stepped $jobs
+    exit 0
+}
+if {$mode ni {all read}} {
+    puts stderr "crossings: usage: tclsh scripts/crossings.tcl \[all|read|corners|corner NAME\]"
+    exit 1
+}
+
 # Run every corner, unless the runs are only to be read again
-set read_only [expr {$argc && [lindex $argv 0] eq "read"}]
+set read_only [expr {$mode eq "read"}]
 set table {}
 set misses 0
 foreach {corner about} $corners {
