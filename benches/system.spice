@@ -11,6 +11,7 @@
 .include coil.spice
 
 .param release=4u start={release+lead} chip=2u low={(1-depth)/(1+depth)}
+.csparam step={step}
 
 * Supply and bias
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -24,10 +25,11 @@ xcoil ac1 ac2 amp bench_coil carrier={fc} peak={vin_pk}
 .include chips.spice
 
 * Sparse solver, and a charge tolerance that lets the clock chain's small
-* nodes take the 1 ns step
+* nodes take the deck's full step
 * With ngspice's chgtol of 1e-14, the truncation error of the squarer's and
 * the buffers' small nodes cut the step to 20 to 40 ps at every clock edge,
-* which set half the run time.
+* which set half the run time. The deck's step then sets the accuracy, so
+* a 40 MHz deck takes half the step of a 20 MHz one.
 .option klu chgtol=1e-12
 
 * Pattern start marker for the measurement
@@ -49,7 +51,7 @@ cdata data 0 20f
 
 .control
 set num_threads=1
-tran 1n $&finish 0 1n
+tran $&step $&finish 0 $&step
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -1,5 +1,6 @@
 * sawdem whole circuit and trim logic, 40 MHz carrier
-.param vdd=1.8 vin_pk=5.0 fc=40e6 depth=0.2 lead=6u
+* Half the 20 MHz decks' time step, so a carrier period holds as many steps
+.param vdd=1.8 vin_pk=5.0 fc=40e6 depth=0.2 lead=6u step=0.5n
 
 * Run at ngspice's default reltol to save time; at tt the supply current
 * moved 0.3% and hp_edge_mv 0.3 mV from those at 1e-4, chip errors and

@@ -1,5 +1,5 @@
 * sawdem whole circuit and trim logic, 20 MHz carrier, long pattern
-.param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2 lead=9u
+.param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2 lead=9u step=1n
 
 * Bits 0 1 1 0 0 1 0 1 1 0, which leave the idle level with a single low chip
 .control

@@ -271,10 +271,21 @@ was built. No limit was eased.
        moved run is compared with the one before it in
        doc/design_notes.rst.
    * - H2
-     - HTWO_CASE
-     - HTWO_SEV
-     - HTWO_FIX
-     - HTWO_COVER
+     - The trim range of 11.2 mV at ss_cold over an untrimmed sigma of
+       2.6 mV (30 samples at tt) is 4.3 sigma. The sigma rose from 2.0 mV
+       when the amplifier's offset (1.6 mV sigma) joined the comparator's,
+       and the sigma of 30 samples is itself uncertain by about 13%.
+     - Trim coverage met by less than its own sampling error.
+     - The amplifier's and the comparator's input pairs are each four
+       devices a side (W 8, L 2) in a common centroid with dummies, so the
+       estimated sigma falls from 2.59 to 1.67 mV, and the comparator's
+       cross-coupled loads go from 6.9 to 6.8 um to keep its hysteresis.
+       The design's own goal ``trim_cover_sigma_design`` is 5 sigma, and
+       its own row ``offset_design`` bounds the offset after trim at 2 mV.
+     - ``offset`` at 30 samples and ``trim`` at every corner (extracted
+       core): 10.98 mV over 1.24 mV is 8.8 sigma, and the offset after
+       trim is 1.24 mV at most. A second draw of 30 samples (``--seed 2``)
+       gave a sigma of 1.45 mV (7.5 sigma) and 1.48 mV after trim.
    * - H3
      - After the high-pass amplifier was added only ``hyst`` and ``clock``
        ran again at the crossings of the specification's ranges, so
@@ -283,7 +294,10 @@ was built. No limit was eased.
      - The corners are not closed for the new block.
      - ``make crossings`` runs ``hpf_loop`` and ``overdrive`` too, and ran
        in full on the final design.
-     - doc/crossings.rst, written from that run alone. HTHREE_MISSES
+     - doc/crossings.rst, written from that run alone (extracted core,
+       the other blocks from their schematics). None of its 96 entries is
+       missed. The lowest hysteresis is 10.2 mV and the lowest duty cycle
+       45.7%, both at fs, 1.62 V and 85 C.
    * - H4
      - The 12-chip message of ``system_12`` and of the model's row, the
        first bits of x^7 + x^6 + 1 from seed 1, is six 0 bits (chips 0 1 0
