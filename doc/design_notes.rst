@@ -490,6 +490,78 @@ A 12-chip pattern with no double chips
    six 0 bits keep their own row, ``model_decode_zeros_12``. Both decode
    with no chip error at every corner (``model``, extracted core).
 
+Whole-circuit runs too slow for their budget
+   The whole-circuit benches took 5,775 of the sign-off's 10,051 CPU s.
+   In the first 8 us of ``system`` at tt with KLU, ``rusage all`` gave
+   86,004 Newton iterations for 14,177 accepted and 3,531 rejected
+   timepoints, 70% of the time in device load, and about half the accepted
+   points in steps of 20 to 40 ps at the clock chain's edges. A trtol of
+   10 and an itl4 of 30 left every timepoint where it was, Gear
+   integration was slower, and a 2 ns maximum step traded accepted points
+   for rejected ones. The step was cut by the truncation error of the
+   charge on the small nodes of the squarer, the clock buffer and the
+   logic inputs, whose tolerance is set there by chgtol (1e-14 C). A
+   chgtol of 1e-13 C gave 8,322 accepted and 500 rejected points with
+   39,694 iterations, and 1e-12 C gave 8,042 and 7 with 34,795, every step
+   at the deck's 1 ns. The whole-circuit decks now run with ``.option klu
+   chgtol=1e-12``, which leaves the deck's step to set the accuracy.
+
+   One ``system`` run a corner now carries the locked 8-chip pattern, 10
+   us of idle, the 12-chip message and 10 us more (73 us), in place of
+   ``system`` and ``system_12``, which repeated the supply start, the
+   search and the lead (31 and 49 us). Reset is released at 4 us instead
+   of 6 us. The clock starts within 2.4 us of the supply at ss_cold, and
+   2 us is a whole number of carrier periods at 20 and 40 MHz, so the
+   search meets the carrier at the same phase. Both messages end with a
+   low chip, and at ss_hot data returned to the idle level 1.013 us after
+   the last chip, past the half chip from which ``system_12`` counted idle
+   edges. Each idle is now read from its first sampling point (1.5 us
+   after the last chip), where data low counts as an edge.
+
+   Each corner was run with the old decks (reltol 1e-3, no KLU, release
+   at 6 us) and the new one, on the design before the larger input pairs
+   (``signoff sim signoff/sawdem.toml system``, extracted core, other
+   simulations sharing the machine). Chip errors were 0 in both at every
+   corner.
+
+   ============== =================== =================== =================== ===================
+   Figure         tt                  ss_cold             ss_hot              ff_hot
+   ============== =================== =================== =================== ===================
+   cal_time_us    6.45346 / 6.45359   6.45577 / 6.45598   6.45576 / 6.45572   6.45268 / 6.45320
+   supply_ua      122.371 / 121.912   94.351 / 94.163     103.636 / 103.613   164.249 / 163.892
+   hp_edge_mv     45.296 / 45.287     46.722 / 47.009     41.809 / 42.167     43.429 / 43.413
+   Run time (s)   346 / 462           426 / 500           382 / 484           592 / 481
+   ============== =================== =================== =================== ===================
+
+   The supply current moved 0.4% at most and hp_edge_mv 0.36 mV. The
+   search took the same number of clock periods at every corner, and the
+   rise of cal_done moved with the squarer's edges by 0.5 ns at most, 1%
+   of a carrier period. The old run times are for the 31 us of ``system``
+   alone, and in the last clean-clone run ``system`` and ``system_12``
+   took 961 s a corner on average. On the design with the larger input
+   pairs the merged run took 240 s at ss_hot on a lightly loaded machine.
+
+   At 40 MHz the deck's step sets the envelope's accuracy, because the
+   peak detector charges on the carrier's peaks and a 1 ns step puts only
+   25 points in a period. At tt and 5 V, hp_edge_mv was 352.98 mV with the
+   old deck, 353.89 mV with the old deck released at 4 us, and 343.80,
+   354.98 and 356.28 mV with the new options at steps of 1, 0.5 and
+   0.25 ns. The 40 MHz deck takes a 0.5 ns step, as many to a carrier
+   period as the 20 MHz decks. Against the old deck at tt this moved
+   hp_edge_mv by +2.26 mV at 1 V (53.47 to 55.73) and +2.00 mV at 5 V,
+   beyond the 0.5 mV that a cost change may move it. Both moves are toward
+   the figures at 0.25 ns (56.05 mV at 1 V), which lie within 0.32 and
+   1.30 mV of those at 0.5 ns, so the old deck's 40 MHz figures were the
+   less accurate. No row judges hp_edge_mv at 40 MHz. The supply
+   current moved 0.15% at 1 V (125.27 to 125.08 uA) and 0.04% at 5 V, the
+   chip errors stayed 0, and each run took about 180 s against 500 to
+   540 s.
+
+   The forced-trim deck gained KLU and the same chgtol. At ss_hot with the
+   trim forced 4 steps up, the codes (15 and 19) and chip errors (0) did
+   not change, hp_edge_mv moved from 41.76 to 41.84 mV, and the run took
+   125 s against 140 s with KLU alone.
+
 High-pass gain and time constant
 --------------------------------
 
