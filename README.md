@@ -37,7 +37,7 @@ Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.t
 | core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 333 ns | ss_hot, extracted core alone |
 | high-pass amplifier phase margin with its input network and the comparator, in decode and through the reset switch (hpf_stability, hpf_hold_stability) | 45 deg at least | 121 and 113 deg | ss_cold and tt |
 | edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 500 ns | ss_hot, 1 V |
-| chip errors, the 12-chip pattern of seed 1, which starts with bit 0, and idle edges after it (own rows) | 0 | 0 and 0 | every corner |
+| chip errors of the 12-chip message (bits 0 1 1 0 0 1) sent after the 8-chip pattern and 10 us of idle, and idle edges after both (own rows decode_12, idle_after_patterns) | 0 | 0 and 0 | every corner |
 | weakest hp excursion past its resting level, 20 MHz, 1 V (own row hp_edge_budget) | 23.0 mV at least | 41.8 mV | ss_hot |
 | chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 | ss_cold and ss_hot (4 steps), ff_hot (3 steps) |
 | largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.43 V | ff_hot |
@@ -50,8 +50,8 @@ Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.t
 | router and DRC violations of the stock flow (logic_route) | 0 | 0 | routed logic |
 | worst slack, slow and fast, 5% derate (logic_slack) | 0 ns at least | 0.161 ns | routed logic, hold at fast |
 | supply current with the logic's share from the flow (goal) | 260 uA at most | 186 uA | tt |
-| model chip errors, the 8-chip, 12-chip and 64-chip patterns, and 64 chips with the offset forced to -3 and +3 mV (own rows) | 0 | 0 | every corner |
-| model edge delay (own row model_edge_delay) | 700 ns at most | 394 ns | ss_hot |
+| model chip errors, the 8-chip pattern, the 12-chip message, six 0 bits, the 64-chip pattern, and 64 chips with the offset forced to -3 and +3 mV (own rows) | 0 | 0 | every corner |
+| model edge delay, from the blocks that set it (own row model_edge_delay, bench model_edge) | 700 ns at most | 394 ns | ss_hot |
 
 Some of the project's own figures from the same run, which are not rows:
 
@@ -66,7 +66,7 @@ Some of the project's own figures from the same run, which are not rows:
 
 A whole-circuit run at 5.5 V peak, 40 MHz and ff_hot (system_40m, extracted core, outside CI) decodes with no chip error, and hp clips at the rails there and recovers through the feedback resistor.
 
-The model's sweeps of chip errors against index, carrier, input level, data rate, hysteresis and the offset left after trim are in [doc/sweeps.rst](doc/sweeps.rst). The 500 kb/s stretch row is not met: the edge delay and the coil's envelope delay reach the fixed sampling point after a 1 us chip's centre. The hysteresis holds at every crossing of the specification's ranges, 10.1 mV at fs, 1.62 V and 85 C being the lowest, see [doc/crossings.rst](doc/crossings.rst). How the gain and the time constant of the high-pass were chosen on the model is in [doc/design_notes.rst](doc/design_notes.rst).
+The model's sweeps of chip errors against index, carrier, input level, data rate, hysteresis and the offset left after trim are in [doc/sweeps.rst](doc/sweeps.rst). The 500 kb/s stretch row is not met: the edge delay and the coil's envelope delay reach the fixed sampling point after a 1 us chip's centre. Every row of the crossing benches holds at every crossing of the specification's ranges, with 10.2 mV of hysteresis and a duty cycle of 45.7% at fs, 1.62 V and 85 C the lowest, see [doc/crossings.rst](doc/crossings.rst). How the gain and the time constant of the high-pass were chosen on the model is in [doc/design_notes.rst](doc/design_notes.rst).
 
 ![Whole circuit at tt: carrier amplitude, hp less vref, and data](doc/system_tt.png)
 
@@ -100,7 +100,7 @@ Some runs are too long for CI and are recorded in doc/ instead:
 
 | target | runs | record |
 |---|---|---|
-| `make crossings` | each block's shortest bench at corners that cross the specification's ranges | [doc/crossings.rst](doc/crossings.rst) |
+| `make crossings` | each block's shortest bench at corners that cross the specification's ranges, `CROSSING_CORNERS` corners at a time (default 3) | [doc/crossings.rst](doc/crossings.rst) |
 | `make mismatch` | `hyst`, `trim` and `clock` with 30 mismatch samples at tt | [doc/mismatch.rst](doc/mismatch.rst) |
 | `make long` | a 20-chip pattern that leaves idle with a single low chip, at `CORNER` (default ff_hot) | [doc/design_review.rst](doc/design_review.rst), row D2 |
 | `make layout-plot` | the layout picture, with `$PYTHON_EXE` (KLayout's Python module) | doc/sawdem_core_layout.png |
