@@ -1,6 +1,6 @@
 * sawdem core edge delay, carrier through the attenuator's output impedance
 .param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2
-.param low={(1-depth)/(1+depth)} set_step=3u fall_step=7u rise_step=12.5u stop=15u
+.param low={(1-depth)/(1+depth)} set_step=3u fall_step=7u rise_step=12.5u stop=13.25u
 
 * Attenuator seen from a1: C1 (two units in series) over C1 || C2 (three short units)
 .param c_unit={30*30*2e-15 + 120*0.19e-15} c_short={30*28.9*2e-15 + 117.8*0.19e-15}
@@ -21,7 +21,8 @@ rmid mid vref 200
 rbias vref vbias 30k
 cbias vbias 0 10p
 
-* Carrier, stepped at zero crossings, as the attenuators' open-circuit output
+* Carrier, stepped at zero crossings, as the attenuators' open-circuit output,
+* and stop 750 ns after the last step, past the 700 ns limit
 vamp amp 0 pwl(0 {low} {set_step} {low} {set_step+1n} 1 {fall_step} 1 {fall_step+1n} {low}
 + {rise_step} {low} {rise_step+1n} 1)
 bsource1 source1 0 v={ratio*vin_pk}*v(amp)*sin({2*3.141592653589793*fc}*time)
@@ -45,7 +46,10 @@ xdut a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd
 cdata data 0 5f
 
 .save v(data) v(amp) v(hp) v(vref)
-.tran 1n {stop} 0 1n
+
+* Run at ngspice's default reltol with a 2 ns step limit, as the edge bench does
+.option reltol=1e-3 klu
+.tran 2n {stop} 0 2n
 
 .control
 set num_threads=1
