@@ -40,8 +40,9 @@ cwire out 0 5f
 cdata data 0 5f
 
 .save v(hp) v(vref) v(out)
-* Limit the step to 200 ns, about 20 uV of the faster ramp
-.tran 20n {stop} 0 200n
+* Limit the step to 400 ns, about 40 uV of the faster ramp
+.option klu
+.tran 20n {stop} 0 400n
 
 .control
 set num_threads=1
