@@ -25,7 +25,7 @@ xload clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__buf_2
 cwire clk_logic 0 5f
 
 .save v(clk) i(vsense_clock)
-.tran 0.1n {stop} 0 0.1n
+.tran 0.5n {stop} 0 0.5n
 
 .control
 set num_threads=1

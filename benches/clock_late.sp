@@ -31,7 +31,7 @@ xclock a1 a2 clk vdd 0 sawdem_clksq
 xload clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__buf_2
 cwire clk_logic 0 5f
 
-.tran 0.1n {stop} 0 0.1n
+.tran 0.5n {stop} 0 0.5n
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * sawdem clock squarer start-up with the carrier present
 .param vdd=1.8 vin_pk=1.0 fc=2.0e7
-.param ramp=1u stop=7u
+.param ramp=1u stop=6u
 
 * Supply ramped from zero, bias current from the start
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -21,8 +21,9 @@ xclock a1 a2 clk vdd 0 sawdem_clksq
 xload clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__buf_2
 cwire clk_logic 0 5f
 
+* Stop just past the start-up limit, 5 us after the supply reaches 90%
 .save v(clk) v(vdd)
-.tran 0.1n {stop} 0 0.1n
+.tran 0.5n {stop} 0 0.5n
 
 .control
 set num_threads=1
