@@ -41,8 +41,8 @@ ccomp comp_logic 0 5f
 .save v(data) v(amp) v(xdut.hp)
 
 * Run at ngspice's default reltol to save time; the delays stay within 0.2%
-* of those at 1e-4. A 2 ns step limit moved the delays by 0.4% at most
-* against 1 ns, and 3 ns read the ripple at 40 MHz and 5 V at a third.
+* of those at 1e-4. A 2 ns step limit moves the delays by 0.4% at most
+* against 1 ns, but reads ripple_mv at 40 MHz up to twice as high.
 .option reltol=1e-3 klu
 .tran 2n {stop} 0 2n
 
