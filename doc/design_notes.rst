@@ -332,6 +332,79 @@ Shorter runs at the default reltol
    steps were not moved earlier, because 1 us earlier raised the ss_hot
    fall delay from 551 to 589 ns.
 
+Block benches within the sign-off's budget
+   ``rusage all`` showed that the step limit set almost every accepted
+   timepoint of the block benches (16,226 points in 15.5 us for ``edge`` at
+   ss_hot, 1 V, 20 MHz, against a 1 ns limit), and that device loading took
+   two thirds of each run. The decks now use larger step limits, and those
+   with the extracted core use KLU: ``edge`` and ``core_edge`` step at 2 ns
+   in place of 1 ns, ``offset`` at 20 ns in place of 5 ns, ``trim`` at 10 ns
+   in place of 5 ns, ``hyst`` at 400 ns in place of 200 ns, and ``clock``,
+   ``startup`` and ``clock_late`` at 0.5 ns in place of 0.1 ns. ``core_edge``
+   also runs at the default reltol, as ``edge`` does. ``edge`` and
+   ``core_edge`` stop 750 ns after their last step, just past the 700 ns
+   limit, and ``startup`` stops 5 us after the supply reaches 90%, where its
+   limit lies. KLU gained nothing on the clock decks, which have about 200
+   equations, and ``clock_late`` runs ``.noise``, which KLU breaks.
+   ``overdrive`` is unchanged, because its largest MIM voltage is still
+   rising at the end of its 3 us and a longer step would miss the peaks.
+
+   Each deck was run against the old one with ``signoff sim`` on the same
+   machine, on the extracted core and the schematics of the other blocks.
+   The largest changes are given below.
+
+   ============== ================================= =====================
+   Bench          Corners                           Largest change
+   ============== ================================= =====================
+   edge           ss_hot, tt (4 runs each), ff_hot  0.40% (rise, ss_hot,
+                  (5 V, 20 MHz)                     5 V, 20 MHz)
+   core_edge      every corner                      0.36% (rise, ff_hot)
+   offset         tt, 30 samples                    0.0015 mV
+   trim           every corner                      0.003 mV
+   hyst           every corner                      0.012 mV (ff_hot),
+                                                    0.019 mV in
+                                                    ``rate_change_mv``
+   clock          every corner (4 runs each)        0.10 points of duty
+                                                    (ss_hot, 1 V, 40 MHz),
+                                                    0.08 at ss_cold and
+                                                    0.02 at ff_hot
+   startup        every corner                      0.00003 us
+   clock_late     every corner                      0 idle edges before and
+                                                    after, 0.03 points of
+                                                    duty
+   ============== ================================= =====================
+
+   The trim and offset thresholds stay put because the comparator's edges
+   set the step where they are read. ``ripple_mv`` in ``edge``, which no row
+   reads, moved 2.3% at ff_hot and 0.4% at tt at 5 V and 20 MHz, where it is
+   largest and quoted. At 40 MHz it now reads high, 1.45 mV at tt and 5 V
+   against 0.95 mV with the old 1 ns limit and 0.91 mV with 0.5 ns. A 1.5 ns
+   limit read 0.85 mV there but cost 14% more on the 40 MHz runs, which
+   would take ``edge`` past its share of the budget.
+
+   The CPU time of each ``signoff sim`` call, with one run at a time, is
+   given below. It includes about 3.5 s of the call's own, and the machine
+   was shared, so a figure can be about 15% off.
+
+   ==================================== ========== =========
+   Runs                                 Old (s)    New (s)
+   ==================================== ========== =========
+   edge, tt, 4 runs                     308        202
+   edge, ff_hot, 5 V, 20 MHz            64         38
+   offset, tt, 30 samples               1,027      596
+   the other block benches, 48 runs     718        438
+   ==================================== ========== =========
+
+   Over the whole sign-off, ``edge`` should take about 0.65 of its old time,
+   ``offset`` 0.58 and the other block benches 0.61.
+
+   Two other changes were tried on ``edge`` and not kept. A 3 ns limit
+   was no faster than 2 ns at 40 MHz and 5 V, where it rejected more
+   timepoints, and it read a third of the ripple there. Releasing hold and
+   stepping the carrier 1 us earlier raised the fall delay at ss_hot by
+   1.5% at 1 V and 3.8% at 5 V, so the first steps are not settled any
+   sooner.
+
 Amplifier band read from a charge step
    The first fit of the active high-pass stepped a charge into sum through
    100 fF. Cin's far end is env, which reaches AC ground only through the
