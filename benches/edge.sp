@@ -41,10 +41,12 @@ ccomp comp_logic 0 5f
 .save v(data) v(amp) v(xdut.hp)
 
 * Run at ngspice's default reltol to save time; the delays stay within 0.2%
-* of those at 1e-4. A 2 ns step limit moves the delays by 0.4% at most
-* against 1 ns, but reads ripple_mv at 40 MHz up to twice as high.
+* of those at 1e-4. A step limit of a 25th of a carrier period (2 ns at
+* 20 MHz) moves the delays by 0.4% at most against 1 ns, and a 2 ns limit
+* at 40 MHz read ripple_mv up to twice as high.
+.param step={1/(25*fc)}
 .option reltol=1e-3 klu
-.tran 2n {stop} 0 2n
+.tran {step} {stop} 0 {step}
 
 .control
 set num_threads=1

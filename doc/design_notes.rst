@@ -401,8 +401,9 @@ Block benches within the sign-off's budget
    timepoint of the block benches (16,226 points in 15.5 us for ``edge`` at
    ss_hot, 1 V, 20 MHz, against a 1 ns limit), and that device loading took
    two thirds of each run. The decks now use larger step limits, and those
-   with the extracted core use KLU: ``edge`` and ``core_edge`` step at 2 ns
-   in place of 1 ns, ``offset`` at 20 ns in place of 5 ns, ``trim`` at 10 ns
+   with the extracted core use KLU: ``edge`` steps at a 25th of a carrier
+   period (2 ns at 20 MHz, 1 ns at 40 MHz) and ``core_edge`` at 2 ns, in
+   place of 1 ns, ``offset`` at 20 ns in place of 5 ns, ``trim`` at 10 ns
    in place of 5 ns, ``hyst`` at 400 ns in place of 200 ns, and ``clock``,
    ``startup`` and ``clock_late`` at 0.5 ns in place of 0.1 ns. ``core_edge``
    also runs at the default reltol, as ``edge`` does. ``edge`` and
@@ -441,10 +442,15 @@ Block benches within the sign-off's budget
    The trim and offset thresholds stay put because the comparator's edges
    set the step where they are read. ``ripple_mv`` in ``edge``, which no row
    reads, moved 2.3% at ff_hot and 0.4% at tt at 5 V and 20 MHz, where it is
-   largest and quoted. At 40 MHz it now reads high, 1.45 mV at tt and 5 V
-   against 0.95 mV with the old 1 ns limit and 0.91 mV with 0.5 ns. A 1.5 ns
-   limit read 0.85 mV there but cost 14% more on the 40 MHz runs, which
-   would take ``edge`` past its share of the budget.
+   largest and quoted. At 40 MHz a 2 ns limit read it high, 1.45 mV at tt
+   and 5 V against 0.95 mV with the old 1 ns limit and 0.91 mV with 0.5 ns,
+   and a 1.5 ns limit read 0.85 mV. The 40 MHz runs therefore keep the
+   1 ns limit, as many steps to a carrier period as the 20 MHz runs at
+   2 ns. On the design with the larger input pairs the four runs at tt
+   took 42, 42, 72 and 80 s (1 and 5 V at 20 MHz, then at 40 MHz), and
+   the 40 MHz ripple at 5 V read 0.88 mV. This takes ``edge`` to about
+   0.77 of its old time, above its share of the budget, while the whole
+   sign-off stays within its total.
 
    The CPU time of each ``signoff sim`` call, with one run at a time, is
    given below. It includes about 3.5 s of the call's own, and the machine
@@ -459,8 +465,9 @@ Block benches within the sign-off's budget
    the other block benches, 48 runs     718        438
    ==================================== ========== =========
 
-   Over the whole sign-off, ``edge`` should take about 0.65 of its old time,
-   ``offset`` 0.58 and the other block benches 0.61.
+   With the 2 ns limit at both carriers, ``edge`` would take about 0.65 of
+   its old time over the whole sign-off, ``offset`` 0.58 and the other
+   block benches 0.61.
 
    Two other changes were tried on ``edge`` and not kept. A 3 ns limit
    was no faster than 2 ns at 40 MHz and 5 V, where it rejected more
