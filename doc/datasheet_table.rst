@@ -57,57 +57,57 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``edge_delay``: envelope step at the pads to the data output, the slower of rise and fall
      - at most 700
-     - 113
-     - 150 to 211
-     - 328
+     - 115
+     - 153 to 216
+     - 333
      - ns
      - ``edge``, extracted core
      - met
    * - ``edge_asymmetry``: magnitude of rise delay less fall delay
      - at most 200
-     - 2.79
-     - 30.7 to 50.0
-     - 89.6
+     - 3.28
+     - 32.4 to 51.1
+     - 90.4
      - ns
      - ``edge``, extracted core
      - met
    * - ``offset``: magnitude of the threshold midpoint after the trim search, fixed-seed mismatch
      - at most 3
-     - 0.0587
-     - 0.0587 to 1.65
-     - 1.65
+     - 0.0266
+     - 0.0266 to 1.24
+     - 1.24
      - mV
      - ``offset``, extracted core
      - met
    * - ``offset_untrimmed_sigma``: spread of the threshold midpoint before trim; bound by the goal trim_cover_sigma
      - none
-     - 2.61
-     - 2.61
-     - 2.61
+     - 1.24
+     - 1.24
+     - 1.24
      - mV
      - ``offset``, extracted core
      - measured (stretch)
    * - ``trim_range``: smaller of the two trip-point shifts at codes 0 and 31 from the trip point at code 16, input-referred; negative if the DAC acts the wrong way
      - at least 0
-     - 11.2
-     - 12.4
-     - 13.7
+     - 11.0
+     - 12.5
+     - 13.8
      - mV
      - ``trim``, extracted core
      - met
    * - ``trim_cover_sigma`` (goal): spec.trim_range / spec.offset_untrimmed_sigma
      - at least 4
-     - 4.27
+     - 8.82
      -
-     - 4.27
+     - 8.82
      -
      - from the rows above
      - met
    * - ``hysteresis``: upper less lower threshold with hysteresis enabled
      - 8 to 24
      - 12.2
-     - 15.5
-     - 16.8
+     - 15.7
+     - 17.0
      - mV
      - ``hyst``, extracted core
      - met
@@ -115,7 +115,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - 45 to 55
      - 48.7
      - 50.0 to 50.7
-     - 51.8
+     - 51.7
      - %
      - ``clock``, schematic
      - met
@@ -129,17 +129,33 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``ref_stability``: phase margin of the mid-rail reference buffer with its load
      - at least 45
-     - 95.1
-     - 95.7
-     - 96.9
+     - 93.6
+     - 93.8
+     - 94.9
      - deg
      - ``ref_loop``, schematic reference, extracted core as load
      - met
+   * - ``hpf_stability``: phase margin of the high-pass amplifier's loop with its input network and the comparator as load, decode
+     - at least 45
+     - 121
+     - 123
+     - 124
+     - deg
+     - ``hpf_loop``, extracted core
+     - met
+   * - ``hpf_hold_stability``: phase margin of the high-pass amplifier as a follower through its reset switch, during the search
+     - at least 45
+     - 114
+     - 114
+     - 116
+     - deg
+     - ``hpf_loop``, extracted core
+     - met
    * - ``model_agreement``: model edge delay against the transistors at the same corner, worse of rise and fall
      - at most 15
-     - 2.20
-     - 7.55
-     - 7.55
+     - 4.75
+     - 8.00
+     - 8.00
      - %
      - ``model``, real-number model, parameters from block runs on the extracted core
      - met
@@ -155,7 +171,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - at most 0
      - 0
      - 1
-     - 9
+     - 10
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
      - unmet (stretch)
@@ -207,7 +223,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - edges
      - ``clock_late``, schematic
      - met
-   * - ``decode_trim_off_ss_cold``: whole circuit, 20 MHz, 1 V peak, trim forced 4 steps (lsb_mv 0.74) either side of its searched null: chip errors
+   * - ``decode_trim_off_ss_cold``: whole circuit, 20 MHz, 1 V peak, trim forced 4 steps (lsb_mv 0.73) either side of its searched null: chip errors
      - at most 0
      - 0
      -
@@ -223,7 +239,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - chips
      - ``system_forced``, extracted core
      - met
-   * - ``decode_trim_off_ff_hot``: whole circuit, 20 MHz, 1 V peak, trim forced 3 steps (lsb_mv 0.91) either side of its searched null: chip errors
+   * - ``decode_trim_off_ff_hot``: whole circuit, 20 MHz, 1 V peak, trim forced 3 steps (lsb_mv 0.92) either side of its searched null: chip errors
      - at most 0
      - 0
      -
@@ -231,45 +247,53 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - chips
      - ``system_forced``, extracted core
      - met
-   * - ``hp_edge_budget``: weakest hp excursion past its resting level at a chip change, 20 MHz, 1 V peak: twice half the largest static hysteresis over the corners (16.9 mV, ss_hot) plus 3 mV of offset
-     - at least 22.9
+   * - ``hp_edge_budget``: weakest hp excursion past its resting level at a chip change, 20 MHz, 1 V peak: twice half the largest static hysteresis over the corners (17.0 mV, ss_hot) plus 3 mV of offset
+     - at least 23.0
      - 41.8
-     - 45.3
-     - 46.7
+     - 44.9
+     - 46.5
      - mV
      - ``system``, extracted core
      - met
-   * - ``decode_12``: whole circuit and logic, 20 MHz, 1 V peak, 20% index, the 12-chip pseudo-random pattern (seed 1, first bit 0): chip errors
+   * - ``decode_12``: whole circuit and logic, 20 MHz, 1 V peak, 20% index, the 12-chip message of bits 0 1 1 0 0 1 after the 8-chip pattern and 10 us of idle, which starts with bit 0 and holds single and double chips of both levels: chip errors
      - at most 0
      - 0
      - 0
      - 0
      - chips
-     - ``system_12``, extracted core
+     - ``system``, extracted core
      - met
-   * - ``idle_after_12``: data edges in the 10 us of unmodulated carrier after the 12-chip pattern
+   * - ``hp_edge_budget_12``: weakest hp excursion past its resting level at a chip change of the 12-chip message, 20 MHz, 1 V peak, with the budget of hp_edge_budget
+     - at least 23.0
+     - 35.7
+     - 42.2
+     - 42.2
+     - mV
+     - ``system``, extracted core
+     - met
+   * - ``idle_after_patterns``: data edges in the 10 us of unmodulated carrier after the 8-chip pattern and in the 10 us after the 12-chip message, each idle read from its first sampling point, 1.5 us after the last chip, where data low counts as an edge
      - at most 0
      - 0
      - 0
      - 0
      - edges
-     - ``system_12``, extracted core
+     - ``system``, extracted core
      - met
    * - ``edge_delay_2us``: envelope step at the pads to data, for a fall 2 us after a rise (Manchester's shortest interval)
      - at most 700
-     - 179
-     - 243 to 316
-     - 494
+     - 184
+     - 247 to 322
+     - 500
      - ns
      - ``edge``, extracted core
      - met
-   * - ``hpf_loop``: phase margin of the high-pass amplifier's loop with its input network and the comparator as load
-     - at least 45
-     - 114
-     - 119
-     - 121
-     - deg
-     - ``hpf_loop``, extracted core
+   * - ``offset_design``: magnitude of the threshold midpoint after the trim search, fixed-seed mismatch; the design's own bound inside the limit's 3 mV
+     - at most 2
+     - 0.0266
+     - 0.0266 to 1.24
+     - 1.24
+     - mV
+     - ``offset``, extracted core
      - met
    * - ``model_decode``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 8-chip pattern after calibration: chip errors
      - at most 0
@@ -281,13 +305,21 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``model_edge_delay``: model, 50-ohm source, 20 MHz, 1 V peak: envelope step to data, the slower of rise and fall
      - at most 700
-     - 192
-     - 262
-     - 394
+     - 195
+     - 268
+     - 408
      - ns
+     - ``model_edge``, unknown
+     - met
+   * - ``model_decode_12``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 12-chip message of benches/message_12.spice, which starts with bit 0 and holds single and double chips of both levels: chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
      - ``model``, real-number model, parameters from block runs on the extracted core
      - met
-   * - ``model_decode_12``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, a 12-chip pseudo-random pattern (seed 1): chip errors
+   * - ``model_decode_zeros_12``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the first 12 chips of the pseudo-random pattern (seed 1), six 0 bits: chip errors
      - at most 0
      - 0
      - 0
@@ -335,6 +367,14 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      -
      - from the rows above
      - met
+   * - ``trim_cover_sigma_design`` (goal): spec.trim_range / spec.offset_untrimmed_sigma
+     - at least 5
+     - 8.82
+     -
+     - 8.82
+     -
+     - from the rows above
+     - met
 
 Rows of signoff/sawdem_core.toml
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -355,9 +395,9 @@ Figures from ``signoff run signoff/sawdem_core.toml`` at the locked corners tt, 
      - Status
    * - ``edge_delay``: envelope step at a1 and a2, through the attenuators' output impedance, to data; the slower of rise and fall
      - at most 700
-     - 160
-     - 209
-     - 326
+     - 164
+     - 214
+     - 332
      - ns
      - ``core_edge``, extracted core
      - met
@@ -378,10 +418,10 @@ From ``signoff run signoff/sawdem_core.toml`` on the core layout.
      - no violation
    * - LVS
      - pass
-     - 179 devices and 16 ports match
+     - 187 devices and 16 ports match
    * - PEX
      - pass
-     - 2262 fF and 0 resistors of wiring in build/signoff/sawdem_core/netlists/sawdem_core.spice
+     - 2317 fF and 0 resistors of wiring in build/signoff/sawdem_core/netlists/sawdem_core.spice
    * - Area
      - recorded
      - 38158 um2
@@ -402,55 +442,55 @@ Estimates from ``signoff sim benches/datasheet.toml noise`` (``.noise``, extract
      - ff_hot
    * - Trip point, hp less vref, hysteresis off
      - mV
-     - 0.522
-     - -0.201
-     - 0.586
-     - 1.10
+     - 0.518
+     - -0.204
+     - 0.583
+     - 1.09
    * - Gain from hp to the comparator output at 1 kHz
      - V/V
-     - 26468
-     - 41500
-     - 21709
-     - 14529
+     - 26589
+     - 42114
+     - 21417
+     - 14547
    * - Noise bandwidth of that gain
      - MHz
      - 1.03
-     - 0.588
-     - 1.15
+     - 0.593
+     - 1.17
      - 1.32
    * - Input noise density at 1 kHz
      - nV/rtHz
-     - 445
-     - 449
-     - 481
-     - 439
+     - 437
+     - 436
+     - 476
+     - 431
    * - Input noise density at 1 MHz
      - nV/rtHz
-     - 37.0
-     - 33.8
-     - 43.6
-     - 40.0
+     - 36.7
+     - 33.2
+     - 43.5
+     - 39.9
    * - Comparator input noise, 1 kHz to 10 GHz through its band
      - uV rms
-     - 55.3
-     - 48.2
+     - 54.8
+     - 47.2
      - 64.1
-     - 60.7
+     - 60.4
    * - High-pass and envelope path at hp, through the same band
      - uV rms
-     - 134
-     - 96.9
-     - 153
-     - 163
+     - 129
+     - 94.4
+     - 148
+     - 157
    * - Both together
      - uV rms
-     - 145
-     - 108
-     - 166
-     - 174
+     - 141
+     - 106
+     - 161
+     - 168
    * - Density at hp at 1 kHz (4kTR of the high-pass resistor)
      - nV/rtHz
+     - 178
+     - 162
+     - 206
      - 186
-     - 170
-     - 215
-     - 195

@@ -24,13 +24,14 @@ close $channel
 
 # Draw three panels
 puts "plot: writing $image"
-set script [string map [list @DATA@ $data_file @IMAGE@ $image] {
-set terminal pngcairo size 900,600 font ",10"
+set stop [format %.1f [expr {([lindex $time end] - $start) * 1e6}]]
+set script [string map [list @DATA@ $data_file @IMAGE@ $image @STOP@ $stop] {
+set terminal pngcairo size 1200,600 font ",10"
 set output "@IMAGE@"
 set multiplot layout 3,1
 set lmargin 10
 set grid
-set xrange [-2:17]
+set xrange [-2:@STOP@]
 set ylabel "carrier amplitude"
 plot "@DATA@" using 1:2 with lines notitle
 set ylabel "hp - vref (mV)"

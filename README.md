@@ -14,7 +14,7 @@ Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follo
 
 ## Results
 
-Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass amplifier, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. The offset, trim, hysteresis and high-pass loop figures, and the edge figures at ss_hot, come from `signoff sim` runs of the same benches on the extracted core after the input pairs were enlarged (see the design notes), and the other figures from the sign-off run before that change. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
+Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The core (peak detector, high-pass amplifier, comparator and trim DAC) is simulated from its extracted layout (capacitance only). The attenuators, reference, clock squarer and interface cells are simulated from their schematics. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -31,38 +31,39 @@ Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.t
 | trim range over untrimmed sigma (goal) | 4 at least | 8.8 | ss_cold range, tt sigma |
 | trim range over untrimmed sigma (own goal trim_cover_sigma_design) | 5 at least | 8.8 | ss_cold range, tt sigma |
 | hysteresis, static | 8 to 24 mV | 12.2 to 17.0 mV | ff_hot to ss_hot |
-| clock duty cycle | 45 to 55% | 48.7 to 51.8% | ff_hot to ss_cold |
+| clock duty cycle | 45 to 55% | 48.7 to 51.7% | ff_hot to ss_cold |
 | clock start-up | 5 us at most | 2.40 us | ss_cold |
-| reference buffer phase margin | 45 deg at least | 95.1 deg | ss_cold |
-| core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 333 ns | ss_hot, extracted core alone |
-| high-pass amplifier phase margin with its input network and the comparator, in decode and through the reset switch (hpf_stability, hpf_hold_stability) | 45 deg at least | 121 and 113 deg | ss_cold and tt |
+| reference buffer phase margin | 45 deg at least | 93.6 deg | ss_cold |
+| core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 332 ns | ss_hot, extracted core alone |
+| high-pass amplifier phase margin with its input network and the comparator, in decode and through the reset switch (hpf_stability, hpf_hold_stability) | 45 deg at least | 121 and 113.5 deg | ss_cold and tt |
 | edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 500 ns | ss_hot, 1 V |
 | chip errors of the 12-chip message (bits 0 1 1 0 0 1) sent after the 8-chip pattern and 10 us of idle, and idle edges after both (own rows decode_12, idle_after_patterns) | 0 | 0 and 0 | every corner |
 | weakest hp excursion past its resting level, 20 MHz, 1 V (own row hp_edge_budget) | 23.0 mV at least | 41.8 mV | ss_hot |
+| the same for the 12-chip message (own row hp_edge_budget_12) | 23.0 mV at least | 35.7 mV | ss_hot |
 | chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 | ss_cold and ss_hot (4 steps), ff_hot (3 steps) |
 | largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.43 V | ff_hot |
 | clock edges before a late carrier, with injected noise (own row) | 0 | 0 | every corner |
-| model edge delay against the transistors, same corner (model_agreement) | 15% at most | 7.6% | tt |
+| model edge delay against the transistors, same corner (model_agreement) | 15% at most | 8.0% | tt |
 | model at 10% index, 64 chips (stretch) | 0 | 0 | every corner |
-| model at 500 kb/s, 64 chips (stretch) | 0 | 0 to 9 | unmet, ss_hot worst |
+| model at 500 kb/s, 64 chips (stretch) | 0 | 0 to 10 | unmet, ss_hot worst |
 | logic bench failures around the model (logic_bench) | 0 | 0 | RTL, Verilator |
 | outputs unknown after reset (logic_reset) | 0 | 0 | RTL, Icarus |
 | router and DRC violations of the stock flow (logic_route) | 0 | 0 | routed logic |
 | worst slack, slow and fast, 5% derate (logic_slack) | 0 ns at least | 0.161 ns | routed logic, hold at fast |
 | supply current with the logic's share from the flow (goal) | 260 uA at most | 186 uA | tt |
 | model chip errors, the 8-chip pattern, the 12-chip message, six 0 bits, the 64-chip pattern, and 64 chips with the offset forced to -3 and +3 mV (own rows) | 0 | 0 | every corner |
-| model edge delay, from the blocks that set it (own row model_edge_delay, bench model_edge) | 700 ns at most | 394 ns | ss_hot |
+| model edge delay, from the blocks that set it (own row model_edge_delay, bench model_edge) | 700 ns at most | 408 ns | ss_hot |
 
 Some of the project's own figures from the same run, which are not rows:
 
 | figure | result | note |
 |---|---|---|
-| hp_edge_mv | 41.8 (ss_hot) to 46.7 mV (ss_cold) | weakest excursion of hp past its resting level at a chip change, 20 MHz, 1 V, no mismatch |
-| supply_ua, 20 MHz, 1 V | 122 (tt), 94.4 (ss_cold), 104 (ss_hot), 164 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 59 uA at ff_hot |
+| hp_edge_mv | 41.8 (ss_hot) to 46.5 mV (ss_cold) | weakest excursion of hp past its resting level at a chip change, 20 MHz, 1 V, no mismatch |
+| supply_ua, 20 MHz, 1 V | 122 (tt), 94.5 (ss_cold), 104 (ss_hot), 164 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 59 uA at ff_hot |
 | hp_rest_mv | 0.87 mV sigma over the 30 samples | hp's resting level less vref, the high-pass amplifier's own offset |
 | rate_change_mv | 0.09 to 0.14 mV | hysteresis change when the ramp rate halves |
 | lsb_mv | 0.73 (ss_cold) to 0.92 mV (ff_hot) | trim step at the comparator input |
-| ripple_mv | 3.58 mV at ff_hot and 2.17 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the plan's 1 mV (see the design notes) |
+| ripple_mv | 2.51 mV at ff_hot and 1.80 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the plan's 1 mV (see the design notes) |
 
 A whole-circuit run at 5.5 V peak, 40 MHz and ff_hot (system_40m, extracted core, outside CI) decodes with no chip error, and hp clips at the rails there and recovers through the feedback resistor.
 
@@ -70,7 +71,7 @@ The model's sweeps of chip errors against index, carrier, input level, data rate
 
 ![Whole circuit at tt: carrier amplitude, hp less vref, and data](doc/system_tt.png)
 
-The plot shows the `system` run at tt on the extracted core, made with `make plots` (it needs gnuplot). hp swings against the carrier, about 50 to 70 mV at each chip change, and decays toward its resting level between them.
+The plot shows the `system` run at tt on the extracted core, made with `make plots` (it needs gnuplot): the 8-chip pattern, 10 us of unmodulated carrier, the 12-chip message and its idle. hp swings against the carrier, about 40 to 70 mV at each chip change, and decays toward its resting level between them.
 
 The core layout is 177.5 um by 215.0 um (38,158 um2), drawn by layout/sawdem_core.tcl from the PDK's device generators: the followers in an isolated p-well, the MIM and poly resistor units, the high-pass amplifier's input pair as a common centroid with dummies and its five MIM units (four for Cin, one for Cf) in one row over the folded feedback resistor, the comparator's input pair as a common centroid with dummies, its loads matched side by side with dummies, and the DAC's unit stacks in a common-centroid array with dummies, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
 
@@ -80,7 +81,7 @@ Rows that are not met or not built yet stand in [signoff/pending](signoff/pendin
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45 with vlnggen, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD, tclsh with tcltest), the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's EDA tools on PATH (ngspice 45 with vlnggen, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD, tclsh with tcltest and tcllib, and gnuplot for the plots), the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the whole circuit at the typical corner, which prints its chip errors and calibration time:
 
@@ -94,7 +95,19 @@ Run every test and the whole sign-off, as CI does:
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, runs `make check`, and prints `signoff/pending` and the time of each bench.
+`.ci/run` installs the Debian packages it needs, runs `make check`, and prints `signoff/pending`, the time of each bench, their sum over both configurations and the faults' wall time. On a clean clone with an empty HOME and 8 cores it took 609 s, with both configurations at `SIGNOFF PASS`. Its bench times, in CPU seconds, are the budget that each later block is held to:
+
+| bench class | benches | runs | CPU s | budget |
+|---|---|---|---|---|
+| whole circuit | system, system_40m, system_forced | 12 | 1,808 | 3,000 |
+| edge | edge | 16 | 921 | 1,000 |
+| offset | offset | 30 | 495 | 750 |
+| model | model, model_edge | 8 | 310 | 700 |
+| the rest | clock, clock_late, hpf_loop, hyst, logic_bench, logic_flow, overdrive, ref_loop, startup, trim, core_edge | 50 | 422 | 550 |
+| all | | 116 | 3,956 | 6,000 |
+| faults, wall time | hysteresis_loads, logic_sense, bleed_long, input_pair_swap | 4 | 61 | 240 |
+
+A block drawn later, with the whole IP extracted, may add 1,500 CPU s, and the 500 kb/s mode with the back-channel transmitter 2,500 s.
 
 Some runs are too long for CI and are recorded in doc/ instead:
 
@@ -105,7 +118,7 @@ Some runs are too long for CI and are recorded in doc/ instead:
 | `make long` | a 20-chip pattern that leaves idle with a single low chip, at `CORNER` (default ff_hot) | [doc/design_review.rst](doc/design_review.rst), row D2 |
 | `make layout-plot` | the layout picture, with `$PYTHON_EXE` (KLayout's Python module) | doc/sawdem_core_layout.png |
 | `make sweeps` | the model bench at every locked corner with its sweeps of index, carrier, input level, data rate, hysteresis and offset left after trim (needs gnuplot) | [doc/sweeps.rst](doc/sweeps.rst) |
-| `make datasheet` | the edge, clock and noise runs of benches/datasheet.toml, then scripts/datasheet.tcl on the last sign-off run (needs gnuplot, about 25 minutes) | [doc/datasheet.rst](doc/datasheet.rst) |
+| `make datasheet` | the edge, clock and noise runs of benches/datasheet.toml, then scripts/datasheet.tcl on the last sign-off run (needs gnuplot, about 6 minutes on 8 cores) | [doc/datasheet.rst](doc/datasheet.rst) |
 | `make flow` | the stock OpenROAD flow on sawdem_cal, in build/flow | the logic_flow figures |
 
 ## Layout of the project
