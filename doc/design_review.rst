@@ -226,9 +226,10 @@ was built. No limit was eased.
      - The offset before and after trim is referred to hp's resting level,
        read in the same run with hold low and no ramp current. The
        departure is stated below and in the datasheet.
-     - ``offset`` at 30 samples (``after_abs_mv`` 1.65 mV at most,
-       ``before_mv`` 2.6 mV sigma, ``hp_rest_mv``), and the tcltest case of
-       a resting level 2 mV off vref.
+     - ``offset`` at 30 samples (``after_abs_mv`` 1.24 mV at most,
+       ``before_mv`` 1.24 mV sigma and ``hp_rest_mv`` 0.87 mV sigma in the
+       last sign-off run, extracted core), and the tcltest case of a
+       resting level 2 mV off vref.
    * - G2
      - With Cin straight on env, the last low-pass section would slow from
        75 to about 345 ns and the bleed would also discharge Cin. Worked by
@@ -238,8 +239,8 @@ was built. No limit was eased.
        series resistor, the env capacitor is gone, and the bleed is sized
        on hold, mid and Cin together. Rf Cf is 1.5 us, chosen on the model.
      - ``edge`` at every corner with ``edge_delay_2us`` (own row, 700 ns;
-       494 ns at ss_hot, 1 V, extracted core), ``core_edge`` on the core
-       configuration, and ``system_12``. A first edge pair 1 us later moved
+       500 ns at ss_hot, 1 V, extracted core), ``core_edge`` on the core
+       configuration, and the 12-chip message of ``system``. A first edge pair 1 us later moved
        ``delay_ns`` by 0.3% at most (tt and ss_hot, schematic, with Rf Cf
        still at 2.5 us), so the first
        steps are settled.
@@ -330,8 +331,8 @@ Departure from the specification's search condition
    comparator compares it with vref. The search then nulls the amplifier's
    and the comparator's offsets together, which is the level that the
    signal swings about during decode. Holding hp at vref itself would leave
-   the amplifier's offset (1.6 mV sigma over the 30 samples of ``offset``)
-   untrimmed.
+   the amplifier's offset (0.87 mV sigma over the 30 samples of
+   ``offset`` in the last sign-off run) untrimmed.
 
    A whole-circuit run at 5.5 V peak, 40 MHz and ff_hot (``system_40m``
    with ``vin_pk`` 5.5, extracted core, outside CI) decodes with no chip
