@@ -38,15 +38,20 @@ $(CORE_NETLIST): $(CORE_CELLS:%=$(BUILD)/xschem/%.spice) spice/sawdem_core.spice
 	  cat $(CORE_CELLS:%=$(BUILD)/xschem/%.spice); \
 	  sed -n '/^\.subckt sawdem_core /,/^\.ends/p' spice/sawdem_core.spice; } > $@
 
-# Core layout from its Magic script
-layout: $(LAYOUT)
+# Drawn blocks, each from its own Magic script in a folder of its own
+LAYOUT_SCRIPTS := $(wildcard layout/sawdem_*.tcl)
+LAYOUTS := $(LAYOUT_SCRIPTS:layout/%.tcl=$(BUILD)/layout/%.gds)
 
-$(LAYOUT): $(wildcard layout/*.tcl)
-	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
-	@echo "magic sawdem_core"
-	@cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sawdem_core.tcl > magic.log 2>&1 \
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	@echo "magic $*"
+	@cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
-	@grep -q "^sawdem_core: drawn" $(BUILD)/layout/magic.log && test -f $@ || { cat $(BUILD)/layout/magic.log; exit 1; }
+	@grep -q "^$*: drawn" $(BUILD)/layout/$*/magic.log && test -f $(BUILD)/layout/$*/$*.gds \
+	  || { cat $(BUILD)/layout/$*/magic.log; exit 1; }
+	@cp $(BUILD)/layout/$*/$*.gds $@
 
 # Layout picture for the documents
 layout-plot: $(LAYOUT)
@@ -97,10 +102,14 @@ test-logic: lint
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/logic/bench.out
 
 # Sign-off of the whole configuration
+# Every block configuration, then the whole circuit
+BLOCK_CONFIGS := $(wildcard signoff/sawdem_*.toml)
+
 signoff: all
 	@status=0; \
-	signoff run signoff/sawdem_core.toml || status=1; \
-	signoff run signoff/sawdem.toml || status=1; \
+	for config in $(BLOCK_CONFIGS) signoff/sawdem.toml; do \
+	  signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 check: all test signoff
