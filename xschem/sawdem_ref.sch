@@ -75,11 +75,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 640 580 0 0 {name=C3 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 640 550 0 0 {name=l12top sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 640 610 0 0 {name=l12bot sig_type=std_logic lab=vss}
 T {output decoupling, dominant pole} 600 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 580 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 550 0 0 {name=l13p sig_type=std_logic lab=fold}
-C {devices/lab_pin.sym} 960 610 0 0 {name=l13m sig_type=std_logic lab=vss}
-T {wire load} 920 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 580 0 0 {name=C5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 550 0 0 {name=l14p sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1280 610 0 0 {name=l14m sig_type=std_logic lab=vss}
-T {wire load} 1240 630 0 0 0.2 0.2 {}
