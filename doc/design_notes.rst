@@ -298,6 +298,58 @@ High-pass columns on sum and hp
    resistor's last via inside a unit. The other columns now step around
    those two, and that via sits above the row.
 
+Reference layout
+----------------
+
+layout/sawdem_ref.tcl draws the reference in 102.6 um by 69.9 um
+(7,169 um2, ``signoff run signoff/sawdem_ref.toml``). The three MIM units
+(tap, vbias and vref) stand in one row on a vss sheet of third metal. Above
+them, from left to right, are the divider, R3 and the buffer, which share
+one channel of tracks below their terminals. The divider is 16 units of
+25 um between two dummies that are tied to the guard ring. R1's two halves
+of four units sit at the ends and R2's eight units in the middle, so both
+arms share one centroid. R3 is two 15 um units. The input pair is placed
+ABBA as two W = 5 um devices a side between dummies, the bias diode sits
+between the two tail devices, and the loads stand side by side between
+dummies in their own n-well ring. It is clean in DRC (KLayout and Magic)
+and LVS (Netgen), and the schematic has lost its two 3 fF wire loads.
+
+Divider and pair split into units
+   LVS merges the series units and the parallel pair halves, but the
+   extraction simulates them as drawn. Each 25 um unit carries its own
+   contact resistance, equally in both arms, so the tap keeps its ratio,
+   and vref moves 0.3 mV (``ref_loop``, ss_cold and ff_hot). The loop gain
+   at 1 kHz is 1 dB lower and the unity-gain frequency 6% lower. Wiring
+   cannot lower the gain at 1 kHz, so this comes from the W = 5 um halves
+   of the pair, which the model treats apart from one W = 10 um device.
+
+   The runs below were made with ``signoff sim`` and compare the reference
+   from its schematic, with the wire loads, against its extraction. The
+   core is extracted in both, and the other blocks come from their
+   schematics.
+
+   ========================================== ============ ============
+   Figure (bench, corner)                     Schematic    Extracted
+   ========================================== ============ ============
+   phase margin (``ref_loop``, ss_cold)       93.6 deg     93.1 deg
+   unity gain (``ref_loop``, ss_cold)         11.5 MHz     10.8 MHz
+   phase margin (``ref_loop``, ff_hot)        94.7 deg     93.9 deg
+   offset after trim (``offset``, tt, no      0.111 mV     0.115 mV
+   mismatch)
+   hp_rest_mv (``offset``, tt, no mismatch)   0.238 mV     0.242 mV
+   edge delay (``edge``, ss_hot, 1 V)         333 ns       333.4 ns
+   fall 2 us after a rise (``edge``, ss_hot)  500 ns       499.6 ns
+   hp_edge_mv (``system``, ss_hot)            41.8 mV      41.9 mV
+   hp_edge_12_mv (``system``, ss_hot)         35.7 mV      35.8 mV
+   supply_ua (``system``, ss_hot)             104 uA       103.9 uA
+   ========================================== ============ ============
+
+   The block's own bench ``ref_alone`` loads vref with 1 pF for the core's
+   inputs (0.97 pF at tt from the core's schematic) and vbias with each
+   attenuator's 50 and 200 kohm branches into their capacitors. Its phase
+   margin is 95.7 to 97.1 deg over the four corners, ss_cold the lowest,
+   and its four runs take about 0.3 s each.
+
 Logic and benches
 -----------------
 

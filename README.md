@@ -75,6 +75,8 @@ The plot shows the `system` run at tt on the extracted core, made with `make plo
 
 The core layout is 177.5 um by 215.0 um (38,158 um2), drawn by layout/sawdem_core.tcl from the PDK's device generators: the followers in an isolated p-well, the MIM and poly resistor units, the high-pass amplifier's input pair as a common centroid with dummies and its five MIM units (four for Cin, one for Cf) in one row over the folded feedback resistor, the comparator's input pair as a common centroid with dummies, its loads matched side by side with dummies, and the DAC's unit stacks in a common-centroid array with dummies, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
 
+The reference layout is 102.6 um by 69.9 um (7,169 um2), drawn by layout/sawdem_ref.tcl: the divider as 16 matched units of 25 um between dummies with R1's halves at both ends of R2, the buffer's input pair as a common centroid with dummies, its loads side by side with dummies, and the three decoupling MIM units, inside guard rings. It is clean in DRC (KLayout and Magic) and LVS (Netgen).
+
 ![Core layout](doc/sawdem_core_layout.png)
 
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), with their reasons. CI prints that list on every run.
