@@ -323,10 +323,11 @@ Divider and pair split into units
    cannot lower the gain at 1 kHz, so this comes from the W = 5 um halves
    of the pair, which the model treats apart from one W = 10 um device.
 
-   The runs below were made with ``signoff sim`` and compare the reference
-   from its schematic, with the wire loads, against its extraction. The
-   core is extracted in both, and the other blocks come from their
-   schematics.
+   The table compares the reference from its schematic, with the wire
+   loads, against its extraction, with the core extracted in both and the
+   other blocks from their schematics. Every figure comes from
+   ``signoff sim`` at the corner named, except the schematic's ``edge``
+   and ``system`` figures, which are the last sign-off run's in README.md.
 
    ========================================== ============ ============
    Figure (bench, corner)                     Schematic    Extracted
