@@ -222,7 +222,7 @@ proc sawdem_ref::row {devices x y rail} {
 }
 
 # Draw the divider: 16 unit resistors between two dummies, R1's halves at the ends
-# and R2 in the middle, every link and terminal at the bottom but one link at the top
+# and R2 in the middle; every terminal, and the link between R1's halves, is at the bottom
 proc sawdem_ref::draw_divider {x y} {
     set unit_l 25
     set count 18
@@ -284,13 +284,10 @@ proc sawdem_ref::draw {} {
 
     # Decoupling units on one vss sheet: tap, vbias, vref from left to right
     set cap [unit cap_mim_m3_1 w 30 l 30 bconnect 0]
-    set caps {}
-    foreach net {tap vbias vref} {
-        set x [expr {15.93 + [llength $caps] / 2 * 33.86}]
-        place $cap $x 15.2
-        lappend caps $net $x
+    foreach index {0 1 2} {
+        place $cap [expr {15.93 + $index * 33.86}] 15.2
     }
-    set right [expr {[lindex $caps end] + 15.93}]
+    set right [expr {15.93 + 2 * 33.86 + 15.93}]
     rect m3 -2.5 0 $right 30.4
 
     # Channels: sources, drains and resistor ends below, gates above
@@ -335,15 +332,11 @@ proc sawdem_ref::draw {} {
 
     # Top plates up on fourth metal, then down to a column over their own unit
     # The via stays 2 um above the units, outside the 1.34 um of capm.11.
-    set column_x {tap 23.0 vbias 40.0 vref 70.0}
-    foreach {net x_cap} $caps {
-        set x [dict get $column_x $net]
+    foreach {net x crossed} {tap 23.0 {low gates} vbias 40.0 low vref 70.0 {low gates}} {
         rect m4 [expr {$x - 0.5}] 29.5 [expr {$x + 0.5}] 32.9
         cut via3 $x 32.5
+        column $net $x $crossed 32.5
     }
-    column tap 23.0 {low gates} 32.5
-    column vbias 40.0 {low} 32.5
-    column vref 70.0 {low gates} 32.5
     column ibias 24.6 {low gates}
     column fold 26.2 {low gates}
 
