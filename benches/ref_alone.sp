@@ -8,10 +8,12 @@ ibias_source vdd ibias 10u
 * Reference under test
 xref vref vbias ibias vdd 0 sawdem_ref
 
-* Core inputs on vref: 0.97 pF at tt from the core's schematic, 10 kHz to 10 MHz
+* Core inputs on vref: 0.97 pF at tt from the core's schematic, 100 kHz to 10 MHz
 cvref_load vref 0 1p
 
 * Each attenuator on vbias: 50 kohm to its output node, 200 kohm to its mid node
+* The capacitors give about the 14 pF and 3.5 pF that both attenuators' schematics
+* present at 100 kHz and 1 MHz.
 rout1 vbias out1 50k
 cout1 out1 0 4.6p
 rmid1 vbias mid1 200k
