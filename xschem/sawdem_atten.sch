@@ -49,11 +49,3 @@ C {devices/lab_pin.sym} 940 340 0 0 {name=l8g sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 310 0 0 {name=l8s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 340 0 0 {name=l8b sig_type=std_logic lab=vdd}
 T {grounded-gate clamp} 920 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 340 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 310 0 0 {name=l9p sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1280 370 0 0 {name=l9m sig_type=std_logic lab=vss}
-T {wire load and C1B bottom plate} 1240 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 580 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l10p sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 0 610 0 0 {name=l10m sig_type=std_logic lab=vss}
-T {wire load} -40 630 0 0 0.2 0.2 {}
