@@ -298,6 +298,64 @@ High-pass columns on sum and hp
    resistor's last via inside a unit. The other columns now step around
    those two, and that via sits above the row.
 
+Attenuator layout
+-----------------
+
+layout/sawdem_atten.tcl draws the attenuator in 254.0 um by 54.5 um
+(13,843 um2). The five MIM units stand in one row in the order C2A, C1A,
+C2B, C1B, C2C, so the series pair and the three units to vss share one
+centroid, with a shorted 30 um unit at each end as a dummy. Every unit is
+30 um wide on a 34 um pitch. The C2 units keep the schematic's 28.9 um
+length, which absorbs the peak detector's input. Because the widths are
+equal, an edge bias of 0.05 um moves the ratio by about 0.01%. The pad
+leaves the bottom plate of C1A straight down on metal3, at least 6 um from
+any other wire, and mid runs on metal4 below the row. R1 and R2 are
+folded 0.35 um poly segments (8 of 25 um and 3 of 16.67 um) in a column
+at the right end. The grounded-gate nfet_g5v0d10v5 and pfet_g5v0d10v5
+clamps sit above them in their own guard rings, the PMOS in its n-well
+tied to vdd. The block is clean in DRC (KLayout and Magic) and LVS
+(``signoff run signoff/sawdem_atten.toml``, SIGNOFF PASS), and the
+schematic no longer carries the 20 fF and 5 fF wire loads on out and mid.
+
+Magic gives every unit about 80 fF more between its plates (metal4 over
+the metal3 bottom plate), the same share on each unit, so the ratio
+holds. out carries 280 fF to vss, most of it that share of the C2 units.
+The ``atten_ratio`` bench drives the pad from 50 ohm and loads out with
+150 fF, the peak detector's input at 20 MHz in an AC run of the
+attenuator schematic with the core at tt. Its gain at 20 MHz must be 1/7
+within 3% (0.1386 to 0.1471), the tolerance that the sawdem architecture
+gives the ratio with parasitics (Blocks and ports). The extracted block
+gives 0.1416 (ff_hot) to 0.1427, and each of the four AC runs takes under
+a second.
+
+With both attenuators and the core extracted, the whole circuit moved by
+0.2 mV or less at hp and by rounding in the delays and the duty cycle
+(``signoff sim signoff/sawdem.toml BENCH --corner C``, against the last
+sign-off run with the attenuators from their schematics). The overdrive
+bench had no figure at tt before.
+
+========= ======= =========================== ========= =========
+Bench     Corner  Figure                      Schematic Extracted
+========= ======= =========================== ========= =========
+overdrive ff_hot  mim_max_v                   3.43 V    3.43 V
+overdrive tt      mim_max_v                             3.33 V
+edge      ss_hot  delay_ns, 1 V               333 ns    333 ns
+edge      ss_hot  asymmetry_ns, 40 MHz, 5 V   90 ns     90.2 ns
+edge      ss_hot  delay_2us_ns, 1 V           500 ns    500 ns
+clock     ss_cold duty_pct, highest           51.7%     51.7%
+clock     ff_hot  duty_pct, lowest            48.7%     48.7%
+system    ss_hot  chip errors, 8 and 12 chips 0 and 0   0 and 0
+system    ss_hot  hp_edge_mv                  41.8 mV   41.7 mV
+system    ss_hot  hp_edge_12_mv               35.7 mV   35.5 mV
+system    ss_hot  supply_ua                   104 uA    104 uA
+========= ======= =========================== ========= =========
+
+In the whole circuit a1 carries 1/7.51 of ac1 at 20 MHz and a2 1/7.12 of
+ac2 (tt, extracted attenuators, small-signal AC run). The clock squarer's
+input loads a1 with about 0.4 pF more than its dummy loads a2, so a1 lies
+6.8% below 1/7, outside the 3% that the architecture gives. The
+attenuator alone cannot correct it without unequal halves.
+
 Logic and benches
 -----------------
 

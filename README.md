@@ -77,6 +77,12 @@ The core layout is 177.5 um by 215.0 um (38,158 um2), drawn by layout/sawdem_cor
 
 ![Core layout](doc/sawdem_core_layout.png)
 
+Each block drawn apart from the core has a configuration of its own, signoff/sawdem_BLOCK.toml, with DRC, LVS, extraction and one row on the block alone:
+
+| block | script | size | matching | row on the block alone | DRC and LVS |
+|---|---|---|---|---|---|
+| sawdem_atten | layout/sawdem_atten.tcl | 254.0 x 54.5 um (13,843 um2) | five MIM units in one row about a common centroid, a dummy unit at each end | gain from the pad at 20 MHz, 0.1416 to 0.1427 (1/7 within 3%) | clean |
+
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), with their reasons. CI prints that list on every run.
 
 ## Getting started
