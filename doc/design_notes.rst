@@ -227,12 +227,50 @@ Dummy load too light
    gates too, and the a1 and a2 amplitudes match within 0.1%.
 
 Squarer current at the fast corner
-   The first inverter, biased at its trip point, draws 59 uA at ff_hot and
-   5 uA at ss_cold (``clock``, 1 V, 20 MHz, schematic). Halving both of its
-   widths halved the ff_hot figure, but moved the duty cycle at fs, 1.62 V
-   and 85 C from 45.8 to 45.3%, so the widths were kept. ``clock`` prints
-   the squarer's current and ``system`` the whole circuit's at every
-   corner.
+   The first inverter, biased at its trip point, drew 59 uA at ff_hot and
+   5 uA at ss_cold (``clock``, 1 V, 20 MHz, schematic), so the whole circuit
+   drew 164 uA at ff_hot. Its devices are now nfet_01v8 W = 0.7, L = 1
+   against pfet_01v8_lvt W = 1.35, L = 1, and the dummy's MN7 and MP7 have
+   the same sizes, so a2 still sees the load of a1. The squarer draws
+   18.2 uA at ff_hot, and the whole circuit 120 uA at ff_hot and 105 uA at
+   tt. Every row of ``system`` is still met at both corners (0 chip errors,
+   6.46 us calibration, hp_edge_mv 43.2 and 45.1 mV). No bias port was
+   needed.
+
+   Equal lengths narrow the duty spread at the skewed corners. With the old
+   lengths and a quarter of the widths the duty ran from 45.6% at fs, 1.62 V,
+   85 C to 54.0% at sf, 1.62 V, -40 C, a spread of 8.4 points, and with both
+   devices at L = 1 the spread is 7.8 points. Poly degeneration of 5.5 to
+   22 kohm in each source was also tried. At 22 kohm the current fell to
+   18 uA, but the duty reached 44.1% at fs_hot and 54.1% at ss_cold (40 MHz,
+   5 V). At 5.5 kohm it gave the same margins as the smaller devices alone
+   at the same current, so the two extra resistors were left out.
+
+   Schematic runs, 1 V and 20 MHz unless stated (folders under build/runs):
+
+   ============================= ================ ============== ==============
+   Figure                        Corner           Before         After
+   ============================= ================ ============== ==============
+   squarer current (clock)       ff_hot           59.2 uA        18.2 uA
+   squarer current (clock)       ss_cold          5.2 uA         3.9 uA
+   whole circuit (system)        ff_hot           164 uA         120 uA
+   whole circuit (system)        tt               122 uA         105 uA
+   duty, 16 runs (clock)         locked corners   48.7 to 51.7%  48.9 to 53.6%
+   duty (crossings, clock)       fs_hot           45.8%          46.0%
+   duty (crossings, clock)       sf_cold          53.5%          53.8%
+   duty (crossings, clock)       fs_cold          47.2%          47.7%
+   start-up (startup)            ss_cold          2.40 us        2.66 us
+   start-up (startup)            ff_hot           1.35 us        1.40 us
+   idle edges (clock_late)       ss_cold, ff_hot  0              0
+   noise at n1 (clock_late)      ss_cold          3.3 mV         2.1 mV
+   noise at n1 (clock_late)      ff_hot           3.6 mV         2.7 mV
+   ============================= ================ ============== ==============
+
+   The highest duty is 53.6% at ss_cold, 40 MHz and 1 V. The runs are
+   ``clock_new`` (four corners), ``crossings_new``, ``startup_new``,
+   ``clock_late_new`` and ``system_new`` (ff_hot and tt), against
+   ``clock_base``, ``base_x``, ``startup_base`` and ``clock_late_base`` and
+   the last sign-off run in the README.
 
 Schmitt stage rests half-way in a DC solve
    With no carrier the first inverter rests at the centre of the Schmitt

@@ -15,18 +15,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CC model=cap_mim_m3_1 W=16 L=1
 C {devices/lab_pin.sym} 0 70 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l2 sig_type=std_logic lab=x}
 T {coupling, 0.5 pF} -40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=MN1 L=1 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 70 0 0 {name=l3 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l4 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 340 130 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 100 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {regular n against lvt p keeps the trip point within 30 mV of mid-rail at every corner} 280 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 100 0 0 {name=MP1 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {regular n against lvt p, both at L = 1, which narrows the duty spread between fs and sf} 280 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 100 0 0 {name=MP1 L=1 W=1.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 130 0 0 {name=l7 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l8 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 660 70 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 100 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {long L for gain, 34 uA idle at tt} 600 150 0 0 0.2 0.2 {}
+T {W ratio 1.9 centres the duty between fs and sf, and the widths hold the squarer to 18 uA at ff_hot} 600 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 100 0 0 {name=RF L=550 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 70 0 0 {name=l11 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 960 130 0 0 {name=l12 sig_type=std_logic lab=x}
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 320 970 0 0 {name=l66 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l67 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 300 1000 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {replica of RF, holds xd at the a2 level} 280 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1000 0 0 {name=MN7 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1000 0 0 {name=MN7 L=1 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 970 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l70 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 660 1030 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 1000 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {gate replica of MN1} 600 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1000 0 0 {name=MP7 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1000 0 0 {name=MP7 L=1 W=1.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 1030 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l74 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 980 970 0 0 {name=l75 sig_type=std_logic lab=vdd}
