@@ -32,14 +32,6 @@ C {devices/lab_pin.sym} 960 70 0 0 {name=l11 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 960 130 0 0 {name=l12 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 940 100 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {0.5 Mohm bias with a short R Cc, so that a1 settling after power-up moves the duty little} 920 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 100 0 0 {name=CWX m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 70 0 0 {name=l14 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1280 130 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {wire load} 1240 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 100 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 70 0 0 {name=l16 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1600 130 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {wire load} 1560 150 0 0 0.2 0.2 {}
 T {Schmitt stage} 0 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l18 sig_type=std_logic lab=sn}
@@ -74,10 +66,6 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l39 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1620 370 0 0 {name=l40 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l41 sig_type=std_logic lab=vdd}
 T {feedback} 1560 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1920 400 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1920 370 0 0 {name=l42 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1920 430 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {wire load} 1880 450 0 0 0.2 0.2 {}
 T {Output buffer} 0 580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l44 sig_type=std_logic lab=n3}
@@ -100,14 +88,6 @@ C {devices/lab_pin.sym} 980 730 0 0 {name=l56 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 940 700 0 0 {name=l57 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 980 670 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 1280 700 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 670 0 0 {name=l60 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1280 730 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {wire load} 1240 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 700 0 0 {name=CWC m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 670 0 0 {name=l62 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1600 730 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {wire load} 1560 750 0 0 0.2 0.2 {}
 T {Load on dummy, equal to the one on in} 0 880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l64 sig_type=std_logic lab=dummy}
@@ -130,7 +110,3 @@ C {devices/lab_pin.sym} 940 1000 0 0 {name=l74 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 980 970 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {gate replica of MP1} 920 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 1000 0 0 {name=CWD m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 970 0 0 {name=l77 sig_type=std_logic lab=xd}
-C {devices/lab_pin.sym} 1280 1030 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {wire load} 1240 1050 0 0 0.2 0.2 {}
