@@ -11,10 +11,9 @@ namespace eval sawdem_clksq {
     variable ntracks {n1 1.2 sn 1.8 n2 2.4 n3 3.0 clk 3.6 vdd 4.2}
     variable ptracks {n1 12.6 sp 13.2 n2 13.8 n3 14.4 clk 15.0 vss 15.6}
 
-    # resistor segments: 50 of 11 um at W 0.35 make RF and RD
+    # resistor fingers: 50 of 11 um at W 0.35 make RF and RD
     variable segments 50
     variable segment_l 11
-    variable segment_pitch 0.83
 }
 
 # Paint one rectangle, in microns
@@ -136,33 +135,41 @@ proc sawdem_clksq::mos {name kind w l x y gate_side left right tracks side} {
     return $bounds
 }
 
-# Kit resistor of joined segments centred at x y; the two free ends are the first
-# and last segments' contacts on the side toward the centre line
+# Kit resistor in snake form, centred at x y, with both ends toward the centre
+# line; the lower side's copy is flipped. Returns the x of the two ends.
 proc sawdem_clksq::resistor {name x y side} {
     variable segments
     variable segment_l
-    variable segment_pitch
-    place $name res_high_po_0p35 $x $y w 0.35 l $segment_l nx $segments
-    set first [expr {$x - ($segments - 1) / 2.0 * $segment_pitch}]
-    set inner [expr {$segment_l / 2.0 - 0.055}]
-    set outer [expr {$segment_l / 2.0 + 2.05}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name \
+        w 0.35 l $segment_l nx $segments snake 1
+    select cell $name
+    if {$side < 0} {
+        upsidedown
+    }
+    lassign [box values] x1 y1 x2 y2
+    set half_width [expr {($x2 - $x1) * 0.0025 - 0.265}]
+    set half_height [expr {($y2 - $y1) * 0.0025 - 0.265}]
+    move to [expr {$x - $half_width - 0.265}]um [expr {$y - $half_height - 0.265}]um
+    select clear
 
-    # Join neighbours alternately on the far and the near side
-    for {set i 0} {$i < $segments - 1} {incr i} {
-        set sign [expr {$i % 2 == 0 ? $side : -$side}]
-        set left [expr {$first + $i * $segment_pitch - 0.125}]
-        set right [expr {$left + $segment_pitch + 0.25}]
-        rect m1 $left [expr {$y + $sign * ($inner + 0.8)}] $right [expr {$y + $sign * $outer}]
+    # First metal over each end contact
+    set near [expr {$y - $side * $half_height}]
+    set ends [list [expr {$x - $half_width + 0.74}] [expr {$x + $half_width - 0.74}]]
+    foreach end $ends {
+        rect m1 [expr {$end - 0.145}] [expr {$near + $side * 0.645}] \
+            [expr {$end + 0.145}] [expr {$near + $side * 2.645}]
+        foreach offset {1.0 1.645 2.3} {
+            via mcon $end [expr {$near + $side * $offset}]
+        }
     }
 
     # Tie the ring's near side to the vss rail
-    set ring [expr {$y - $side * ($segment_l / 2.0 + 2.645)}]
-    for {set tap [expr {$first + 0.5}]} {$tap < $first + ($segments - 1) * $segment_pitch} \
+    for {set tap [expr {$x - $half_width + 1.5}]} {$tap < $x + $half_width - 1.0} \
         {set tap [expr {$tap + 4.0}]} {
-        via mcon $tap $ring
+        via mcon $tap $near
     }
-    return [list $first [expr {$first + ($segments - 1) * $segment_pitch}] \
-        [expr {$y - $side * ($inner + $outer) / 2.0}]]
+    return $ends
 }
 
 # MIM unit with its lower left corner at x y; returns the bottom plate's free edge
@@ -190,7 +197,7 @@ proc sawdem_clksq::half {side port inverter} {
     rect m4 -3.0 [expr {$side * 1.0}] 1.0 [expr {$side * 2.4}]
 
     # Resistor right of the capacitor, its first end joined to the bottom plate
-    lassign [resistor r$port 40.975 [expr {$side * 8.4}] $side] first last near
+    lassign [resistor r$port 40.975 [expr {$side * 6.4}] $side] first last
     set link [expr {$side * 2.5}]
     stack $first $link 1 3
     rect m3 [expr {$plate_x - 0.3}] [expr {$link - 0.25}] [expr {$first + 0.25}] [expr {$link + 0.25}]
