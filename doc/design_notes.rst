@@ -336,6 +336,70 @@ High-pass columns on sum and hp
    resistor's last via inside a unit. The other columns now step around
    those two, and that via sits above the row.
 
+Clock squarer layout
+--------------------
+
+layout/sawdem_clksq.tcl draws the squarer in 94.0 by 34.8 um (3,271 um2).
+The vss rail runs along the middle. Above it are the input's coupling
+capacitor (one 16 um MIM unit, top plate to in), its bias resistor and the
+first inverter, with the Schmitt stage and the output buffer in the same
+two rows. Below it the dummy load on a2 is the mirror image: the same
+capacitor, resistor and gate pair at the same places, with the same port
+wiring, so in and dummy carry 32.2 and 32.9 fF of wiring and x and xd 38.4
+fF each. Every transistor sits in its own guard ring tied to its rail, and
+one n-well covers the p row. The block is clean in DRC (KLayout and Magic)
+and matches its schematic in LVS.
+
+Segmented resistors slowed the benches
+   RF and RD were first drawn as 50 segments each, joined on first metal.
+   The extraction then held 100 resistors and 413 capacitors, and ``clock``
+   took 125 s for its 16 runs against 53 s on the schematic. The kit draws
+   both resistors in its snake form instead, as one device of 552 um each
+   (0.4% above the schematic's 550 um, within the LVS tolerance), and the
+   same runs take 69 s.
+
+Port wiring unequal
+   The dummy's port track ran under its capacitor and resistor, which gave
+   a2 36.6 fF of wiring against 25.4 fF on a1. The input has the same
+   track, ending short of its resistor.
+
+Notches in the ring ties
+   The contacts that tie each guard ring to its rail first sat 0.3 um along
+   the ring's side, which left 0.05 um li notches against the ring's corner
+   (li.3). They now sit 0.5 um along.
+
+Resistor implants too close
+   The two resistors' RPM layers stood 0.72 um apart across the vss rail
+   against 0.84 um (rpm.2). Their centres now sit 6.4 um either side of the
+   rail's centre line.
+
+Extracted runs with the block's layout, against the schematic runs of the
+bound (1 V and 20 MHz unless stated, folders under build/runs):
+
+============================= ================ ============== ==============
+Figure                        Corner           Schematic      Extracted
+============================= ================ ============== ==============
+squarer current (clock)       ff_hot           18.2 uA        19.1 uA
+duty, 16 runs (clock)         locked corners   48.9 to 53.6%  48.7 to 53.1%
+duty (crossings, clock)       fs_hot           46.0%          45.7%
+duty (crossings, clock)       sf_cold          53.8%          53.5%
+duty (crossings, clock)       fs_cold          47.7%          47.4%
+start-up (startup)            ss_cold          2.66 us        2.66 us
+start-up (startup)            ff_hot           1.40 us        1.40 us
+idle edges (clock_late)       ss_cold, ff_hot  0              0
+whole circuit (system)        ff_hot           120 uA         121 uA
+whole circuit (system)        tt               105 uA         105 uA
+============================= ================ ============== ==============
+
+The extracted runs are ``clock_x``, ``crossings_x``, ``startup_x``,
+``clock_late_x`` and ``system_x``. Every row of ``system`` is met on the
+extraction at ff_hot and tt, with hp_edge_mv at 43.0 and 44.9 mV, and its two
+runs took 425 s against 460 s on the schematic. The block's own row, ``duty`` in
+signoff/sawdem_clksq.toml, runs the bench ``clksq_duty`` at 40 MHz and 1 V
+with in and dummy driven through the attenuator's output impedance. It
+reads 49.1 (ff_hot) to 53.1% (ss_cold) on the extraction, and its four
+runs take 8 s together (``clksq_duty_x``).
+
 Logic and benches
 -----------------
 

@@ -77,6 +77,8 @@ The core layout is 177.5 um by 215.0 um (38,158 um2), drawn by layout/sawdem_cor
 
 ![Core layout](doc/sawdem_core_layout.png)
 
+The clock squarer layout is 94.0 um by 34.8 um (3,271 um2), drawn by layout/sawdem_clksq.tcl from the PDK's device generators: the input's coupling capacitor, bias resistor (one snake-form device) and first inverter on one side of the vss rail, and the dummy load on a2 as their mirror image on the other, with the same port wiring, so the two coil terminals see the same load. Every transistor has its own guard ring. It is clean in DRC (KLayout and Magic) and LVS (Netgen), and its own row, the duty cycle of the block alone driven through the attenuator's output impedance at 40 MHz and 1 V, reads 49.1 to 53.1% on the extraction (signoff/sawdem_clksq.toml).
+
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), with their reasons. CI prints that list on every run.
 
 ## Getting started
@@ -127,7 +129,7 @@ Some runs are too long for CI and are recorded in doc/ instead:
 |---|---|
 | xschem/ | leaf cells: sawdem_atten, sawdem_peak, sawdem_hpf, sawdem_ref, sawdem_comp, sawdem_trimdac, sawdem_clksq |
 | spice/ | sawdem_core (peak, hpf, comp, trimdac), sawdem (whole circuit with its interface cells), sawdem_logic (d_cosim) |
-| layout/ | Magic Tcl script that draws sawdem_core |
+| layout/ | Magic Tcl scripts that draw sawdem_core and sawdem_clksq |
 | rtl/ | sawdem_cal trim sequencer and its d_cosim wrapper |
 | model/ | real-number model of the analog path around sawdem_cal, and the model bench: its block decks and characterisation script |
 | flow/ | OpenROAD flow configuration, SDC and flow script for sawdem_cal |
