@@ -12,8 +12,8 @@ namespace eval sawdem_clksq {
     variable ptracks {n1 12.6 sp 13.2 n2 13.8 n3 14.4 clk 15.0 vss 15.6}
 
     # resistor fingers: 50 of 11 um at W 0.35 make RF and RD
-    variable segments 50
-    variable segment_l 11
+    variable fingers 50
+    variable finger_l 11
 }
 
 # Paint one rectangle, in microns
@@ -93,7 +93,7 @@ proc sawdem_clksq::column {x y1 y2} {
 # Draw one MOSFET with its diffusion centred at x y and its gate contact toward
 # gate_side (+1 up, -1 down); left and right name the bars' nets: a supply
 # ties its bar to the guard ring, another net drops to its channel track.
-# Returns the x of the gate and the bounds.
+# Returns the bounds.
 proc sawdem_clksq::mos {name kind w l x y gate_side left right tracks side} {
     if {$gate_side > 0} {
         set contacts {topc 1 botc 0}
@@ -129,7 +129,7 @@ proc sawdem_clksq::mos {name kind w l x y gate_side left right tracks side} {
     via mcon $ring_left $tie_y
     wire $ring_left $tie_y $rail_y
 
-    # Gate up to the gate channel
+    # Gate into the gate channel
     set pad [expr {$y + $gate_side * ($w / 2.0 + $gap + 0.115)}]
     wire $x $pad [expr {$side * $::sawdem_clksq::gates}]
     return $bounds
@@ -138,11 +138,11 @@ proc sawdem_clksq::mos {name kind w l x y gate_side left right tracks side} {
 # Kit resistor in snake form, centred at x y, with both ends toward the centre
 # line; the lower side's copy is flipped. Returns the x of the two ends.
 proc sawdem_clksq::resistor {name x y side} {
-    variable segments
-    variable segment_l
+    variable fingers
+    variable finger_l
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name \
-        w 0.35 l $segment_l nx $segments snake 1
+        w 0.35 l $finger_l nx $fingers snake 1
     select cell $name
     if {$side < 0} {
         upsidedown
@@ -215,7 +215,7 @@ proc sawdem_clksq::half {side port inverter} {
     lassign $inverter n_name p_name n_drain p_drain
     mos $n_name nfet_01v8 0.7 1 66.0 [expr {$side * $nrow}] $side vss $n_drain $ntracks $side
     mos $p_name pfet_01v8_lvt 1.35 1 66.0 [expr {$side * $prow}] [expr {-$side}] vdd $p_drain $ptracks $side
-    return [list $last $plate_x]
+    return $last
 }
 
 # Schmitt stage and output buffer, columns right of the first inverter
@@ -301,8 +301,8 @@ proc sawdem_clksq::main {} {
     load sawdem_clksq
 
     # Input half and its dummy on the other side of the vss rail
-    lassign [half 1 in {MN1 MP1 n1 n1}] in_end
-    lassign [half -1 dummy {MN7 MP7 vss vdd}] dummy_end
+    set in_end [half 1 in {MN1 MP1 n1 n1}]
+    set dummy_end [half -1 dummy {MN7 MP7 vss vdd}]
     via via1 66.0 $gates
     via via1 66.0 -$gates
 
