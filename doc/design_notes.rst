@@ -394,7 +394,11 @@ whole circuit (system)        tt               105 uA         105 uA
 The extracted runs are ``clock_x``, ``crossings_x``, ``startup_x``,
 ``clock_late_x`` and ``system_x``. Every row of ``system`` is met on the
 extraction at ff_hot and tt, with hp_edge_mv at 43.0 and 44.9 mV, and its two
-runs took 425 s against 460 s on the schematic. The block's own row, ``duty`` in
+runs took 425 s against 460 s on the schematic. With 30 mismatch samples
+at tt (``clock_mismatch_x``) the duty reads 49.2 to 50.2% with a sigma of
+0.26 points, against 0.19 with the larger devices (doc/mismatch.rst), so
+the 0.7 points left at fs, 1.62 V and 85 C cover about 2.7 sigma. The
+block's own row, ``duty`` in
 signoff/sawdem_clksq.toml, runs the bench ``clksq_duty`` at 40 MHz and 1 V
 with in and dummy driven through the attenuator's output impedance. It
 reads 49.1 (ff_hot) to 53.1% (ss_cold) on the extraction, and its four
