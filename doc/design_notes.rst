@@ -227,12 +227,50 @@ Dummy load too light
    gates too, and the a1 and a2 amplitudes match within 0.1%.
 
 Squarer current at the fast corner
-   The first inverter, biased at its trip point, draws 59 uA at ff_hot and
-   5 uA at ss_cold (``clock``, 1 V, 20 MHz, schematic). Halving both of its
-   widths halved the ff_hot figure, but moved the duty cycle at fs, 1.62 V
-   and 85 C from 45.8 to 45.3%, so the widths were kept. ``clock`` prints
-   the squarer's current and ``system`` the whole circuit's at every
-   corner.
+   The first inverter, biased at its trip point, drew 59 uA at ff_hot and
+   5 uA at ss_cold (``clock``, 1 V, 20 MHz, schematic), so the whole circuit
+   drew 164 uA at ff_hot. Its devices are now nfet_01v8 W = 0.7, L = 1
+   against pfet_01v8_lvt W = 1.35, L = 1, and the dummy's MN7 and MP7 have
+   the same sizes, so a2 still sees the load of a1. The squarer draws
+   18.2 uA at ff_hot, and the whole circuit 120 uA at ff_hot and 105 uA at
+   tt. Every row of ``system`` is still met at both corners (0 chip errors,
+   6.46 us calibration, hp_edge_mv 43.2 and 45.1 mV). No bias port was
+   needed.
+
+   Equal lengths narrow the duty spread at the skewed corners. With the old
+   lengths and a quarter of the widths the duty ran from 45.6% at fs, 1.62 V,
+   85 C to 54.0% at sf, 1.62 V, -40 C, a spread of 8.4 points, and with both
+   devices at L = 1 the spread is 7.8 points. Poly degeneration of 5.5 to
+   22 kohm in each source was also tried. At 22 kohm the current fell to
+   18 uA, but the duty reached 44.1% at fs_hot and 54.1% at ss_cold (40 MHz,
+   5 V). At 5.5 kohm it gave the same margins as the smaller devices alone
+   at the same current, so the two extra resistors were left out.
+
+   Schematic runs, 1 V and 20 MHz unless stated (folders under build/runs):
+
+   ============================= ================ ============== ==============
+   Figure                        Corner           Before         After
+   ============================= ================ ============== ==============
+   squarer current (clock)       ff_hot           59.2 uA        18.2 uA
+   squarer current (clock)       ss_cold          5.2 uA         3.9 uA
+   whole circuit (system)        ff_hot           164 uA         120 uA
+   whole circuit (system)        tt               122 uA         105 uA
+   duty, 16 runs (clock)         locked corners   48.7 to 51.7%  48.9 to 53.6%
+   duty (crossings, clock)       fs_hot           45.8%          46.0%
+   duty (crossings, clock)       sf_cold          53.5%          53.8%
+   duty (crossings, clock)       fs_cold          47.2%          47.7%
+   start-up (startup)            ss_cold          2.40 us        2.66 us
+   start-up (startup)            ff_hot           1.35 us        1.40 us
+   idle edges (clock_late)       ss_cold, ff_hot  0              0
+   noise at n1 (clock_late)      ss_cold          3.3 mV         2.1 mV
+   noise at n1 (clock_late)      ff_hot           3.6 mV         2.7 mV
+   ============================= ================ ============== ==============
+
+   The highest duty is 53.6% at ss_cold, 40 MHz and 1 V. The runs are
+   ``clock_new`` (four corners), ``crossings_new``, ``startup_new``,
+   ``clock_late_new`` and ``system_new`` (ff_hot and tt), against
+   ``clock_base``, ``base_x``, ``startup_base`` and ``clock_late_base`` and
+   the last sign-off run in the README.
 
 Schmitt stage rests half-way in a DC solve
    With no carrier the first inverter rests at the centre of the Schmitt
@@ -408,6 +446,74 @@ ac2 (tt, extracted attenuators, small-signal AC run). The clock squarer's
 input loads a1 with about 0.4 pF more than its dummy loads a2, so a1 lies
 6.8% below 1/7, outside the 3% that the architecture gives. The
 attenuator alone cannot correct it without unequal halves.
+
+Clock squarer layout
+--------------------
+
+layout/sawdem_clksq.tcl draws the squarer in 94.0 by 34.8 um (3,271 um2).
+The vss rail runs along the middle. Above it are the input's coupling
+capacitor (one 16 um MIM unit, top plate to in), its bias resistor and the
+first inverter, with the Schmitt stage and the output buffer in the same
+two rows. Below it the dummy load on a2 is the mirror image: the same
+capacitor, resistor and gate pair at the same places, with the same port
+wiring, so in and dummy carry 32.2 and 32.9 fF of wiring and x and xd 38.4
+fF each. Every transistor sits in its own guard ring tied to its rail, and
+one n-well covers the p row. The block is clean in DRC (KLayout and Magic)
+and matches its schematic in LVS.
+
+Segmented resistors slowed the benches
+   RF and RD were first drawn as 50 segments each, joined on first metal.
+   The extraction then held 100 resistors and 413 capacitors, and ``clock``
+   took 125 s for its 16 runs against 53 s on the schematic. The kit draws
+   both resistors in its snake form instead, as one device of 552 um each
+   (0.4% above the schematic's 550 um, within the LVS tolerance), and the
+   same runs take 69 s.
+
+Port wiring unequal
+   The dummy's port track ran under its capacitor and resistor, which gave
+   a2 36.6 fF of wiring against 25.4 fF on a1. The input has the same
+   track, ending short of its resistor.
+
+Notches in the ring ties
+   The contacts that tie each guard ring to its rail first sat 0.3 um along
+   the ring's side, which left 0.05 um li notches against the ring's corner
+   (li.3). They now sit 0.5 um along.
+
+Resistor implants too close
+   The two resistors' RPM layers stood 0.72 um apart across the vss rail
+   against 0.84 um (rpm.2). Their centres now sit 6.4 um either side of the
+   rail's centre line.
+
+Extracted runs with the block's layout, against the schematic runs of the
+bound (1 V and 20 MHz unless stated, folders under build/runs):
+
+============================= ================ ============== ==============
+Figure                        Corner           Schematic      Extracted
+============================= ================ ============== ==============
+squarer current (clock)       ff_hot           18.2 uA        19.1 uA
+duty, 16 runs (clock)         locked corners   48.9 to 53.6%  48.7 to 53.1%
+duty (crossings, clock)       fs_hot           46.0%          45.7%
+duty (crossings, clock)       sf_cold          53.8%          53.5%
+duty (crossings, clock)       fs_cold          47.7%          47.4%
+start-up (startup)            ss_cold          2.66 us        2.66 us
+start-up (startup)            ff_hot           1.40 us        1.40 us
+idle edges (clock_late)       ss_cold, ff_hot  0              0
+whole circuit (system)        ff_hot           120 uA         121 uA
+whole circuit (system)        tt               105 uA         105 uA
+============================= ================ ============== ==============
+
+The extracted runs are ``clock_x``, ``crossings_x``, ``startup_x``,
+``clock_late_x`` and ``system_x``. Every row of ``system`` is met on the
+extraction at ff_hot and tt, with hp_edge_mv at 43.0 and 44.9 mV, and its two
+runs took 425 s against 460 s on the schematic. With 30 mismatch samples
+at tt (``clock_mismatch_x``) the duty reads 49.2 to 50.2% with a sigma of
+0.26 points, against 0.19 with the larger devices (doc/mismatch.rst), so
+the 0.7 points left at fs, 1.62 V and 85 C cover about 2.7 sigma. The
+block's own row, ``duty`` in
+signoff/sawdem_clksq.toml, runs the bench ``clksq_duty`` at 40 MHz and 1 V
+with in and dummy driven through the attenuator's output impedance. It
+reads 49.1 (ff_hot) to 53.1% (ss_cold) on the extraction, and its four
+runs take 8 s together (``clksq_duty_x``).
 
 Logic and benches
 -----------------

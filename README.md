@@ -83,6 +83,7 @@ Each block drawn apart from the core has a configuration of its own, signoff/saw
 |---|---|---|---|---|---|
 | sawdem_atten | layout/sawdem_atten.tcl | 254.0 x 54.5 um (13,843 um2) | five MIM units in one row about a common centroid, a dummy unit at each end | gain from the pad at 20 MHz, 0.1416 to 0.1427 (1/7 within 3%) | clean |
 | sawdem_ref | layout/sawdem_ref.tcl | 102.6 x 69.9 um (7,169 um2) | the divider as 16 units of 25 um between dummies with R1's halves at both ends of R2, the input pair ABBA between dummies, the loads side by side | phase margin with a load for the core and the attenuators, 95.7 to 97.1 deg (45 at least) | clean |
+| sawdem_clksq | layout/sawdem_clksq.tcl | 94.0 x 34.8 um (3,271 um2) | the input's coupling capacitor, bias resistor and first inverter on one side of the vss rail and the dummy load on a2 as their mirror image, so the two coil terminals see the same load | duty cycle at 40 MHz and 1 V, driven through the attenuator's output impedance, 49.1 to 53.1% (45 to 55) | clean |
 
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), with their reasons. CI prints that list on every run.
 
@@ -134,7 +135,7 @@ Some runs are too long for CI and are recorded in doc/ instead:
 |---|---|
 | xschem/ | leaf cells: sawdem_atten, sawdem_peak, sawdem_hpf, sawdem_ref, sawdem_comp, sawdem_trimdac, sawdem_clksq |
 | spice/ | sawdem_core (peak, hpf, comp, trimdac), sawdem (whole circuit with its interface cells), sawdem_logic (d_cosim) |
-| layout/ | Magic Tcl script that draws sawdem_core |
+| layout/ | Magic Tcl scripts that draw sawdem_core, sawdem_atten, sawdem_ref and sawdem_clksq |
 | rtl/ | sawdem_cal trim sequencer and its d_cosim wrapper |
 | model/ | real-number model of the analog path around sawdem_cal, and the model bench: its block decks and characterisation script |
 | flow/ | OpenROAD flow configuration, SDC and flow script for sawdem_cal |
