@@ -441,11 +441,17 @@ system    ss_hot  hp_edge_12_mv               35.7 mV   35.5 mV
 system    ss_hot  supply_ua                   104 uA    104 uA
 ========= ======= =========================== ========= =========
 
-In the whole circuit a1 carries 1/7.51 of ac1 at 20 MHz and a2 1/7.12 of
-ac2 (tt, extracted attenuators, small-signal AC run). The clock squarer's
-input loads a1 with about 0.4 pF more than its dummy loads a2, so a1 lies
-6.8% below 1/7, outside the 3% that the architecture gives. The
-attenuator alone cannot correct it without unequal halves.
+Unequal ratios at a1 and a2
+   In the whole circuit a1 carried 1/7.51 of ac1 at 20 MHz and a2 1/7.12
+   of ac2 (tt, extracted attenuators, small-signal AC run at the bias
+   point with no carrier). The clock squarer's first inverter loaded a1
+   with about 0.4 pF more than its dummy loaded a2, so a1 lay 6.8% below
+   1/7, outside the 3% that the architecture gives, and the attenuator
+   alone could not correct it without unequal halves. With the squarer's
+   first inverter at a fifth of its widths and its dummy alike (Clock
+   squarer layout, below), the same run with every block extracted gives
+   a1 0.1405 to 0.1429 of ac1 and a2 0.1393 to 0.1408 of ac2 over the four
+   corners (ff_hot the lowest), inside 1/7 within 3%.
 
 Clock squarer layout
 --------------------
