@@ -160,10 +160,15 @@ covered as follows.
      - The squarer's first inverter draws 3.7 uA at ss_cold and 62 uA at
        ff_hot at 1 V.
      - Supply current at the fast corner, where no row applies.
-     - Not bounded: half-width devices halved the ff_hot current but moved
-       the duty cycle at fs, 85 C toward its limit.
-     - ``clock`` printing the squarer's ``supply_ua`` and ``system``
-       printing the whole circuit's at every corner.
+     - Bounded: the first inverter and its dummy are at L = 1 on both
+       devices and a fifth of their widths (nfet W 0.7, pfet W 1.35). Equal
+       lengths keep the duty spread from fs to sf at 7.8 points, against
+       8.4 with the old lengths. Source degeneration was tried and moved the
+       duty at fs, 85 C below 45%.
+     - The own row ``supply_20m`` on ``system`` (130 uA at most at every
+       corner, 20 MHz, 1 V), ``clock`` at every corner and crossing, and
+       ``clock`` printing the squarer's ``supply_ua`` (18 uA at ff_hot,
+       schematic).
 
 Review of the model and the logic
 ---------------------------------
