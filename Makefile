@@ -71,7 +71,8 @@ $(TOP_LAYOUT): layout/sawdem.tcl $(LAYOUTS)
 	@cd $(BUILD)/layout/sawdem && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sawdem.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
 	@grep -q "^sawdem: drawn" $(BUILD)/layout/sawdem/magic.log && test -f $(BUILD)/layout/sawdem/sawdem.gds \
-	  || { cat $(BUILD)/layout/sawdem/magic.log; exit 1; }
+	  && test -f $(BUILD)/layout/sawdem/sawdem.lef || { cat $(BUILD)/layout/sawdem/magic.log; exit 1; }
+	@cp $(BUILD)/layout/sawdem/sawdem.lef $(BUILD)/layout/sawdem.lef
 	@cp $(BUILD)/layout/sawdem/sawdem.gds $@
 
 # Layout picture for the documents

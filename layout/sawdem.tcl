@@ -152,12 +152,14 @@ proc sawdem::draw {} {
         via via3 $x 27 1.2 1.2
     }
 
-    # Reference pins run straight out, each to its own column
+    # Reference: vss through its own third metal, the other pins straight out to their columns
     set columns [dict create vss $vss_x vdd $vdd_x ibias 262.0 vbias 263.5 vref 265.0]
-    foreach {net y} {vss 34.5 vdd 35.0 ibias 35.5 vbias 36.0 vref 36.5} {
+    lassign [at $ref -2.5 33.5] x y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 1.0}] 255.5 [expr {$y + 1.0}]
+    foreach {net y} {vdd 35.0 ibias 35.5 vbias 36.0 vref 36.5} {
         lassign [at $ref -3 $y] x y
         set column [dict get $columns $net]
-        set half [expr {$net in {vss vdd} ? [dict get {vss 0.2 vdd 0.18} $net] : 0.13}]
+        set half [expr {$net eq "vdd" ? 0.18 : 0.13}]
         rect m2 $x [expr {$y - $half}] [expr {$column + 0.2}] [expr {$y + $half}]
         via via2 $column $y
         dict set refy $net $y
@@ -230,8 +232,13 @@ proc sawdem::draw {} {
     lassign [row 1.0 $clk_y {tap clk}] clk_edges
     set edge [dict get $clk_edges clk]
     lassign [buffer_pin $edge $clk_y A 4] ax ay
+    # The squarer's clock column is narrower than a standard pad, so it is carried out of the
+    # block at its own width and the contact is made above the block.
     lassign [at $clksq 88.0 14.5] cx cy
-    via via3 $cx $cy
+    set cy [expr {$cy + 3.5}]
+    rect m3 [expr {$cx - 0.225}] [expr {$cy - 3.9}] [expr {$cx + 0.225}] [expr {$cy + 0.4}]
+    rect via3 [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    rect m4 [expr {$cx - 0.25}] [expr {$cy - 0.25}] [expr {$cx + 0.25}] [expr {$cy + 0.25}]
     rect m4 [expr {$cx - 0.25}] $cy [expr {$cx + 0.25}] [expr {$ay + 0.25}]
     rect m4 [expr {$ax - 0.25}] [expr {$ay - 0.25}] [expr {$cx + 0.25}] [expr {$ay + 0.25}]
     lassign [buffer_pin $edge $clk_y X 2] x y
@@ -308,6 +315,9 @@ proc sawdem::main {} {
     set height [expr {($y2 - $y1) * 0.005}]
     puts [format "sawdem: drawn %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
     gds write sawdem.gds
+
+    # Abstract for the level above: pins, and the rest hidden under obstructions
+    lef write sawdem.lef -hide
 }
 
 if {[catch sawdem::main message]} {
