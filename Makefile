@@ -76,8 +76,9 @@ $(TOP_LAYOUT): layout/sawdem.tcl $(LAYOUTS)
 	@cp $(BUILD)/layout/sawdem/sawdem.gds $@
 
 # Layout picture for the documents
-layout-plot: $(LAYOUT)
+layout-plot: $(LAYOUT) $(TOP_LAYOUT)
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/sawdem_core_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py $(TOP_LAYOUT) doc/sawdem_layout.png
 
 # Logic for d_cosim, built by ngspice's vlnggen
 cosim: $(COSIM)

@@ -75,46 +75,57 @@ The analog blocks and the logic meet only through kit standard cells
 Pins
 ----
 
-The top cell is sawdem (spice/sawdem.spice).
+The top cell is sawdem (spice/sawdem.spice, layout/sawdem.tcl). Its abstract is
+build/layout/sawdem.lef, 477.5 um by 215.0 um, where each pin's place is given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 12 63
+   :widths: 20 10 20 50
 
    * - Pin
      - Direction
+     - Edge, metal
      - Description
    * - ac1, ac2
      - input
+     - top (ac1) and bottom (ac2), metal3
      - Coil terminals, 1 to 5 V peak about vss, 5.5 V at most.
    * - data
      - output
+     - bottom, metal3
      - Recovered chips, high for the unmodulated carrier. Valid once
        cal_done has risen, because it follows the trim search until then.
        Drives a kit buffer input and its wire (20 fF in the testbenches).
    * - clk_logic
      - output
+     - left, metal2
      - Squared carrier through a kit buffer. Connect it to clk of sawdem_cal.
    * - comp_logic
      - output
+     - bottom, metal2
      - data through a kit buffer. Connect it to comp_out of sawdem_cal.
    * - trim4_logic to trim0_logic
      - input
+     - bottom, metal2
      - Trim code, trim4_logic the most significant bit. Code 16 is the
        middle of the range.
    * - hold_logic
      - input
+     - bottom, metal2
      - High closes the high-pass reset switch for the search, so hp rests at
        vref plus the high-pass amplifier's own offset and the comparator
        compares it with vref.
    * - hyst_en_logic
      - input
+     - bottom, metal2
      - High enables the comparator's hysteresis.
    * - ibias
      - input
+     - bottom, metal3
      - 10 uA bias current into a diode-connected NMOS.
    * - vdd, vss
      - supply
+     - bottom, metal3
      - 1.62 to 1.98 V.
 
 The logic is sawdem_cal (rtl/sawdem_cal.sv). Every flop runs on clk.
@@ -332,6 +343,9 @@ Each curve names the run that made it.
    * - Core layout (sawdem_core_layout.png)
      - ``make layout-plot``
      - layout
+   * - Whole IP layout (sawdem_layout.png)
+     - ``make layout-plot``
+     - layout
 
 ``make datasheet`` repeats the runs of benches/datasheet.toml and the
 generator, in about 25 minutes. ``tclsh scripts/datasheet.tcl`` alone reads
@@ -351,6 +365,8 @@ absent as it is.
 .. image:: system_tt.png
 
 .. image:: sawdem_core_layout.png
+
+.. image:: sawdem_layout.png
 
 Comparator noise
 ----------------

@@ -85,6 +85,10 @@ Each block drawn apart from the core has a configuration of its own, signoff/saw
 | sawdem_ref | layout/sawdem_ref.tcl | 102.6 x 69.9 um (7,169 um2) | the divider as 16 units of 25 um between dummies with R1's halves at both ends of R2, the input pair ABBA between dummies, the loads side by side | phase margin with a load for the core and the attenuators, 95.7 to 97.1 deg (45 at least) | clean |
 | sawdem_clksq | layout/sawdem_clksq.tcl | 94.0 x 34.8 um (3,271 um2) | the input's coupling capacitor, bias resistor and first inverter on one side of the vss rail and the dummy load on a2 as their mirror image, so the two coil terminals see the same load | duty cycle at 40 MHz and 1 V, driven through the attenuator's output impedance, 49.1 to 53.1% (45 to 55) | clean |
 
+The whole IP is 477.5 um by 215.0 um (102,662 um2), drawn by layout/sawdem.tcl from the blocks' streams and nine kit buffers (sky130_fd_sc_hd__buf_2) with their taps. The attenuators lie along the bottom and top edges with their pads on the edge, the reference and the clock squarer between them, and the core on the right. a1 and a2 run on metal4 from the attenuators' outputs to the squarer and to the core's left edge, above the reference and away from every other signal, and cross only the supplies and the attenuators' bias. A grounded metal4 sheet covers hp inside the core, from the comparator's input up to the high-pass. The bias, reference and control wiring runs in a channel between the left blocks and the core on metal2 and metal3, with the control buffers in one row at its foot, so every pin but clk_logic is on the bottom edge. Its configuration, signoff/sawdem_top.toml, holds DRC (KLayout and Magic), LVS (Netgen) against the blocks' netlists and spice/sawdem.spice, extraction, the LEF that Magic writes (build/layout/sawdem.lef) and one row on the whole extracted IP, the 8-chip pattern at tt with the logic in d_cosim.
+
+![Whole IP layout](doc/sawdem_layout.png)
+
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending), with their reasons. CI prints that list on every run.
 
 ## Getting started
@@ -124,7 +128,7 @@ Some runs are too long for CI and are recorded in doc/ instead:
 | `make crossings` | each block's shortest bench at corners that cross the specification's ranges, `CROSSING_CORNERS` corners at a time (default 3) | [doc/crossings.rst](doc/crossings.rst) |
 | `make mismatch` | `hyst`, `trim` and `clock` with 30 mismatch samples at tt | [doc/mismatch.rst](doc/mismatch.rst) |
 | `make long` | a 20-chip pattern that leaves idle with a single low chip, at `CORNER` (default ff_hot) | [doc/design_review.rst](doc/design_review.rst), row D2 |
-| `make layout-plot` | the layout picture, with `$PYTHON_EXE` (KLayout's Python module) | doc/sawdem_core_layout.png |
+| `make layout-plot` | the layout pictures, with `$PYTHON_EXE` (KLayout's Python module) | doc/sawdem_core_layout.png, doc/sawdem_layout.png |
 | `make sweeps` | the model bench at every locked corner with its sweeps of index, carrier, input level, data rate, hysteresis and offset left after trim (needs gnuplot) | [doc/sweeps.rst](doc/sweeps.rst) |
 | `make datasheet` | the edge, clock and noise runs of benches/datasheet.toml, then scripts/datasheet.tcl on the last sign-off run (needs gnuplot, about 6 minutes on 8 cores) | [doc/datasheet.rst](doc/datasheet.rst) |
 | `make flow` | the stock OpenROAD flow on sawdem_cal, in build/flow | the logic_flow figures |
@@ -135,7 +139,7 @@ Some runs are too long for CI and are recorded in doc/ instead:
 |---|---|
 | xschem/ | leaf cells: sawdem_atten, sawdem_peak, sawdem_hpf, sawdem_ref, sawdem_comp, sawdem_trimdac, sawdem_clksq |
 | spice/ | sawdem_core (peak, hpf, comp, trimdac), sawdem (whole circuit with its interface cells), sawdem_logic (d_cosim) |
-| layout/ | Magic Tcl scripts that draw sawdem_core, sawdem_atten, sawdem_ref and sawdem_clksq |
+| layout/ | Magic Tcl scripts that draw sawdem_core, sawdem_atten, sawdem_ref, sawdem_clksq and the top level, sawdem |
 | rtl/ | sawdem_cal trim sequencer and its d_cosim wrapper |
 | model/ | real-number model of the analog path around sawdem_cal, and the model bench: its block decks and characterisation script |
 | flow/ | OpenROAD flow configuration, SDC and flow script for sawdem_cal |
