@@ -107,6 +107,7 @@ proc sawdem::buffer_pin {edge y which top} {
     return [list $x $y]
 }
 
+# Draw the top cell in the running Magic session
 proc sawdem::draw {} {
     variable cells
     foreach block {sawdem_atten sawdem_ref sawdem_clksq sawdem_core} {
@@ -121,7 +122,6 @@ proc sawdem::draw {} {
     set ref [place sawdem_ref 151.42 63.5 sideways]
     set clksq [place sawdem_clksq 10 80 sideways]
     set core [place sawdem_core 300 0]
-    set top 215.0
 
     # Supply trunks down the channel, ports at the bottom edge
     set vss_x 256.0
@@ -301,8 +301,6 @@ proc sawdem::draw {} {
     lassign [at $core -4 104] x y
     rect m4 [expr {$x - 0.5}] [expr {$y - 1}] $x1 [expr {$y + 1}]
     via via3 $x $y 1.0 1.0
-
-    return $top
 }
 
 # Draw everything and write the layout into the current folder
