@@ -85,7 +85,7 @@ Each block drawn apart from the core has a configuration of its own, signoff/saw
 | sawdem_ref | layout/sawdem_ref.tcl | 102.6 x 69.9 um (7,169 um2) | the divider as 16 units of 25 um between dummies with R1's halves at both ends of R2, the input pair ABBA between dummies, the loads side by side | phase margin with a load for the core and the attenuators, 95.7 to 97.1 deg (45 at least) | clean |
 | sawdem_clksq | layout/sawdem_clksq.tcl | 94.0 x 34.8 um (3,271 um2) | the input's coupling capacitor, bias resistor and first inverter on one side of the vss rail and the dummy load on a2 as their mirror image, so the two coil terminals see the same load | duty cycle at 40 MHz and 1 V, driven through the attenuator's output impedance, 49.1 to 53.1% (45 to 55) | clean |
 
-The whole IP is 477.5 um by 215.0 um (102,662 um2), drawn by layout/sawdem.tcl from the blocks' streams and nine kit buffers (sky130_fd_sc_hd__buf_2) with their taps. The attenuators lie along the bottom and top edges with their pads on the edge, the reference and the clock squarer between them, and the core on the right. a1 and a2 run on metal4 from the attenuators' outputs to the squarer and to the core's left edge, above the reference and away from every other signal, and cross only the supplies and the attenuators' bias. A grounded metal4 sheet covers hp inside the core, from the comparator's input up to the high-pass. The bias, reference and control wiring runs in a channel between the left blocks and the core on metal2 and metal3, with the control buffers in one row at its foot, so every pin but clk_logic is on the bottom edge. Its configuration, signoff/sawdem_top.toml, holds DRC (KLayout and Magic), LVS (Netgen) against the blocks' netlists and spice/sawdem.spice, extraction, the LEF that Magic writes (build/layout/sawdem.lef) and one row on the whole extracted IP, the 8-chip pattern at tt with the logic in d_cosim.
+The whole IP is 477.5 um by 215.0 um (102,662 um2), drawn by layout/sawdem.tcl from the blocks' streams and nine kit buffers (sky130_fd_sc_hd__buf_2) with their taps. The attenuators lie along the bottom and top edges with their pads on the edge, the reference and the clock squarer between them, and the core on the right. a1 and a2 run on metal4 from the attenuators' outputs to the squarer and to the core's left edge, above the reference and away from every other signal, and cross only the supplies and the attenuators' bias. A grounded metal4 sheet covers hp inside the core, from the comparator's input up to the high-pass. The bias, reference and control wiring runs in a channel between the left blocks and the core on metal2 and metal3, with the control buffers in one row at its foot, so every pin but clk_logic is on the bottom edge. Its configuration, signoff/sawdem_top.toml, holds DRC (KLayout and Magic), LVS (Netgen) against the blocks' netlists and spice/sawdem.spice, extraction, the LEF that Magic writes (build/layout/sawdem.lef) and one row on the whole extracted IP, the 8-chip pattern with the logic in d_cosim at every corner (bench `ip_system`). In its run by `signoff run signoff/sawdem_top.toml` the whole extracted IP decodes the pattern with no chip error at all four corners, the trim search ends 6.46 us after reset release, and the weakest hp excursion is 41.7 mV (ss_hot), where the `system` run on the blocks' own extractions gives 41.8 mV. Each corner takes about 95 CPU seconds.
 
 ![Whole IP layout](doc/sawdem_layout.png)
 
