@@ -14,7 +14,7 @@ Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follo
 
 ## Results
 
-Figures come from `signoff run` of signoff/sawdem.toml and signoff/sawdem_core.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Every analog block is simulated from its extracted layout (capacitance only): the core (peak detector, high-pass amplifier, comparator and trim DAC), the attenuators, the reference and the clock squarer. The interface cells are the PDK's buf_2 from its netlists, and no layout of the whole IP exists yet, so the wiring between the blocks is not extracted. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
+Figures come from `signoff run` of signoff/sawdem.toml, signoff/sawdem_top.toml and the block configurations signoff/sawdem_core.toml, sawdem_atten.toml, sawdem_ref.toml and sawdem_clksq.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Every analog block is simulated from its extracted layout (capacitance only): the core (peak detector, high-pass amplifier, comparator and trim DAC), the attenuators, the reference and the clock squarer. The interface cells are the PDK's buf_2 from its netlists. The wiring between the blocks is extracted only in the whole IP's own configuration, signoff/sawdem_top.toml, whose row decodes the 8-chip pattern on the extracted top level. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
 
 | row | limit | result | where |
 |---|---|---|---|
