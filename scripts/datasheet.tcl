@@ -22,7 +22,14 @@ if {$signoff_folder eq "" || $curve_folder eq ""} {
     exit 2
 }
 
-set configs {sawdem signoff/sawdem.toml sawdem_core signoff/sawdem_core.toml}
+set configs {
+    sawdem signoff/sawdem.toml
+    sawdem_top signoff/sawdem_top.toml
+    sawdem_core signoff/sawdem_core.toml
+    sawdem_atten signoff/sawdem_atten.toml
+    sawdem_ref signoff/sawdem_ref.toml
+    sawdem_clksq signoff/sawdem_clksq.toml
+}
 
 # Curve runs: bench, corners and swept parameters
 set curve_runs {
@@ -33,24 +40,29 @@ set curve_runs {
 
 # Netlist behind each bench's figures
 set sources {
-    system {extracted core}
-    system_40m {extracted core}
-    system_forced {extracted core}
-    hpf_loop {extracted core}
-    edge {extracted core}
-    offset {extracted core}
-    trim {extracted core}
-    hyst {extracted core}
-    overdrive {schematic attenuators, extracted core as load}
-    ref_loop {schematic reference, extracted core as load}
-    clock schematic
-    clock_late schematic
-    startup schematic
+    system {extracted blocks}
+    system_40m {extracted blocks}
+    system_forced {extracted blocks}
+    hpf_loop {extracted blocks}
+    edge {extracted blocks}
+    offset {extracted blocks}
+    trim {extracted blocks}
+    hyst {extracted blocks}
+    overdrive {extracted blocks}
+    ref_loop {extracted blocks}
+    clock {extracted blocks}
+    clock_late {extracted blocks}
+    startup {extracted blocks}
     core_edge {extracted core}
-    model {real-number model, parameters from block runs on the extracted core}
+    atten_ratio {extracted attenuator}
+    ref_alone {extracted reference}
+    clksq_duty {extracted squarer}
+    ip_system {extracted whole IP}
+    model {real-number model, parameters from block runs on the extracted blocks}
+    model_edge {real-number model, parameters from block runs on the extracted blocks}
     logic_bench RTL
     logic_flow {routed logic (OpenROAD)}
-    noise {extracted core}
+    noise {extracted blocks}
 }
 
 proc progress {message} {
@@ -320,8 +332,8 @@ foreach {name path} $configs {
     # Check that each deck bench simulated the netlist given for it
     foreach cells [glob -nocomplain [file join $folder spec * * cells.spice]] {
         set bench [lindex [file split $cells] end-2]
-        set extracted [regexp {sawdem_core, extracted} [read_file $cells]]
-        if {[dict exists $sources $bench] && [string match "*extracted core*" [dict get $sources $bench]] != $extracted} {
+        set extracted [regexp {sawdem_core, extracted|extracted} [read_file $cells]]
+        if {[dict exists $sources $bench] && [string match "*extracted*" [dict get $sources $bench]] != $extracted} {
             error "datasheet: $cells does not match the netlist given for $bench"
         }
     }
@@ -390,20 +402,21 @@ foreach {name section} $sections {
     lappend lines "Figures from \`\`$run\`\` at the locked corners [join $corners {, }].\
         Min and max are taken over every corner, swept parameter and mismatch sample of the row." ""
     lappend lines [list_table $header $rows {30 9 8 10 8 6 17 12}] ""
-    foreach check {drc lvs pex} {
+    set cell [expr {$name eq "sawdem_top" ? "sawdem" : $name}]
+    foreach check {drc lvs pex lef} {
         set result [report_check $folder $check]
-        if {$result ne ""} {
-            lappend checks [list [string toupper $check] {*}$result]
+        if {$result ne "" && [lindex $result 0] ne "n/a"} {
+            lappend checks [list "[string toupper $check], $cell" {*}$result]
         }
     }
-    set area [report_figure $folder sawdem_core.area_um2]
+    set area [report_figure $folder $cell.area_um2]
     if {$area ne ""} {
-        lappend checks [list Area recorded "[format %.0f $area] um2"]
+        lappend checks [list "$cell area" recorded "[format %.0f $area] um2"]
     }
 }
 if {[llength $checks]} {
     lappend lines "Layout checks" "~~~~~~~~~~~~~" ""
-    lappend lines "From \`\`signoff run signoff/sawdem_core.toml\`\` on the core layout." ""
+    lappend lines "From \`\`signoff run\`\` of each block configuration and of the whole IP's, on their layouts." ""
     lappend lines [list_table {Check Status Result} $checks] ""
 }
 
