@@ -276,7 +276,9 @@ was built. No limit was eased.
        ``.ci/run`` prints, and the README's table of bench classes. On a
        clean clone with 8 cores the benches took 3,956 CPU s and the
        faults 61 s, 609 s in all, with both configurations at
-       ``SIGNOFF PASS``. Each moved run is compared with the one before it
+       ``SIGNOFF PASS``. With every block drawn and the whole IP extracted
+       the last clean-clone run took 4,233 CPU s of benches, 79 s of
+       faults and 738 s in all, every configuration at ``SIGNOFF PASS``. Each moved run is compared with the one before it
        in doc/design_notes.rst.
    * - H2
      - The trim range of 11.2 mV at ss_cold over an untrimmed sigma of
@@ -293,7 +295,9 @@ was built. No limit was eased.
      - ``offset`` at 30 samples and ``trim`` at every corner (extracted
        core): 10.98 mV over 1.24 mV is 8.8 sigma, and the offset after
        trim is 1.24 mV at most. A second draw of 30 samples (``--seed 2``)
-       gave a sigma of 1.45 mV (7.5 sigma) and 1.48 mV after trim.
+       gave a sigma of 1.45 mV (7.5 sigma) and 1.48 mV after trim. In the
+       last sign-off run, with every block drawn, the sigma is 1.45 mV
+       (7.6 sigma) and the offset after trim 1.22 mV at most.
    * - H3
      - After the high-pass amplifier was added only ``hyst`` and ``clock``
        ran again at the crossings of the specification's ranges, so

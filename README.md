@@ -19,51 +19,53 @@ Figures come from `signoff run` of signoff/sawdem.toml, signoff/sawdem_top.toml 
 | row | limit | result | where |
 |---|---|---|---|
 | chip errors, 20 MHz, 1 V peak (function_tt, decode_20m) | 0 | 0 | every corner |
+| chip errors of the 8-chip pattern on the whole extracted IP, wiring included (own row ip_function, signoff/sawdem_top.toml) | 0 | 0 | every corner |
 | calibration time, 20 MHz | 10 us at most | 6.46 us | ss_cold |
 | chip errors, 40 MHz, 5 V peak (decode_40m) | 0 | 0 | tt |
-| supply current, 40 MHz, bias included (power) | 260 uA at most | 125 uA | tt, 1 V peak (116 uA at 5 V) |
-| edge delay | 700 ns at most | 333 ns | ss_hot, 1 V |
+| supply current, 40 MHz, bias included (power) | 260 uA at most | 113 uA | tt, 5 V peak (110 uA at 1 V) |
+| edge delay | 700 ns at most | 334 ns | ss_hot, 40 MHz, 1 V |
 | edge asymmetry | 200 ns at most | 90 ns | ss_hot, 40 MHz, 5 V |
-| offset after trim, referred to hp's resting level, 30 mismatch samples | 3 mV at most | 1.24 mV | tt, sample 19 |
-| offset after trim, the same samples (own row offset_design) | 2 mV at most | 1.24 mV | tt, sample 19 |
-| untrimmed offset sigma (stretch) | none | 1.24 mV | tt, 30 samples |
+| offset after trim, referred to hp's resting level, 30 mismatch samples | 3 mV at most | 1.22 mV | tt, sample 18 |
+| offset after trim, the same samples (own row offset_design) | 2 mV at most | 1.22 mV | tt, sample 18 |
+| untrimmed offset sigma (stretch) | none | 1.45 mV | tt, 30 samples |
 | trim half-range | 0 at least | 11.0 mV | ss_cold |
-| trim range over untrimmed sigma (goal) | 4 at least | 8.8 | ss_cold range, tt sigma |
-| trim range over untrimmed sigma (own goal trim_cover_sigma_design) | 5 at least | 8.8 | ss_cold range, tt sigma |
+| trim range over untrimmed sigma (goal) | 4 at least | 7.6 | ss_cold range, tt sigma |
+| trim range over untrimmed sigma (own goal trim_cover_sigma_design) | 5 at least | 7.6 | ss_cold range, tt sigma |
 | hysteresis, static | 8 to 24 mV | 12.2 to 17.0 mV | ff_hot to ss_hot |
-| clock duty cycle | 45 to 55% | 48.7 to 51.7% | ff_hot to ss_cold |
-| clock start-up | 5 us at most | 2.40 us | ss_cold |
-| reference buffer phase margin | 45 deg at least | 93.6 deg | ss_cold |
+| clock duty cycle | 45 to 55% | 48.7 to 53.1% | ff_hot to ss_cold |
+| clock start-up | 5 us at most | 2.76 us | ss_cold |
+| reference buffer phase margin | 45 deg at least | 93.1 deg | ss_cold |
 | core edge delay, a1 and a2 driven through the attenuator impedance (core configuration) | 700 ns at most | 332 ns | ss_hot, extracted core alone |
-| high-pass amplifier phase margin with its input network and the comparator, in decode and through the reset switch (hpf_stability, hpf_hold_stability) | 45 deg at least | 121 and 113.5 deg | ss_cold and tt |
-| edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 500 ns | ss_hot, 1 V |
+| high-pass amplifier phase margin with its input network and the comparator, in decode and through the reset switch (hpf_stability, hpf_hold_stability) | 45 deg at least | 121 and 113.6 deg | ss_cold and tt |
+| edge delay, a fall 2 us after a rise (own row edge_delay_2us) | 700 ns at most | 502 ns | ss_hot, 40 MHz, 1 V |
 | chip errors of the 12-chip message (bits 0 1 1 0 0 1) sent after the 8-chip pattern and 10 us of idle, and idle edges after both (own rows decode_12, idle_after_patterns) | 0 | 0 and 0 | every corner |
 | weakest hp excursion past its resting level, 20 MHz, 1 V (own row hp_edge_budget) | 23.0 mV at least | 41.8 mV | ss_hot |
-| the same for the 12-chip message (own row hp_edge_budget_12) | 23.0 mV at least | 35.7 mV | ss_hot |
+| the same for the 12-chip message (own row hp_edge_budget_12) | 23.0 mV at least | 35.5 mV | ss_hot |
+| supply current, 20 MHz, 1 V peak, bias included (own row supply_20m) | 130 uA at most | 121 uA | ff_hot |
 | chip errors with the trim forced off null by the steps nearest 3 mV, both signs (own rows) | 0 | 0 | ss_cold and ss_hot (4 steps), ff_hot (3 steps) |
-| largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.43 V | ff_hot |
+| largest voltage on one MIM unit, 5.5 V on the pads (own row) | 5.0 V at most | 3.44 V | ff_hot |
 | clock edges before a late carrier, with injected noise (own row) | 0 | 0 | every corner |
-| model edge delay against the transistors, same corner (model_agreement) | 15% at most | 8.0% | tt |
+| model edge delay against the transistors, same corner (model_agreement) | 15% at most | 6.9% | tt |
 | model at 10% index, 64 chips (stretch) | 0 | 0 | every corner |
 | model at 500 kb/s, 64 chips (stretch) | 0 | 0 to 10 | unmet, ss_hot worst |
 | logic bench failures around the model (logic_bench) | 0 | 0 | RTL, Verilator |
 | outputs unknown after reset (logic_reset) | 0 | 0 | RTL, Icarus |
 | router and DRC violations of the stock flow (logic_route) | 0 | 0 | routed logic |
 | worst slack, slow and fast, 5% derate (logic_slack) | 0 ns at least | 0.161 ns | routed logic, hold at fast |
-| supply current with the logic's share from the flow (goal) | 260 uA at most | 186 uA | tt |
+| supply current with the logic's share from the flow (goal) | 260 uA at most | 174 uA | tt |
 | model chip errors, the 8-chip pattern, the 12-chip message, six 0 bits, the 64-chip pattern, and 64 chips with the offset forced to -3 and +3 mV (own rows) | 0 | 0 | every corner |
-| model edge delay, from the blocks that set it (own row model_edge_delay, bench model_edge) | 700 ns at most | 408 ns | ss_hot |
+| model edge delay, from the blocks that set it (own row model_edge_delay, bench model_edge) | 700 ns at most | 407 ns | ss_hot |
 
 Some of the project's own figures from the same run, which are not rows:
 
 | figure | result | note |
 |---|---|---|
-| hp_edge_mv | 41.8 (ss_hot) to 46.5 mV (ss_cold) | weakest excursion of hp past its resting level at a chip change, 20 MHz, 1 V, no mismatch |
-| supply_ua, 20 MHz, 1 V | 122 (tt), 94.5 (ss_cold), 104 (ss_hot), 164 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 59 uA at ff_hot |
-| hp_rest_mv | 0.87 mV sigma over the 30 samples | hp's resting level less vref, the high-pass amplifier's own offset |
-| rate_change_mv | 0.09 to 0.14 mV | hysteresis change when the ramp rate halves |
+| hp_edge_mv | 41.8 (ss_hot) to 46.4 mV (ss_cold) | weakest excursion of hp past its resting level at a chip change, 20 MHz, 1 V, no mismatch |
+| supply_ua, 20 MHz, 1 V | 105 (tt), 93.1 (ss_cold), 96.3 (ss_hot), 121 uA (ff_hot) | whole circuit with the bias input; the squarer alone draws 19 uA at ff_hot (`clock`, 20 MHz, 1 V) |
+| hp_rest_mv | 0.91 mV sigma over the 30 samples | hp's resting level less vref, the high-pass amplifier's own offset |
+| rate_change_mv | 0.10 to 0.13 mV | hysteresis change when the ramp rate halves |
 | lsb_mv | 0.73 (ss_cold) to 0.92 mV (ff_hot) | trim step at the comparator input |
-| ripple_mv | 2.51 mV at ff_hot and 1.80 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the plan's 1 mV (see the design notes) |
+| ripple_mv | 2.49 mV at ff_hot and 1.66 mV at tt, 20 MHz, 5 V | carrier ripple at hp, above the plan's 1 mV (see the design notes) |
 
 A whole-circuit run at 5.5 V peak, 40 MHz and ff_hot (system_40m, extracted core, outside CI) decodes with no chip error, and hp clips at the rails there and recovers through the feedback resistor.
 
@@ -107,19 +109,20 @@ Run every test and the whole sign-off, as CI does:
 make check
 ```
 
-`.ci/run` installs the Debian packages it needs, runs `make check`, and prints `signoff/pending`, the time of each bench, their sum over both configurations and the faults' wall time. On a clean clone with an empty HOME and 8 cores it took 609 s, with both configurations at `SIGNOFF PASS`. Its bench times, in CPU seconds, are the budget that each later block is held to:
+`.ci/run` installs the Debian packages it needs, runs `make check`, and prints `signoff/pending`, the time of each bench, their sum over both configurations and the faults' wall time. On a clean clone with an empty HOME and 8 cores it took 738 s, with every configuration at `SIGNOFF PASS`. Its bench times, in CPU seconds, are the budget that each later block is held to:
 
 | bench class | benches | runs | CPU s | budget |
 |---|---|---|---|---|
-| whole circuit | system, system_40m, system_forced | 12 | 1,808 | 3,000 |
-| edge | edge | 16 | 921 | 1,000 |
-| offset | offset | 30 | 495 | 750 |
-| model | model, model_edge | 8 | 310 | 700 |
-| the rest | clock, clock_late, hpf_loop, hyst, logic_bench, logic_flow, overdrive, ref_loop, startup, trim, core_edge | 50 | 422 | 550 |
-| all | | 116 | 3,956 | 6,000 |
-| faults, wall time | hysteresis_loads, logic_sense, bleed_long, input_pair_swap | 4 | 61 | 240 |
+| whole circuit | system, system_40m, system_forced | 12 | 1,727 | 3,000 |
+| edge | edge | 16 | 862 | 1,000 |
+| offset | offset | 30 | 536 | 750 |
+| model | model, model_edge | 8 | 294 | 700 |
+| the rest | clock, clock_late, hpf_loop, hyst, logic_bench, logic_flow, overdrive, ref_loop, startup, trim, core_edge | 50 | 452 | 550 |
+| drawn blocks and the whole IP | atten_ratio, ref_alone, clksq_duty, ip_system | 16 | 362 | 1,500 |
+| all | | 132 | 4,233 | 7,500 |
+| faults, wall time | hysteresis_loads, logic_sense, bleed_long, input_pair_swap, clamp_gate_drain | 5 | 79 | 240 |
 
-A block drawn later, with the whole IP extracted, may add 1,500 CPU s, and the 500 kb/s mode with the back-channel transmitter 2,500 s.
+The 500 kb/s mode and the back-channel transmitter may add 2,500 CPU s.
 
 Some runs are too long for CI and are recorded in doc/ instead:
 
