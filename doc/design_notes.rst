@@ -84,7 +84,8 @@ Comparator and trim DAC
 -----------------------
 
 pfet_01v8 loads out of headroom
-   |Vt| is 1.0 to 1.1 V at ss_cold, which left tp and tn at 0.2 to 0.4 V.
+   The pfet_01v8 threshold magnitude is 1.0 to 1.1 V at ss_cold, which left
+   tp and tn at 0.2 to 0.4 V.
    The loads are pfet_01v8_lvt with L = 4 to hold their mismatch.
 
 Hysteresis too large and slow
