@@ -23,6 +23,7 @@ LAYOUT := $(BUILD)/layout/sawdem_core.gds
 TOP_CELLS := sawdem_atten sawdem_ref sawdem_clksq
 TOP_NETLIST := $(BUILD)/xschem/sawdem.spice
 TOP_LAYOUT := $(BUILD)/layout/sawdem.gds
+TOP_LEF := $(BUILD)/layout/sawdem.lef
 
 netlists: $(NETLISTS) $(CORE_NETLIST) $(TOP_NETLIST)
 
@@ -53,7 +54,7 @@ $(TOP_NETLIST): $(TOP_CELLS:%=$(BUILD)/xschem/%.spice) $(CORE_NETLIST) spice/saw
 LAYOUT_SCRIPTS := $(wildcard layout/sawdem_*.tcl)
 LAYOUTS := $(LAYOUT_SCRIPTS:layout/%.tcl=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS) $(TOP_LAYOUT)
+layout: $(LAYOUTS) $(TOP_LAYOUT) $(TOP_LEF)
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
@@ -62,18 +63,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	  || { cat magic.log; exit 1; }
 	@grep -q "^$*: drawn" $(BUILD)/layout/$*/magic.log && test -f $(BUILD)/layout/$*/$*.gds \
 	  || { cat $(BUILD)/layout/$*/magic.log; exit 1; }
+	@if [ -f $(BUILD)/layout/$*/$*.lef ]; then cp $(BUILD)/layout/$*/$*.lef $(BUILD)/layout/$*.lef; fi
 	@cp $(BUILD)/layout/$*/$*.gds $@
 
-# Top level, which reads the blocks' streams from build/layout
-$(TOP_LAYOUT): layout/sawdem.tcl $(LAYOUTS)
-	@rm -rf $(BUILD)/layout/sawdem && mkdir -p $(BUILD)/layout/sawdem
-	@echo "magic sawdem"
-	@cd $(BUILD)/layout/sawdem && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sawdem.tcl > magic.log 2>&1 \
-	  || { cat magic.log; exit 1; }
-	@grep -q "^sawdem: drawn" $(BUILD)/layout/sawdem/magic.log && test -f $(BUILD)/layout/sawdem/sawdem.gds \
-	  && test -f $(BUILD)/layout/sawdem/sawdem.lef || { cat $(BUILD)/layout/sawdem/magic.log; exit 1; }
-	@cp $(BUILD)/layout/sawdem/sawdem.lef $(BUILD)/layout/sawdem.lef
-	@cp $(BUILD)/layout/sawdem/sawdem.gds $@
+# Top level, which reads the blocks' streams from build/layout and writes a LEF
+$(TOP_LAYOUT): $(LAYOUTS)
+
+$(TOP_LEF): $(TOP_LAYOUT)
+	@test -f $@ || { echo "layout/sawdem.tcl wrote no LEF"; exit 1; }
 
 # Layout picture for the documents
 layout-plot: $(LAYOUT) $(TOP_LAYOUT)

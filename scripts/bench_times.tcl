@@ -1,15 +1,13 @@
 # Bench run times
 package require json
 
-if {!$argc} {
+set folders_ok [expr {$argc > 0}]
+foreach folder $argv {
+    set folders_ok [expr {$folders_ok && [file isdirectory [file join $folder spec]]}]
+}
+if {!$folders_ok} {
     puts stderr "bench_times: usage: tclsh scripts/bench_times.tcl build/signoff/NAME ... (folders holding spec/)"
     exit 1
-}
-foreach folder $argv {
-    if {![file isdirectory [file join $folder spec]]} {
-        puts stderr "bench_times: usage: tclsh scripts/bench_times.tcl build/signoff/NAME ... (folders holding spec/)"
-        exit 1
-    }
 }
 
 # Time one run from its command line to its log

@@ -332,7 +332,7 @@ foreach {name path} $configs {
     # Check that each deck bench simulated the netlist given for it
     foreach cells [glob -nocomplain [file join $folder spec * * cells.spice]] {
         set bench [lindex [file split $cells] end-2]
-        set extracted [regexp {sawdem_core, extracted|extracted} [read_file $cells]]
+        set extracted [regexp {extracted} [read_file $cells]]
         if {[dict exists $sources $bench] && [string match "*extracted*" [dict get $sources $bench]] != $extracted} {
             error "datasheet: $cells does not match the netlist given for $bench"
         }
