@@ -32,8 +32,12 @@ vtrim0 trim0_logic 0 0
 vhold hold_logic 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vhyst hyst_en_logic 0 {vdd}
 
+* Rate low, transmitter off
+vrate rate_logic 0 0
+vtx tx_logic 0 0
+
 xdut ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
-+ hold_logic hyst_en_logic ibias vdd 0 sawdem
++ hold_logic hyst_en_logic rate_logic tx_logic ibias vdd 0 sawdem
 cdata data 0 20f
 cclk clk_logic 0 5f
 ccomp comp_logic 0 5f

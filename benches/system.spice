@@ -39,9 +39,13 @@ vmark mark 0 pwl(0 0 {start} 0 {start+1n} 1)
 vreset reset 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 rreset reset rst_n 100
 
+* Rate low, transmitter off
+vrate rate_logic 0 0
+vtx tx_logic 0 0
+
 * Circuit and logic
 xdut ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
-+ hold_logic hyst_en_logic ibias vdd 0 sawdem
++ hold_logic hyst_en_logic rate_logic tx_logic ibias vdd 0 sawdem
 xlogic clk_logic rst_n comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_en_logic cal_done sawdem_logic
 cdata data 0 20f

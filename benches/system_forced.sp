@@ -38,9 +38,13 @@ rtrim0 trim0_source trim0_logic 300
 rhold hold_source hold_logic 300
 rhyst hyst_source hyst_en_logic 300
 
+* Rate low, transmitter off
+vrate rate_logic 0 0
+vtx tx_logic 0 0
+
 * Circuit, with the loads the logic would present
 xdut ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
-+ hold_logic hyst_en_logic ibias vdd 0 sawdem
++ hold_logic hyst_en_logic rate_logic tx_logic ibias vdd 0 sawdem
 cdata data 0 20f
 cclk clk_logic 0 5f
 ccomp comp_logic 0 5f
