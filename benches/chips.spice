@@ -91,8 +91,9 @@ else
   let finish = boundary + 100n
 end
 
-* Hand the chips to the post script
+* Hand the chips and the chip time to the post script
 echo $chips > chips.txt
+echo $&chip > chip.txt
 if $?second_chips
   echo $second_chips > second_chips.txt
 end

@@ -42,7 +42,7 @@ vhyst hyst_en 0 {vdd}
 vhold hold_logic 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
 rhold hold_logic hold 1k
 
-xdut a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
+xdut a1 a2 hp sum vref hold hyst_en 0 trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 cdata data 0 5f
 
 .save v(data) v(amp) v(hp) v(vref)

@@ -22,7 +22,7 @@ xref vref_buffer vbias ibias vdd 0 sawdem_ref
 vdrive vref vref_buffer dc 0 ac 1
 
 * Core at rest, no carrier, mid-code, hysteresis on
-xcore vbias vbias hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 out ibias vdd 0 sawdem_core
+xcore vbias vbias hp sum vref hold hyst_en 0 trim4 trim3 trim2 trim1 trim0 out ibias vdd 0 sawdem_core
 vhold hold 0 0
 vhyst hyst_en 0 {vdd}
 vtrim4 trim4 0 {vdd}

@@ -31,7 +31,7 @@ xtrim0 0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 
 * Reference and core, with the envelope inputs at rest
 xref vref vbias ibias vdd 0 sawdem_ref
-xcore vbias vbias hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 out ibias vdd 0 sawdem_core
+xcore vbias vbias hp sum vref hold hyst_en 0 trim4 trim3 trim2 trim1 trim0 out ibias vdd 0 sawdem_core
 
 * Output load: one buf_2 and its wire
 xload out 0 0 vdd vdd data sky130_fd_sc_hd__buf_2

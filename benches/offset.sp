@@ -39,7 +39,7 @@ rreset reset rst_n 100
 
 * Reference and core, with the envelope inputs at rest
 xref vref vbias ibias vdd 0 sawdem_ref
-xcore vbias vbias hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
+xcore vbias vbias hp sum vref hold hyst_en 0 trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 xinterface 0 data clock_chip comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_en_logic trim4 trim3 trim2 trim1 trim0 hold hyst_en vdd 0 sawdem_interface
 cclock_chip clock_chip 0 5f

@@ -17,7 +17,7 @@ rsource2 source2 pad2 50
 xatt1 pad1 a1 vbias vdd 0 sawdem_atten
 xatt2 pad2 a2 vbias vdd 0 sawdem_atten
 xref vref vbias ibias vdd 0 sawdem_ref
-xcore a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
+xcore a1 a2 hp sum vref hold hyst_en 0 trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 vhold hold 0 0
 vhyst hyst_en 0 {vdd}
 vtrim4 trim4 0 {vdd}

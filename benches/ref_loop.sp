@@ -9,7 +9,7 @@ ibias_source vdd ibias 10u
 
 * Reference with its load: core at rest, no carrier, hold low, mid-code
 xref vref vbias ibias vdd 0 sawdem_ref
-xcore vbias vbias hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
+xcore vbias vbias hp sum vref hold hyst_en 0 trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 vhold hold 0 0
 vhyst hyst_en 0 {vdd}
 vtrim4 trim4 0 {vdd}

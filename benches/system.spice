@@ -1,7 +1,9 @@
 * Whole-circuit bench body
-* Shared by system, system_40m and system_long. Supply up in 1 us, reset
-* released 3 us later, and the deck's chips sent lead after release, which
-* leaves each deck about 2.5 us after the search at its carrier. The clock
+* Shared by system, system_40m, system_long, system_500k, rate_change and
+* ip_system, each of which sets its chip time and drives rate_logic. Supply
+* up in 1 us, reset released 3 us later, and the deck's chips sent lead
+* after release, which leaves each deck about 2.5 us after the search at its
+* carrier. The clock
 * starts within 2.4 us of the supply at ss_cold, and the release at 4 us is a
 * whole number of carrier periods from the earlier one at 6 us, at 20 and
 * 40 MHz, so the search sees the carrier at the same phase.
@@ -10,7 +12,7 @@
 .include ../spice/sawdem_logic.spice
 .include coil.spice
 
-.param release=4u start={release+lead} chip=2u low={(1-depth)/(1+depth)}
+.param release=4u start={release+lead} low={(1-depth)/(1+depth)}
 .csparam step={step}
 
 * Supply and bias
@@ -39,8 +41,7 @@ vmark mark 0 pwl(0 0 {start} 0 {start+1n} 1)
 vreset reset 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 rreset reset rst_n 100
 
-* Rate low, transmitter off
-vrate rate_logic 0 0
+* Transmitter off
 vtx tx_logic 0 0
 
 * Circuit and logic
@@ -50,7 +51,7 @@ xlogic clk_logic rst_n comp_logic trim4_logic trim3_logic trim2_logic trim1_logi
 + hold_logic hyst_en_logic cal_done sawdem_logic
 cdata data 0 20f
 
-.save v(data) v(xdut.hp) v(xdut.vref) v(cal_done) v(rst_n) v(mark) v(amp) i(vsupply) i(vbias_rail)
+.save v(data) v(xdut.hp) v(xdut.vref) v(cal_done) v(rst_n) v(mark) v(amp) i(vsupply) i(vbias_rail) v(rate_logic)
 + v(trim4_logic) v(trim3_logic) v(trim2_logic) v(trim1_logic) v(trim0_logic)
 
 .control
@@ -59,6 +60,6 @@ tran $&step $&finish 0 $&step
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata system.txt v(data) v(xdut.hp) v(xdut.vref) v(cal_done) v(rst_n) v(mark) v(amp) i(vsupply) i(vbias_rail)
+wrdata system.txt v(data) v(xdut.hp) v(xdut.vref) v(cal_done) v(rst_n) v(mark) v(amp) i(vsupply) i(vbias_rail) v(rate_logic)
 + v(trim4_logic) v(trim3_logic) v(trim2_logic) v(trim1_logic) v(trim0_logic)
 .endc

@@ -7,6 +7,7 @@ namespace eval characterise {
     variable folder
     variable vdd
     variable names
+    variable rate 0
     variable edge_timing {hold_end 1.5 set_step 2.0 fall_step 5.0 rise_step 8.5 stop 10.0}
 }
 
@@ -23,12 +24,13 @@ proc characterise::simulate {name {extra {}} {run {}}} {
     variable folder
     variable vdd
     variable names
+    variable rate
     global env
     set channel [open [file join $root model $name.sp] r]
     set text [read $channel]
     close $channel
     set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @VDD@ $vdd \
-        @HOLD@ [dict get $names hold] @MID@ [dict get $names mid] @STAGE@ [dict get $names stage]]
+        @HOLD@ [dict get $names hold] @MID@ [dict get $names mid] @STAGE@ [dict get $names stage] @RATE@ $rate]
     set text [string map [concat $extra $map] $text]
 
     # Give every wrdata and print file its run folder by absolute path
@@ -636,7 +638,10 @@ proc characterise::forced_offset {parameters value} {
 }
 
 # Chip errors against one setting at a time, with the rest at the locked point
-proc characterise::sweeps {parameters} {
+#
+# Each sweep runs in both rate modes, with each mode's own parameters and
+# data rate unless the rate itself is swept.
+proc characterise::sweeps {modes} {
     variable folder
     set sweeps {
         depth_pct {5 7.5 10 12.5 15 20 25 30}
@@ -647,22 +652,25 @@ proc characterise::sweeps {parameters} {
         offset_after_trim_mv {-6 -4 -3 -2 -1 0 1 2 3 4 6}
     }
     set channel [open [file join $folder sweeps.csv] w]
-    puts $channel "sweep,value,chip_errors,chips"
-    dict for {sweep values} $sweeps {
-        progress "sweeping $sweep"
-        foreach value $values {
-            set changed $parameters
-            set arguments {mode decode pattern prbs chips 64 seed 1}
-            switch -- $sweep {
-                depth_pct {lappend arguments depth [expr {$value / 100.0}]}
-                carrier_mhz {lappend arguments fc_hz [expr {$value * 1e6}]}
-                input_v {lappend arguments vin_pk $value}
-                rate_kbps {lappend arguments rate_bps [expr {$value * 1e3}]}
-                hysteresis_mv {dict set changed hyst_mv $value}
-                offset_after_trim_mv {set changed [forced_offset $parameters $value]}
+    puts $channel "rate_mode,sweep,value,chip_errors,chips"
+    dict for {mode setting} $modes {
+        lassign $setting parameters rate_bps
+        dict for {sweep values} $sweeps {
+            progress "sweeping $sweep, rate $mode"
+            foreach value $values {
+                set changed $parameters
+                set arguments [list mode decode pattern prbs chips 64 seed 1 rate_bps $rate_bps]
+                switch -- $sweep {
+                    depth_pct {lappend arguments depth [expr {$value / 100.0}]}
+                    carrier_mhz {lappend arguments fc_hz [expr {$value * 1e6}]}
+                    input_v {lappend arguments vin_pk $value}
+                    rate_kbps {lappend arguments rate_bps [expr {$value * 1e3}]}
+                    hysteresis_mv {dict set changed hyst_mv $value}
+                    offset_after_trim_mv {set changed [forced_offset $parameters $value]}
+                }
+                set figures [model_run $changed $arguments]
+                puts $channel [join [list $mode $sweep $value [figure $figures chip_errors] [figure $figures chips]] ,]
             }
-            set figures [model_run $changed $arguments]
-            puts $channel [join [list $sweep $value [figure $figures chip_errors] [figure $figures chips]] ,]
         }
     }
     close $channel
@@ -690,6 +698,21 @@ proc characterise::edge_blocks {} {
     set parameters [dict merge $parameters [attenuator] [envelope] [amplifier]]
     set thresholds [thresholds]
     return [dict merge $parameters $thresholds [delay $thresholds]]
+}
+
+# Refit the envelope path with rate high
+#
+# Rate high shortens Rf and both low-pass sections and nothing else, so the
+# other blocks keep their rate-low parameters.
+proc characterise::rate_high {parameters} {
+    variable rate
+    set rate 1
+    try {
+        set changed [envelope]
+    } finally {
+        set rate 0
+    }
+    return [dict merge $parameters $changed]
 }
 
 # Run the model's edge steps at the times of the transistor edge run
@@ -759,8 +782,7 @@ proc characterise::main {} {
         chip_errors_12 [list pattern given chip_list $message] \
         chip_errors_zeros_12 {pattern prbs chips 12 seed 1} \
         chip_errors_64 {pattern prbs chips 64 seed 1} \
-        chip_errors_depth10 {pattern prbs chips 64 seed 1 depth 0.1} \
-        chip_errors_500k {pattern prbs chips 64 seed 1 rate_bps 500e3}] {
+        chip_errors_depth10 {pattern prbs chips 64 seed 1 depth 0.1}] {
         measure::report $name [figure [model_run $parameters [concat {mode decode} $arguments]] chip_errors]
     }
 
@@ -770,9 +792,44 @@ proc characterise::main {} {
         measure::report $name [figure [model_run $forced {mode decode pattern prbs chips 64 seed 1}] chip_errors]
     }
 
+    # Refit with rate high and compare its edges with the transistors
+    set fast [rate_high $parameters]
+    dict for {name value} $fast {
+        if {$value != [dict get $parameters $name]} {
+            measure::report ${name}_500k $value
+        }
+    }
+    variable rate
+    set rate 1
+    try {
+        set transistor [edge_run $edge_timing]
+    } finally {
+        set rate 0
+    }
+    set edge [model_edge $fast]
+    set errors {}
+    foreach name {rise_ns fall_ns} {
+        set measured [dict get $transistor $name]
+        set modelled [figure $edge $name]
+        measure::report transistor_${name}_500k $measured
+        measure::report model_${name}_500k $modelled
+        lappend errors [expr {abs($modelled - $measured) / $measured * 100}]
+    }
+    measure::report delay_error_500k_pct [tcl::mathfunc::max {*}$errors]
+
+    # Decode at 500 kb/s with rate high, and with the offset forced either way
+    set arguments {mode decode pattern prbs chips 64 seed 1 rate_bps 500e3}
+    measure::report chip_errors_500k [figure [model_run $fast $arguments] chip_errors]
+    foreach {name value} {chip_errors_500k_neg3 -3 chip_errors_500k_pos3 3} {
+        measure::report $name [figure [model_run [forced_offset $fast $value] $arguments] chip_errors]
+    }
+    set message [join [message [file join $root benches message_12.spice]] ""]
+    measure::report chip_errors_12_500k [figure [model_run $fast \
+        [list mode decode pattern given chip_list $message rate_bps 500e3]] chip_errors]
+
     # Sweep only when asked, outside sign-off
     if {[info exists env(SIGNOFF_SWEEPS)] && $env(SIGNOFF_SWEEPS)} {
-        sweeps $parameters
+        sweeps [dict create low [list $parameters 250e3] high [list $fast 500e3]]
     }
 }
 

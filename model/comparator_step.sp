@@ -24,7 +24,10 @@ vtrim0 trim0 0 0
 vhyst hyst_en 0 {vdd}
 vhold hold 0 0
 
-xcore vref vref hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
+* Rate, low or high as the run asks
+vrate rate 0 {@RATE@*vdd}
+
+xcore vref vref hp sum vref hold hyst_en rate trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 cdata data 0 5f
 
 .save v(hp) v(vref) v(data)

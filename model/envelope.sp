@@ -38,7 +38,10 @@ vhyst hyst_en 0 {vdd}
 vhold hold_logic 0 pwl(0 {vdd} {hold_end} {vdd} {hold_end+0.2n} 0)
 rhold hold_logic hold 1k
 
-xcore a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
+* Rate, low or high as the run asks
+vrate rate 0 {@RATE@*vdd}
+
+xcore a1 a2 hp sum vref hold hyst_en rate trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 cdata data 0 5f
 
 .save v(amp) v(pad1) v(a1) v(vbias) v(xcore.@HOLD@) v(xcore.@MID@) v(xcore.env) v(hp) v(vref)

@@ -60,6 +60,20 @@ proc measure::load_chips {path} {
     return $chips
 }
 
+# Read a file that holds one number, as ngspice's echo writes it
+proc measure::load_number {path} {
+    if {![file exists $path]} {
+        error "measure: no number file $path"
+    }
+    set channel [open $path r]
+    set words [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {[llength $words] != 1 || ![string is double -strict [lindex $words 0]]} {
+        error "measure: $path does not hold one number: [join $words]"
+    }
+    return [lindex $words 0]
+}
+
 # Look up a column by its name, with or without v()
 proc measure::column {waves name} {
     set lower [string tolower $name]

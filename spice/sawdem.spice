@@ -13,7 +13,7 @@ xatt2 ac2 a2 vbias vdd vss sawdem_atten
 xref vref vbias ibias vdd vss sawdem_ref
 
 * Envelope path and comparator
-xcore a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd vss sawdem_core
+xcore a1 a2 hp sum vref hold hyst_en rate trim4 trim3 trim2 trim1 trim0 data ibias vdd vss sawdem_core
 
 * Carrier clock
 xclock a1 a2 clk vdd vss sawdem_clksq

@@ -78,6 +78,26 @@ test chips-garbled {a chip that is not 0 or 1 fails} -body {
     measure::load_chips [file join $cases chips_garbled.txt]
 } -returnCodes error -match glob -result {*not 0 or 1: l}
 
+test number-read {a chip time of 1 us is read as a number} -body {
+    expr {[measure::load_number [file join $cases chip_time.txt]] * 1e6}
+} -match near -result {1.0 1e-9}
+
+test number-missing {a missing number file fails} -body {
+    measure::load_number [file join $cases nothing.txt]
+} -returnCodes error -match glob -result {measure: no number file*}
+
+test number-two {a file with two numbers fails} -body {
+    measure::load_number [file join $cases chip_time_two.txt]
+} -returnCodes error -match glob -result {*does not hold one number: 1e-06 2e-06}
+
+test number-garbled {a garbled number fails} -body {
+    measure::load_number [file join $cases chip_time_garbled.txt]
+} -returnCodes error -match glob -result {*does not hold one number: 1e-O6}
+
+test number-empty {an empty file fails} -body {
+    measure::load_number [file join $cases chips_empty.txt]
+} -returnCodes error -match glob -result {*does not hold one number: }
+
 # Crossings
 test crossing-rise {a 1 MHz sine rises through zero at 1 us} -body {
     set w [waves sine.txt]

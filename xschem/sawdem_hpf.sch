@@ -10,9 +10,10 @@ C {devices/opin.sym} 120 -100 0 0 {name=p2 lab=hp}
 C {devices/iopin.sym} 240 -100 0 0 {name=p3 lab=sum}
 C {devices/ipin.sym} 360 -100 0 0 {name=p4 lab=vref}
 C {devices/ipin.sym} 480 -100 0 0 {name=p5 lab=hold}
-C {devices/ipin.sym} 600 -100 0 0 {name=p6 lab=ibias}
-C {devices/iopin.sym} 720 -100 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} 840 -100 0 0 {name=p8 lab=vss}
+C {devices/ipin.sym} 600 -100 0 0 {name=p9 lab=rate}
+C {devices/ipin.sym} 720 -100 0 0 {name=p6 lab=ibias}
+C {devices/iopin.sym} 840 -100 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 960 -100 0 0 {name=p8 lab=vss}
 T {input and feedback capacitors} -60 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l1 sig_type=std_logic lab=sum}
@@ -31,11 +32,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 100 0 0 {name=C5 model=cap_mim_m3_1 W=21 
 C {devices/lab_pin.sym} 1280 70 0 0 {name=l9 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1280 130 0 0 {name=l10 sig_type=std_logic lab=hp}
 T {Cf: one unit, gain -4 by unit ratio} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R1 W=0.35 L=1680 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 70 0 0 {name=l11 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1600 130 0 0 {name=l12 sig_type=std_logic lab=hp}
-C {devices/lab_pin.sym} 1580 100 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {Rf: 1.7 M with Cf for 1.5 us, chosen on the model} 1560 150 0 0 0.2 0.2 {}
 T {reset switch} -60 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 340 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l14 sig_type=std_logic lab=hp}
@@ -118,3 +114,35 @@ C {devices/lab_pin.sym} 340 850 0 0 {name=l54 sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 300 820 0 0 {name=l55 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 340 790 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 820 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R1 W=0.35 L=833.28 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 70 0 0 {name=lr37 sig_type=std_logic lab=rf_half}
+C {devices/lab_pin.sym} 1600 130 0 0 {name=lr38 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=lr39 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1920 100 0 0 {name=R2 W=0.35 L=846.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 70 0 0 {name=lr40 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1920 130 0 0 {name=lr41 sig_type=std_logic lab=rf_half}
+C {devices/lab_pin.sym} 1900 100 0 0 {name=lr42 sig_type=std_logic lab=vss}
+T {Rf: 1.7 M with Cf for 1.5 us, chosen on the model, 62 and 63 of its 125 segments} 1560 150 0 0 0.2 0.2 {}
+T {rate switch} -60 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1080 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1050 0 0 {name=lr43 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=lr44 sig_type=std_logic lab=rate}
+C {devices/lab_pin.sym} 20 1110 0 0 {name=lr45 sig_type=std_logic lab=rf_half}
+C {devices/lab_pin.sym} 20 1080 0 0 {name=lr46 sig_type=std_logic lab=vss}
+T {shorts the 62 segments at hp: 0.76 us at 500 kb/s} -50 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1080 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1110 0 0 {name=lr47 sig_type=std_logic lab=rf_half}
+C {devices/lab_pin.sym} 300 1080 0 0 {name=lr48 sig_type=std_logic lab=rate_b}
+C {devices/lab_pin.sym} 340 1050 0 0 {name=lr49 sig_type=std_logic lab=hp}
+C {devices/lab_pin.sym} 340 1080 0 0 {name=lr50 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1080 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1050 0 0 {name=lr51 sig_type=std_logic lab=rate_b}
+C {devices/lab_pin.sym} 620 1080 0 0 {name=lr52 sig_type=std_logic lab=rate}
+C {devices/lab_pin.sym} 660 1110 0 0 {name=lr53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 1080 0 0 {name=lr54 sig_type=std_logic lab=vss}
+T {complement} 590 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1080 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1110 0 0 {name=lr55 sig_type=std_logic lab=rate_b}
+C {devices/lab_pin.sym} 940 1080 0 0 {name=lr56 sig_type=std_logic lab=rate}
+C {devices/lab_pin.sym} 980 1050 0 0 {name=lr57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1080 0 0 {name=lr58 sig_type=std_logic lab=vdd}

@@ -1,13 +1,22 @@
 # Edge delay figures
 source [file join [file dirname [info script]] .. measure.tcl]
 
-# The core's own bench probes hp at its top level
+# Take each bench's waveform file, hp probe and pair gap
 set bench [expr {$argc ? [lindex $argv 0] : "edge"}]
-set hp_vector [expr {$bench eq "edge" ? "xdut.hp" : "hp"}]
+set benches {
+    edge {edge.txt xdut.hp 2us}
+    edge_500k {edge.txt xdut.hp 1us}
+    core_edge {core_edge.txt hp {}}
+}
+if {![dict exists $benches $bench]} {
+    puts stderr "edge: no bench $bench"
+    exit 1
+}
+lassign [dict get $benches $bench] wave_file hp_vector gap
 
 measure::main {
     set vdd $env(SIGNOFF_VDD)
-    set waves [measure::load [file join [measure::run_folder] $bench.txt]]
+    set waves [measure::load [file join [measure::run_folder] $wave_file]]
     set time [measure::column $waves time]
     set data [measure::column $waves data]
     set amp [measure::column $waves amp]
@@ -23,8 +32,8 @@ measure::main {
     measure::report delay_ns [expr {[dict get $figures delay] * 1e9}]
     measure::report asymmetry_ns [expr {[dict get $figures asymmetry] * 1e9}]
 
-    # Time the last two steps, 2 us apart
-    if {$bench eq "edge"} {
+    # Time the last two steps, a gap apart
+    if {$gap ne ""} {
         set middle [expr {(1.0 + [tcl::mathfunc::min {*}$amp]) / 2}]
         set carrier_steps [measure::crossings $time $amp $middle either]
         if {[llength $carrier_steps] < 4} {
@@ -33,7 +42,7 @@ measure::main {
         set pair [measure::pair_delays $time $amp $data $vdd [expr {[lindex $carrier_steps end-1] - 0.1e-6}]]
         measure::report pair_rise_ns [expr {[dict get $pair rise] * 1e9}]
         measure::report pair_fall_ns [expr {[dict get $pair fall] * 1e9}]
-        measure::report delay_2us_ns [expr {max([dict get $pair rise], [dict get $pair fall]) * 1e9}]
+        measure::report delay_${gap}_ns [expr {max([dict get $pair rise], [dict get $pair fall]) * 1e9}]
     }
 
     # Take carrier ripple at hp over the last 400 ns of the full carrier

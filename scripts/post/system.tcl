@@ -1,7 +1,6 @@
 # Whole-circuit figures
 source [file join [file dirname [info script]] .. measure.tcl]
 
-set chip_time 2e-6
 set sample_delay 0.5e-6
 set rest_time 0.5e-6
 set idle_time 10e-6
@@ -32,6 +31,7 @@ measure::main {
     set vdd $env(SIGNOFF_VDD)
     set folder [measure::run_folder]
     set chips [measure::load_chips [file join $folder chips.txt]]
+    set chip_time [measure::load_number [file join $folder chip.txt]]
     set waves [measure::load [file join $folder $wave_file]]
     set time [measure::column $waves time]
     set data [measure::column $waves data]
@@ -51,6 +51,15 @@ measure::main {
     set start [measure::first_crossing $time [measure::column $waves mark] 0.5 rise 0]
     set errors [measure::chip_errors $time $data $chips $start $chip_time $sample_delay $vdd]
     measure::report chip_errors $errors
+
+    # Count data edges from a rate change on the idle carrier to the chips
+    # Data low at the change counts as an edge.
+    if {$bench eq "rate_change"} {
+        set switch [measure::first_crossing $time [measure::column $waves v(rate_logic)] $half either 2e-6]
+        set edges [expr {[measure::value_at $time $data $switch] < $half}]
+        incr edges [measure::edge_count $time $data $half $switch $start]
+        measure::report switch_edges $edges
+    }
 
     # Average the supply over the chips
     if {$bench ne "system_forced"} {

@@ -278,6 +278,15 @@ close [open [file join $folder chips_empty.txt] w]
 set channel [open [file join $folder chips_garbled.txt] w]
 puts $channel "1 0 0 1 0 l 1 0"
 close $channel
+set channel [open [file join $folder chip_time.txt] w]
+puts $channel "1e-06"
+close $channel
+set channel [open [file join $folder chip_time_two.txt] w]
+puts $channel "1e-06 2e-06"
+close $channel
+set channel [open [file join $folder chip_time_garbled.txt] w]
+puts $channel "1e-O6"
+close $channel
 set channel [open [file join $folder no_header.txt] w]
 puts $channel " 0.0  1.0\n 1e-9  1.5\n 2e-9  0.5"
 close $channel

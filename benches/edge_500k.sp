@@ -1,0 +1,5 @@
+* sawdem envelope edge delay at 500 kb/s, 50 ohm carrier source at the pads
+.param vdd=1.8 vin_pk=1.0 fc=20e6 depth=0.2 later=0 rate=1 gap=1u
+
+.include edge.spice
+.end
