@@ -174,9 +174,19 @@ proc sawdem_core::draw_peak {} {
         via mcon $ring_x 26.6
     }
 
+    # Rate resistors under the right capacitor, the second raised clear of the ring tie
+    set rate_resistors [list rfast1 39.0 36.2 $first_rc rfast2 47.5 37.2 {1 15 4}]
+    foreach {name x y values} $rate_resistors {
+        lassign $values width length count
+        device $name res_high_po_0p69 $x $y w $width wmax $width l $length nx $count
+        chain $x $y $width $length $count
+        set ring_x [expr {$x + ($count * $width + ($count - 1) * 0.48) / 2.0 + 0.565}]
+        via mcon $ring_x 26.6
+    }
+
     # Resistor rings joined on first metal, tied to the sheet beside the capacitors
     # Vias stay off the capacitor area, where the kit allows no second via.
-    rect m1 7.62 26.45 32.91 26.75
+    rect m1 7.62 26.45 [expr {$ring_x + 0.15}] 26.75
     stack 32.745 26.6 1 3
 
     # Follower output: capacitor plates, bleed and first section
@@ -222,7 +232,68 @@ proc sawdem_core::draw_peak {} {
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.4}] 67.8 [expr {$y + 0.4}]
     via via2 67.4 $y 0.4 0.4
 
+    # Rate switches and their inverter in one tier below the right capacitor
+    set rown [list [list nl 2 0.15 mid rate fast1] [list nl 2 0.15 fast2 rate env] \
+        [list n 0.42 0.15 vss rate rate_b]]
+    set rowp [list [list pl 2 0.35 fast1 rate_b mid] [list pl 2 0.35 env rate_b fast2] \
+        [list p 0.84 0.15 rate_b rate vdd]]
+    set n1 33.0
+    set n2 [expr {$n1 + [::sawdem_compdac::span $rown] + 3.0}]
+    set p1 [expr {$n2 + 1.5}]
+    set p2 [expr {$p1 + [::sawdem_compdac::span $rowp] + 3.0}]
+    set ::sawdem_compdac::tracky {}
+    set ::sawdem_compdac::use {}
+    set top [::sawdem_compdac::tier rate 1.0 {vss mid fast1 env fast2 rate_b vdd} {rate rate_b} \
+        [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
+
+    # Columns: the resistors' far ends, mid, env, the supplies and rate
+    set rail 16.6
+    lassign [chain_end 39.0 36.2 $rc1_w $rc1_l $rc1_n 0 bottom] hold_x hold_y
+    lassign [chain_end 39.0 36.2 $rc1_w $rc1_l $rc1_n [expr {$rc1_n - 1}] bottom] fast1_x fast1_y
+    lassign [chain_end 47.5 37.2 1 15 4 0 bottom] mid_x mid_y
+    lassign [chain_end 47.5 37.2 1 15 4 3 bottom] fast2_x fast2_y
+    set columns [dict create fast1 [list $fast1_x] fast2 [list $fast2_x] mid 53.0 env 67.4 \
+        vss 58.0 rate_b 51.4 rate [expr {$n1 - 1.5}]]
+    set reach [::sawdem_compdac::tracks $columns]
+    dict for {net x} $columns {
+        set ys [lsort -real [dict get $reach $net]]
+        set y1 [expr {[lindex $ys 0] - 0.2}]
+        set y2 [expr {[lindex $ys end] + 0.2}]
+        switch -- $net {
+            fast1 - fast2 - mid {set y2 [expr {$rail + 0.2}]}
+            env {set y2 47.6}
+            vss {set y2 21.2}
+            rate {set y1 -1.0}
+        }
+        rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    }
+
+    # Hold end to the hold bar, far ends down to their columns on second metal
+    via via1 $hold_x $hold_y 0.3 1.2
+    rect m2 [expr {$hold_x - 0.25}] 18.2 [expr {$hold_x + 0.25}] $hold_y
+    via via2 $hold_x 18.8
+    foreach {x y} [list $fast1_x $fast1_y $fast2_x $fast2_y] {
+        via via1 $x $y 0.3 1.2
+        rect m2 [expr {$x - 0.25}] $rail [expr {$x + 0.25}] $y
+        via via2 $x $rail
+    }
+
+    # Mid across the resistors to its column and the second rate resistor
+    via via1 $mid_x $mid_y 0.3 1.2
+    rect m2 [expr {$mid_x - 0.25}] $mid_y [expr {$mid_x + 0.25}] 35.25
+    rect m2 8.4 34.75 53.25 35.25
+    rect m2 52.75 $rail 53.25 35.25
+    via via2 53.0 $rail
+
+    # Supply rail of the tier to the followers' drain plate
+    set vdd_y [dict get $::sawdem_compdac::tracky rates vdd]
+    rect m2 26.5 [expr {$vdd_y - 0.13}] $p2 [expr {$vdd_y + 0.13}]
+    if {$vdd_y < 10.5 || $vdd_y > 14.1} {
+        rect m2 26.5 [expr {min($vdd_y, 12.0) - 0.13}] 27.0 [expr {max($vdd_y, 12.0) + 0.13}]
+    }
+
     # Ports
+    pin rate m3 [expr {$n1 - 1.75}] -1.0 [expr {$n1 - 1.25}] -0.5
     pin a1 m2 0 [expr {$yc + 5.9}] 1.0 [expr {$yc + 6.5}]
     pin a2 m2 0 [expr {$yc - 6.5}] 1.0 [expr {$yc - 5.9}]
     pin env m3 67.0 [expr {$y - 0.4}] 67.8 [expr {$y + 0.4}]
@@ -252,8 +323,10 @@ proc sawdem_core::draw_hpf {} {
         [list nl {*}$pair hp sum tail] [list nl {*}$pair tail vref mirror] \
         [list nl {*}$pair mirror vref tail] [list nl {*}$pair tail sum hp] \
         [list dummy nl {*}$pair] {gap 1.3} \
-        [list n {*}$inverter_n vss hold hold_b] [list nl {*}$switch_n sum hold hp]]
-    set rowp [list [list pl {*}$switch_p sum hold_b hp] [list p {*}$inverter_p hold_b hold vdd] \
+        [list n {*}$inverter_n vss hold hold_b] [list nl {*}$switch_n sum hold hp] \
+        [list n {*}$inverter_n vss rate rate_b] [list nl {*}$switch_n rf_half rate hp]]
+    set rowp [list [list pl {*}$switch_p hp rate_b rf_half] [list p {*}$inverter_p rate_b rate vdd] \
+        [list pl {*}$switch_p sum hold_b hp] [list p {*}$inverter_p hold_b hold vdd] \
         {gap 1.3} [list dummy pl {*}$load] [list pl {*}$load mirror mirror vdd] \
         [list pl {*}$load vdd mirror hp] [list dummy pl {*}$load]]
 
@@ -264,8 +337,8 @@ proc sawdem_core::draw_hpf {} {
     set p2 [expr {$p1 + [::sawdem_compdac::span $rowp] + 3.0}]
     set ::sawdem_compdac::tracky {}
     set ::sawdem_compdac::use {}
-    set top [::sawdem_compdac::tier ota 0 {vss tail mirror hp sum vdd hold_b} \
-        {hold_b hold ibias vref sum mirror} [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
+    set top [::sawdem_compdac::tier ota 0 {vss tail mirror hp sum vdd hold_b rf_half rate_b} \
+        {hold_b hold ibias vref sum mirror rate rate_b} [list [list p $rown $n1 $n2] [list n $rowp $p1 $p2]]]
     ring [expr {$n1 - 1.0}] -1.0 [expr {$p2 + 1.0}] [expr {$top + 1.0}] psub
 
     # Place the units above the resistor's ring: four inputs with the feedback unit in the middle
@@ -314,10 +387,22 @@ proc sawdem_core::draw_hpf {} {
     set middle [expr {$width / 2.0}]
     device resistor res_high_po_0p35 $middle $row w $width_r l $length nx $count
     chain $middle $row $width_r $length $count
+    # hp crosses over the segments, clear of the rate tap below them
     lassign [chain_end $middle $row $width_r $length $count 0 bottom] x y
+    set over [expr {$row - 4.0}]
     via via1 $x $y 0.26 1.2
-    rect m2 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] $y
-    rect m2 [expr {$x - 0.25}] [expr {$low - 0.25}] $hp_x [expr {$low + 0.25}]
+    rect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$over + 0.25}]
+    rect m2 [expr {$x - 0.25}] [expr {$over - 0.25}] [expr {$hp_x + 0.25}] [expr {$over + 0.25}]
+    rect m2 [expr {$hp_x - 0.25}] [expr {$low - 0.25}] [expr {$hp_x + 0.25}] [expr {$over + 0.25}]
+
+    # Rate tap between the 62 segments at hp and the rest, down to its column
+    set tap_segment 61
+    lassign [chain_end $middle $row $width_r $length $count $tap_segment bottom] tap_x tap_y
+    set tap_x [expr {$tap_x + ($width_r + 0.48) / 2.0}]
+    set tap_y [expr {$tap_y - 0.06}]
+    via via1 $tap_x $tap_y 0.26 1.2
+    rect m2 [expr {$tap_x - 0.25}] [expr {$low - 0.25}] [expr {$tap_x + 0.25}] $tap_y
+    via via2 $tap_x $low
     lassign [chain_end $middle $row $width_r $length $count [expr {$count - 1}] top] x y
     set y2 [expr {$row + $unit / 2.0 + 1.7}]
     via via1 $x $y 0.26 1.2
@@ -332,16 +417,16 @@ proc sawdem_core::draw_hpf {} {
     # Join each net's tracks on a column: sum and hp run up to the row, the ports down out
     # The ports other than hp leave right of the comparator's pads, which rise to the
     # channel rows below them. Every column keeps 1 um from those of sum and hp.
-    set columns [dict create sum [list $sum_x] hp [list $hp_x]]
+    set columns [dict create sum [list $sum_x] hp [list $hp_x] rf_half [list $tap_x]]
     set exits {}
     set x [expr {$n1 + 0.5}]
-    foreach net {hp vref ibias vss vdd mirror hold_b hold} {
+    foreach net {hp vref ibias vss vdd mirror hold_b hold rate_b rate} {
         set x [expr {$net eq "vref" ? $n1 + 15.0 : $x + 2.0}]
-        while {abs($x - $sum_x) < 1.0 || abs($x - $hp_x) < 1.0} {
+        while {abs($x - $sum_x) < 1.0 || abs($x - $hp_x) < 1.0 || abs($x - $tap_x) < 1.0} {
             set x [expr {$x + 1.0}]
         }
         dict lappend columns $net $x
-        if {$net ni {mirror hold_b}} {
+        if {$net ni {mirror hold_b rate_b}} {
             dict set exits $net $x
         }
     }
@@ -353,7 +438,7 @@ proc sawdem_core::draw_hpf {} {
             set y2 [expr {[lindex $ys end] + 0.2}]
             if {[dict exists $exits $net] && $x == [dict get $exits $net]} {
                 set y1 -2.0
-            } elseif {$net in {sum hp}} {
+            } elseif {$net in {sum hp rf_half}} {
                 set y2 $low
             }
             rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
@@ -902,7 +987,7 @@ proc sawdem_compdac::draw {} {
 
 # Top cell: comparator and DAC below a channel, peak detector and high-pass above
 proc sawdem_core::draw_core {} {
-    set signals {vss vdd vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias}
+    set signals {vss vdd vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias rate}
 
     # Comparator and DAC
     ::sawdem_compdac::draw
@@ -926,7 +1011,7 @@ proc sawdem_core::draw_core {} {
 
     # High-pass row level with the peak detector's upper unit, 1.34 um from its plate
     set peak_x 4.0
-    set peak_y [expr {[dict get $rows ibias] + 3.5}]
+    set peak_y [expr {[dict get $rows rate] + 3.5}]
     set hpf_x [expr {$peak_x + 33.2}]
     set hpf_y [expr {$peak_y + 68.4 - [dict get $hpf row]}]
     set right [expr {max($hpf_x + [dict get $hpf width], $compdac_width)}]
@@ -963,7 +1048,8 @@ proc sawdem_core::draw_core {} {
     dict for {net x} [dict get $hpf exits] {
         dict set drops $net [expr {$hpf_x + $x}]
     }
-    set ends [dict create vss $right vdd $right]
+    set peak_rate [expr {$peak_x + 31.5}]
+    set ends [dict create vss $right vdd $right rate [expr {$peak_rate + 0.5}]]
     foreach {net x} [concat [dict map {net pad} $pads {lindex $pad 0}] $drops] {
         if {![dict exists $ends $net] || [dict get $ends $net] < $x + 0.5} {
             dict set ends $net [expr {$x + 0.5}]
@@ -996,6 +1082,11 @@ proc sawdem_core::draw_core {} {
         rect m3 [expr {$x - 0.25}] [expr {$row - 0.3}] [expr {$x + 0.25}] [expr {$hpf_y - 1.5}]
         via via2 $x $row 0.4 0.3
     }
+
+    # Peak detector's rate port down to its row
+    rect m3 [expr {$peak_rate - 0.25}] [expr {[dict get $rows rate] - 0.3}] [expr {$peak_rate + 0.25}] \
+        [expr {$peak_y - 0.5}]
+    via via2 $peak_rate [dict get $rows rate] 0.4 0.3
 
     # Run hp across the channel to the comparator's inverting input, above the rows
     # The crossing is kept short and right of the trim pads, so no trim row passes under it.
