@@ -61,7 +61,7 @@ module sawdem_model_run;
     real   edge_stop_ns = setting("stop_us", 15.0) * 1e3;
     localparam real RELEASE_NS = 6000.0;
     localparam real LEAD_NS = 12000.0;
-    localparam real SAMPLE_DELAY_NS = 500.0;
+    real   sample_delay_ns = setting("sample_delay_ns", 500.0);
     localparam int  IDLE_CHIPS = 4;
 
     always @(negedge data) begin
@@ -196,7 +196,7 @@ module sawdem_model_run;
 
             // Sample each chip after its centre
             begin
-                #(start_ns + chip_ns / 2.0 + SAMPLE_DELAY_NS);
+                #(start_ns + chip_ns / 2.0 + sample_delay_ns);
                 foreach (chips[index]) begin
                     if (data != (chips[index] == 1)) errors++;
                     #(chip_ns);

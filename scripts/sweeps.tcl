@@ -35,8 +35,11 @@ foreach corner $corners {
     set channel [open $path r]
     gets $channel
     while {[gets $channel line] >= 0} {
-        lassign [split $line ,] sweep value errors chips
-        dict lappend sweeps $sweep [list $corner $value $errors $chips]
+        lassign [split $line ,] rate_mode sweep value errors chips
+        if {$rate_mode ni {low high}} {
+            error "sweeps: $path has a line with no rate mode: $line"
+        }
+        dict lappend sweeps $sweep [list $corner $value $errors $chips $rate_mode]
     }
     close $channel
 }
@@ -57,7 +60,9 @@ lappend lines "These tables come from \`make sweeps\`, which runs the model benc
     "signoff/sawdem.toml at each locked corner with its sweeps. Each corner's model takes" \
     "its parameters from the block runs of that same run, on $source. Every" \
     "point decodes a 64-chip pseudo-random pattern (seed 1) after calibration, with the" \
-    "coil (Q = 30) and, unless swept, 20 MHz, 1 V peak, 20% index and 250 kb/s. Each" \
+    "coil (Q = 30) and, unless swept, 20 MHz, 1 V peak and 20% index. Columns marked" \
+    "low have rate_logic low and 250 kb/s, those marked high have rate_logic high, the" \
+    "parameters fitted with rate high and 500 kb/s. Each" \
     "figure is the number of chip errors. The model is characterised at 20 MHz and 1 V," \
     "so the carrier and input-level sweeps extrapolate its peak detector. Hysteresis and" \
     "the offset left after trim are referred to the comparator's inputs, where the" \
@@ -66,13 +71,19 @@ foreach {sweep title unit} $titles {
     lappend lines $title [string repeat - [string length $title]] ""
     set values {}
     foreach entry [dict get $sweeps $sweep] {
-        lassign $entry corner value errors
+        lassign $entry corner value errors chips rate_mode
         if {$value ni $values} {
             lappend values $value
         }
-        set table($corner,$value) $errors
+        set table($corner,$rate_mode,$value) $errors
     }
-    set header [list "$title ($unit)" {*}$corners]
+    set columns {}
+    foreach rate_mode {low high} {
+        foreach corner $corners {
+            lappend columns "$corner $rate_mode"
+        }
+    }
+    set header [list "$title ($unit)" {*}$columns]
     set widths [lmap cell $header {expr {max(8, [string length $cell])}}]
     set rule [join [lmap width $widths {string repeat = $width}] " "]
     lappend lines $rule
@@ -80,8 +91,10 @@ foreach {sweep title unit} $titles {
     lappend lines $rule
     foreach value $values {
         set row [list $value]
-        foreach corner $corners {
-            lappend row $table($corner,$value)
+        foreach rate_mode {low high} {
+            foreach corner $corners {
+                lappend row $table($corner,$rate_mode,$value)
+            }
         }
         lappend lines [join [lmap cell $row width $widths {format "%-*s" $width $cell}] " "]
     }
@@ -92,14 +105,14 @@ puts -nonewline $channel [join $lines \n]
 close $channel
 puts "sweeps: wrote doc/sweeps.rst"
 
-# Plot chip errors against index and input level
+# Plot chip errors against index and input level, rate low
 foreach {sweep file} {depth_pct depth.dat input_v level.dat} {
     set channel [open $folder/$file w]
     foreach corner $corners {
         puts $channel "# $corner"
         foreach entry [dict get $sweeps $sweep] {
-            lassign $entry name value errors
-            if {$name eq $corner} {
+            lassign $entry name value errors chips rate_mode
+            if {$name eq $corner && $rate_mode eq "low"} {
                 puts $channel "$value $errors"
             }
         }
@@ -110,7 +123,7 @@ foreach {sweep file} {depth_pct depth.dat input_v level.dat} {
 set script [string map [list @DEPTH@ $folder/depth.dat @LEVEL@ $folder/level.dat @IMAGE@ doc/sweeps.png] {
 set terminal pngcairo size 900,360 font ",10"
 set output "@IMAGE@"
-set multiplot layout 1,2 title "Chip errors in 64 chips, model (make sweeps)"
+set multiplot layout 1,2 title "Chip errors in 64 chips at 250 kb/s, model (make sweeps)"
 set ylabel "chip errors"
 set grid
 set key top right
