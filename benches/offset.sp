@@ -45,8 +45,9 @@ xinterface 0 data clock_chip comp_logic trim4_logic trim3_logic trim2_logic trim
 cclock_chip clock_chip 0 5f
 cdata data 0 20f
 
-* Logic, with hysteresis forced off for the last ramps
-xlogic clock rst_n comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
+* Logic, with hysteresis forced off for the last ramps and the transmitter off
+vtx tx_logic 0 0
+xlogic clock rst_n tx_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_cal cal_done sawdem_logic
 bhyst hyst_en_logic 0 v=(time < {nohyst}) ? v(hyst_cal) : 0
 

@@ -46,7 +46,7 @@ vtx tx_logic 0 0
 * Circuit and logic
 xdut ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_en_logic rate_logic tx_logic ibias vdd 0 sawdem
-xlogic clk_logic rst_n comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
+xlogic clk_logic rst_n tx_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_en_logic cal_done sawdem_logic
 cdata data 0 20f
 

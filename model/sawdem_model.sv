@@ -86,6 +86,7 @@ module sawdem_model (
     sawdem_cal logic_core (
         .clk      (clk),
         .rst_n    (rst_n),
+        .tx       (1'b0),
         .comp_out (data),
         .trim     (logic_trim),
         .hold     (logic_hold),

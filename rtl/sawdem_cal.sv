@@ -3,6 +3,7 @@
 module sawdem_cal (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       tx,
     input  logic       comp_out,
     output logic [4:0] trim,
     output logic       hold,
@@ -22,10 +23,18 @@ module sawdem_cal (
     localparam logic [4:0] MID_CODE = 5'd16;
     localparam logic [4:0] TOP_CODE = 5'd31;
 
+    // A message leaves tx low for at most 4 us, 10 ticks at 40 MHz, so the
+    // search waits for an eleventh tick with tx low.
+    localparam logic [3:0] QUIET_TICKS = 4'd11;
+
     logic [1:0] reset_sync;
     logic       run;
     logic [3:0] divider;
     logic       tick;
+    logic [1:0] tx_sync;
+    logic       tx_high;
+    logic [3:0] quiet_ticks;
+    logic       quiet;
     logic [1:0] comp_sync;
     logic       comp_low;
     state_t     state;
@@ -66,16 +75,46 @@ module sawdem_cal (
 
     assign comp_low = !comp_sync[1];
 
+    // Synchronise the transmitter
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tx_sync <= 2'b00;
+        end else begin
+            tx_sync <= {tx_sync[0], tx};
+        end
+    end
+
+    assign tx_high = tx_sync[1];
+
+    // Count ticks since the transmitter fell
+    // The count starts full, so a reset with tx low starts the search at once.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            quiet_ticks <= QUIET_TICKS;
+        end else if (tx_high) begin
+            quiet_ticks <= 4'd0;
+        end else if (tick && quiet_ticks != QUIET_TICKS) begin
+            quiet_ticks <= quiet_ticks + 4'd1;
+        end
+    end
+
+    assign quiet = !tx_high && quiet_ticks == QUIET_TICKS;
+
     // Step the search once per tick
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= RESET;
             bit_index <= 3'd4;
             result    <= 5'd0;
+        end else if (tx_high && state != RESET && state != RELEASE) begin
+            // Return to the start state while transmitting
+            state     <= RESET;
+            bit_index <= 3'd4;
+            result    <= 5'd0;
         end else begin
             case (state)
                 RESET: begin
-                    if (run) begin
+                    if (run && quiet) begin
                         state <= SETTLE;
                     end
                 end

@@ -4,7 +4,7 @@
 // d_cosim with Verilator reorders separate ports, so the logic is seen through
 // one input vector and one output vector.
 module sawdem_cal_cosim (
-    input  logic [2:0] digital_in,
+    input  logic [3:0] digital_in,
     output logic [7:0] digital_out
 );
 
@@ -14,8 +14,9 @@ module sawdem_cal_cosim (
     logic       cal_done;
 
     sawdem_cal logic_core (
-        .clk      (digital_in[2]),
-        .rst_n    (digital_in[1]),
+        .clk      (digital_in[3]),
+        .rst_n    (digital_in[2]),
+        .tx       (digital_in[1]),
         .comp_out (digital_in[0]),
         .trim     (trim),
         .hold     (hold),
