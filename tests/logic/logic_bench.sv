@@ -8,29 +8,51 @@ module logic_bench;
     localparam real SAMPLE_DELAY_NS = 500.0;
     localparam real CAL_LIMIT_NS = 10000.0;
     localparam real TIMEOUT_NS = 20000.0;
+    localparam real FAST_HZ = 40e6;
+    localparam real MESSAGE_GAP_NS = 4000.0;
+    localparam real TX_DROP = 0.1;
+    localparam real UPSET_LSB = 12.0;
 
     real        source_pk;
     logic       rst_n;
+    logic       tx;
     logic       data;
     logic       clk;
     logic [4:0] trim;
     logic       hold;
     logic       hyst_en;
     logic       cal_done;
+    logic [4:0] cal_trim;
+    logic       cal_hold;
+    logic       cal_hyst_en;
+
+    // Logic under test
+    // The model's own sawdem_cal has tx tied low, so the model is driven by
+    // hand from this copy, whose tx the bench controls.
+    sawdem_cal dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .tx       (tx),
+        .comp_out (data),
+        .trim     (cal_trim),
+        .hold     (cal_hold),
+        .hyst_en  (cal_hyst_en),
+        .cal_done (cal_done)
+    );
 
     sawdem_model model (
         .source_pk      (source_pk),
         .rst_n          (rst_n),
-        .manual         (1'b0),
-        .manual_trim    (5'd16),
-        .manual_hold    (1'b0),
-        .manual_hyst_en (1'b1),
+        .manual         (1'b1),
+        .manual_trim    (cal_trim),
+        .manual_hold    (cal_hold),
+        .manual_hyst_en (cal_hyst_en),
         .data           (data),
         .clk            (clk),
         .trim           (trim),
         .hold           (hold),
         .hyst_en        (hyst_en),
-        .cal_done       (cal_done)
+        .cal_done       ()
     );
 
     int  failures = 0;
@@ -47,14 +69,19 @@ module logic_bench;
         end
     endtask
 
-    // Count clock edges and time cal_done
+    // Count clock edges and time the start and end of the search
     int  clock_edges = 0;
     real done_at = -1.0;
+    real hold_at = -1.0;
 
     always @(posedge clk) clock_edges++;
 
     always @(posedge cal_done) begin
         if (done_at < 0.0) done_at = $realtime;
+    end
+
+    always @(posedge hold) begin
+        if (hold_at < 0.0) hold_at = $realtime;
     end
 
     // Watch the sequence between clock edges
@@ -76,6 +103,27 @@ module logic_bench;
         return trim == 5'd16 && !hold && hyst_en && !cal_done;
     endfunction
 
+    // Count clocks off the reset values while the search must wait
+    logic waiting = 1'b0;
+    int   wait_errors;
+
+    always @(negedge clk) begin
+        if (waiting && !reset_outputs()) wait_errors++;
+    end
+
+    // Count clocks that leave the trim once calibrated
+    logic       keeping = 1'b0;
+    logic [4:0] kept_code;
+    int         keep_errors;
+
+    always @(negedge clk) begin
+        if (keeping && !(trim == kept_code && cal_done && !hold && hyst_en)) keep_errors++;
+    end
+
+    function automatic real period_ns();
+        return 1e9 / model.fc_hz;
+    endfunction
+
     function automatic int expected_code(input real offset_lsb);
         real code;
         code = $floor(16.0 + offset_lsb + 0.5);
@@ -89,9 +137,27 @@ module logic_bench;
     endfunction
 
     // Set the comparator offset, the same in search and in use
+    real offset_now_lsb = 0.0;
+
     task automatic set_offset(input real offset_lsb);
+        offset_now_lsb = offset_lsb;
         model.search_offset_mv = offset_lsb * model.lsb_mv;
         model.offset_mv = offset_lsb * model.lsb_mv;
+    endtask
+
+    // Start the transmitter
+    // Its own modulation lowers the pad amplitude and upsets the search
+    // comparator, so a search that ran on would end at a wrong code.
+    task automatic start_transmit();
+        tx = 1'b1;
+        source_pk = vin_pk * (1.0 - TX_DROP);
+        model.search_offset_mv = (offset_now_lsb + UPSET_LSB) * model.lsb_mv;
+    endtask
+
+    task automatic stop_transmit();
+        tx = 1'b0;
+        source_pk = vin_pk;
+        model.search_offset_mv = offset_now_lsb * model.lsb_mv;
     endtask
 
     // Assert reset for a while and check the outputs meanwhile
@@ -103,12 +169,18 @@ module logic_bench;
         check({name, ": outputs stay at reset values"}, reset_outputs());
     endtask
 
-    // Release reset and start watching
-    task automatic release_reset(output real released);
+    // Clear the search counters
+    task automatic watch_search();
         push_clocks = 0;
         latch_clocks = 0;
         sequence_errors = 0;
         done_at = -1.0;
+        hold_at = -1.0;
+    endtask
+
+    // Release reset and start watching
+    task automatic release_reset(output real released);
+        watch_search();
         rst_n = 1'b1;
         released = $realtime;
     endtask
@@ -148,12 +220,15 @@ module logic_bench;
     endtask
 
     // Trim one offset from a fresh reset
+    // With tx low the search starts on the third clock edge after release.
     task automatic calibrate(input string name, input real offset_lsb);
         real released;
         set_offset(offset_lsb);
         hold_reset(name, 1000.0);
         release_reset(released);
         finish_search(name, offset_lsb, released);
+        check({name, ": search starts within 3 clocks of release"},
+              hold_at >= released && hold_at - released <= 3.0 * period_ns() + 1.0);
     endtask
 
     // Assert reset partway through a search, then trim another offset
@@ -237,6 +312,130 @@ module logic_bench;
         send({name, ", PRBS"}, chips);
     endtask
 
+    // Wait out the message, then check a full search from the start state
+    // The wait is 10 ticks at most inside a message, so no search may start
+    // within 4 us of tx falling at 40 MHz, and one must start within one more
+    // tick and the synchroniser's clocks.
+    task automatic await_search(input string name, input real offset_lsb);
+        real fell;
+        real latest;
+        fell = $realtime;
+        latest = fell + MESSAGE_GAP_NS + 21.0 * period_ns();
+        watch_search();
+        #(MESSAGE_GAP_NS);
+        waiting = 1'b0;
+        check({name, ": reset values while transmitting and 4 us after"}, wait_errors == 0);
+        while (hold_at < 0.0 && $realtime < latest) #5.0;
+        if (hold_at < 0.0) begin
+            $display("%s: no search within %0.2f us of tx falling", name, (latest - fell) / 1e3);
+            check({name, ": search starts after the message"}, 1'b0);
+            return;
+        end
+        $display("%s: search starts %0.2f us after tx falls", name, (hold_at - fell) / 1e3);
+        finish_search(name, offset_lsb, hold_at);
+    endtask
+
+    // Start transmitting and check the start state within 4 clocks
+    task automatic interrupt(input string name);
+        start_transmit();
+        #(4.0 * period_ns());
+        check({name, ": start state within 4 clocks of tx"}, reset_outputs());
+        wait_errors = 0;
+        waiting = 1'b1;
+    endtask
+
+    // Release reset while transmitting, then trim after the message
+    task automatic transmit_from_reset(input string name, input real offset_lsb);
+        real released;
+        set_offset(offset_lsb);
+        hold_reset(name, 1000.0);
+        start_transmit();
+        release_reset(released);
+        wait_errors = 0;
+        waiting = 1'b1;
+        #6000.0;
+        stop_transmit();
+        await_search(name, offset_lsb);
+    endtask
+
+    // Transmit a while after hold rises, then trim after the message
+    task automatic transmit_in_search(input string name, input real offset_lsb, input real after_ns);
+        real released;
+        set_offset(offset_lsb);
+        hold_reset(name, 1000.0);
+        release_reset(released);
+        wait (hold);
+        #(after_ns);
+        check({name, ": searching when tx rises"}, hold && !cal_done);
+        interrupt(name);
+        #3000.0;
+        stop_transmit();
+        await_search(name, offset_lsb);
+    endtask
+
+    // Transmit once the latch phase is reached
+    task automatic transmit_in_latch(input string name, input real offset_lsb);
+        real released;
+        set_offset(offset_lsb);
+        hold_reset(name, 1000.0);
+        release_reset(released);
+        wait (hold && hyst_en);
+        #(4.0 * period_ns());
+        check({name, ": latching when tx rises"}, hold && hyst_en && trim == 5'd31 && !cal_done);
+        interrupt(name);
+        #2000.0;
+        stop_transmit();
+        await_search(name, offset_lsb);
+    endtask
+
+    // Send a message of tx pulses whose gaps are the longest a message holds
+    // The edges sit off the clock grid, so each 4 us gap holds exactly 160
+    // clock edges and 10 ticks.
+    task automatic transmit_pulses(input string name, input real offset_lsb);
+        real released;
+        real highs[] = '{2000.0, 200.0, 1000.0, 2000.0, 50.0};
+        real lows[] = '{MESSAGE_GAP_NS, 3000.0, MESSAGE_GAP_NS, 1000.0, MESSAGE_GAP_NS};
+        set_offset(offset_lsb);
+        hold_reset(name, 1000.0);
+        release_reset(released);
+        wait (hold);
+        #1007.3;
+        interrupt(name);
+        #(highs[0] - 4.0 * period_ns());
+        stop_transmit();
+        #(lows[0]);
+        for (int pulse = 1; pulse < highs.size(); pulse++) begin
+            start_transmit();
+            #(highs[pulse]);
+            stop_transmit();
+            if (pulse < highs.size() - 1) #(lows[pulse]);
+        end
+        await_search(name, offset_lsb);
+    endtask
+
+    // Transmit after calibration, then decode with the trim that was kept
+    task automatic transmit_after(input string name, input real offset_lsb);
+        calibrate(name, offset_lsb);
+        kept_code = trim;
+        keep_errors = 0;
+        keeping = 1'b1;
+        start_transmit();
+        #2000.0;
+        stop_transmit();
+        #(MESSAGE_GAP_NS);
+        start_transmit();
+        #500.0;
+        stop_transmit();
+        #1000.0;
+        start_transmit();
+        #12000.0;
+        stop_transmit();
+        #20000.0;
+        keeping = 1'b0;
+        check({name, ": trim, hold and cal_done kept through tx"}, keep_errors == 0);
+        send({name, ", bits 1 0 0 1 after tx"}, '{1, 0, 0, 1, 0, 1, 1, 0});
+    endtask
+
     // Offsets off the code grid, for odd codes and codes 29 to 31
     real fractions[] = '{-10.6, -4.6, 3.4, 7.7, 13.4, 14.4, 15.2};
 
@@ -244,6 +443,7 @@ module logic_bench;
         string name;
 
         source_pk = vin_pk;
+        tx = 1'b0;
         rst_n = 1'b0;
         #1000.0;
 
@@ -270,6 +470,18 @@ module logic_bench;
         $display("logic_bench: decoding after trim");
         decode("decode +3 mV", 3.6, 7'h5a);
         decode("decode -3 mV", -3.6, 7'h13);
+
+        $display("logic_bench: transmitter hold-off at 40 MHz");
+        rst_n = 1'b0;
+        model.fc_hz = FAST_HZ;
+        calibrate("40 MHz", 4.4);
+        transmit_from_reset("tx from reset", -7.3);
+        transmit_in_search("tx in settle", 6.2, 30.0);
+        transmit_in_search("tx early in the search", -11.6, 700.0);
+        transmit_in_search("tx late in the search", 10.4, 1900.0);
+        transmit_in_latch("tx in latch", -2.7);
+        transmit_pulses("tx pulses", 8.6);
+        transmit_after("tx after calibration", -5.2);
 
         $display("logic_bench: %0d checks, %0d failed", checks, failures);
         $display("failures = %0d", failures);

@@ -7,6 +7,7 @@ module reset_bench;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       tx = 1'b0;
     logic       comp_out;
     logic [4:0] trim;
     logic       hold;
@@ -17,6 +18,7 @@ module reset_bench;
     sawdem_cal dut (
         .clk      (clk),
         .rst_n    (rst_n),
+        .tx       (tx),
         .comp_out (comp_out),
         .trim     (trim),
         .hold     (hold),
@@ -77,6 +79,18 @@ module reset_bench;
         pulse_reset(4);
         #(20 * PERIOD_NS) running = 1'b1;
         #(200 * PERIOD_NS);
+        $display("reset_bench: code %0d, cal_done %b", trim, cal_done);
+
+        $display("reset_bench: reset while transmitting, then tx in the search");
+        #10.0 rst_n = 1'b0;
+        tx = 1'b1;
+        #(3 * PERIOD_NS) rst_n = 1'b1;
+        #(40 * PERIOD_NS) tx = 1'b0;
+        #(200 * PERIOD_NS);
+        pulse_reset(3);
+        #(40 * PERIOD_NS) tx = 1'b1;
+        #(20 * PERIOD_NS) tx = 1'b0;
+        #(400 * PERIOD_NS);
         $display("reset_bench: code %0d, cal_done %b", trim, cal_done);
 
         $display("unknown_outputs = %0d", $countones(unknown));
