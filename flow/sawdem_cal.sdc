@@ -14,17 +14,18 @@ set_timing_derate -late -net_delay 1.05
 
 # Interface cells
 # The analog side meets clk, comp_out, trim, hold and hyst_en with
-# sky130_fd_sc_hd__buf_2 cells. rst_n and cal_done are given the same cell.
+# sky130_fd_sc_hd__buf_2 cells. rst_n, tx and cal_done are given the same cell.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 # Asynchronous inputs
-# comp_out comes from the free-running comparator into a two-flop
-# synchroniser. rst_n clears every flop at once, and its release starts the
-# divider and the search only through its own two-stage synchroniser. Neither
-# has a phase to the carrier, so hold and removal are dropped, and the path
-# from each pin is bounded to a fifth of a period instead.
-set async_inputs [get_ports {comp_out rst_n}]
+# comp_out comes from the free-running comparator and tx from the system's
+# transmitter control, each into a two-flop synchroniser. rst_n clears every
+# flop at once, and its release starts the divider and the search only through
+# its own two-stage synchroniser. None has a phase to the carrier, so hold and
+# removal are dropped, and the path from each pin is bounded to a fifth of a
+# period instead.
+set async_inputs [get_ports {comp_out rst_n tx}]
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
