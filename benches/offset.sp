@@ -37,16 +37,19 @@ vclock clock 0 pulse(0 {vdd} {clock_start} 1n 1n 24n 50n {(searched-clock_start)
 vreset reset 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 rreset reset rst_n 100
 
+* Rate low, transmitter off
+vrate rate_logic 0 0
+vtx tx_logic 0 0
+
 * Reference and core, with the envelope inputs at rest
 xref vref vbias ibias vdd 0 sawdem_ref
 xcore vbias vbias hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vdd 0 sawdem_core
 xinterface 0 data clock_chip comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
-+ hold_logic hyst_en_logic trim4 trim3 trim2 trim1 trim0 hold hyst_en vdd 0 sawdem_interface
++ hold_logic hyst_en_logic rate_logic tx_logic trim4 trim3 trim2 trim1 trim0 hold hyst_en rate tx vdd 0 sawdem_interface
 cclock_chip clock_chip 0 5f
 cdata data 0 20f
 
-* Logic, with hysteresis forced off for the last ramps and the transmitter off
-vtx tx_logic 0 0
+* Logic, with hysteresis forced off for the last ramps
 xlogic clock rst_n tx_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_cal cal_done sawdem_logic
 bhyst hyst_en_logic 0 v=(time < {nohyst}) ? v(hyst_cal) : 0
