@@ -395,8 +395,8 @@ proc sawdem_core::draw_hpf {} {
     rect m2 [expr {$x - 0.25}] [expr {$over - 0.25}] [expr {$hp_x + 0.25}] [expr {$over + 0.25}]
     rect m2 [expr {$hp_x - 0.25}] [expr {$low - 0.25}] [expr {$hp_x + 0.25}] [expr {$over + 0.25}]
 
-    # Rate tap between the 62 segments at hp and the rest, down to its column
-    set tap_segment 61
+    # Rate tap between the 86 segments at hp and the rest, down to its column
+    set tap_segment 85
     lassign [chain_end $middle $row $width_r $length $count $tap_segment bottom] tap_x tap_y
     set tap_x [expr {$tap_x + ($width_r + 0.48) / 2.0}]
     set tap_y [expr {$tap_y - 0.06}]

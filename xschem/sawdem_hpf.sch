@@ -114,22 +114,22 @@ C {devices/lab_pin.sym} 340 850 0 0 {name=l54 sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 300 820 0 0 {name=l55 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 340 790 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 820 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R1 W=0.35 L=833.28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R1 W=0.35 L=1155.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 70 0 0 {name=lr37 sig_type=std_logic lab=rf_half}
 C {devices/lab_pin.sym} 1600 130 0 0 {name=lr38 sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=lr39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1920 100 0 0 {name=R2 W=0.35 L=846.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 100 0 0 {name=R2 W=0.35 L=524.16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 70 0 0 {name=lr40 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1920 130 0 0 {name=lr41 sig_type=std_logic lab=rf_half}
 C {devices/lab_pin.sym} 1900 100 0 0 {name=lr42 sig_type=std_logic lab=vss}
-T {Rf: 1.7 M with Cf for 1.5 us, chosen on the model, 62 and 63 of its 125 segments} 1560 150 0 0 0.2 0.2 {}
+T {Rf: 1.7 M with Cf for 1.5 us, chosen on the model, 86 and 39 of its 125 segments} 1560 150 0 0 0.2 0.2 {}
 T {rate switch} -60 1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1080 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1050 0 0 {name=lr43 sig_type=std_logic lab=hp}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=lr44 sig_type=std_logic lab=rate}
 C {devices/lab_pin.sym} 20 1110 0 0 {name=lr45 sig_type=std_logic lab=rf_half}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=lr46 sig_type=std_logic lab=vss}
-T {shorts the 62 segments at hp: 0.76 us at 500 kb/s} -50 1125 0 0 0.2 0.2 {}
+T {shorts the 86 segments at hp: 0.47 us at 500 kb/s, chosen on the model} -50 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1080 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 1110 0 0 {name=lr47 sig_type=std_logic lab=rf_half}
 C {devices/lab_pin.sym} 300 1080 0 0 {name=lr48 sig_type=std_logic lab=rate_b}
