@@ -1,8 +1,8 @@
 sawdem datasheet
 ================
 
-sawdem recovers 250 kb/s Manchester ASK data from the coil terminals of a
-wireless-power receiver. It takes the carrier straight from the coil, at 1 to
+sawdem recovers 250 kb/s Manchester ASK data, or 500 kb/s with rate_logic
+high, from the coil terminals of a wireless-power receiver. It takes the carrier straight from the coil, at 1 to
 5 V peak on each terminal and 20 to 40 MHz, and gives the data chips at a
 logic-level output. It also squares the carrier into a clock for its own trim
 logic, sawdem_cal, which trims the comparator offset after every reset, so you
@@ -25,8 +25,10 @@ Operating conditions
      - 1 to 5 V peak, 20 to 40 MHz
    * - Voltage on ac1 or ac2
      - 5.5 V peak at most
-   * - Data
+   * - Data, rate_logic low
      - 250 kb/s Manchester (2 us chips)
+   * - Data, rate_logic high
+     - 500 kb/s Manchester (1 us chips)
    * - Modulation index, (Vmax - Vmin) / (Vmax + Vmin)
      - 20%
    * - Bias current into ibias
@@ -119,6 +121,11 @@ build/layout/sawdem.lef, 477.5 um by 215.0 um, where each pin's place is given.
      - input
      - bottom, metal2
      - High enables the comparator's hysteresis.
+   * - rate_logic
+     - input
+     - bottom, metal2
+     - Low for 250 kb/s, high for 500 kb/s. Change it only on the
+       unmodulated carrier, 2 us or more before the next message.
    * - ibias
      - input
      - bottom, metal3
@@ -147,6 +154,11 @@ The logic is sawdem_cal (rtl/sawdem_cal.sv). Every flop runs on clk.
      - 1
      - Active-low reset. It acts at once and its release passes two flops
        on clk.
+   * - tx
+     - input
+     - 1
+     - Transmitter on, from the same signal as tx_logic, through two
+       synchronising flops. It holds the search off.
    * - comp_out
      - input
      - 1
@@ -236,6 +248,15 @@ high, which is the idle level. Keep the carrier unmodulated from the release
 of rst_n until cal_done rises. The testbenches start the first message 2.5 us
 after cal_done at 20 MHz and 2.8 us after it at 40 MHz.
 
+If tx rises before cal_done, sawdem_cal returns to its start state (trim 16,
+hold low, hysteresis on) within four clk periods and stays there while tx is
+high, because the receiver then sees its own load modulation. It starts the
+search again once tx has been low for 11 ticks, which is 4.4 us or more at
+40 MHz and 8.8 us at 20 MHz. A back-channel message never leaves tx low for
+more than 4 us, so a search that is due waits for the message to end. With
+tx low from reset the search starts at once, as above. Once cal_done is
+high, tx changes nothing.
+
 Reading the data
 ----------------
 
@@ -250,6 +271,25 @@ points the same way.
 The hysteresis in the table is taken at the comparator's inputs (vref less
 hp). Referred to the envelope at env it is a quarter of that, because the
 high-pass has a gain of 4.
+
+500 kb/s mode
+-------------
+
+With rate_logic high, transmission gates shorten the envelope path: each
+low-pass section gets an equal resistor in parallel, which halves it, and
+the high-pass feedback resistor is cut to 0.31 of its length, so Rf Cf falls
+from about 2 us to 0.5 to 0.7 us. The comparator, the bleed and every
+resting level stay as they are, so you can change the rate on the idle
+carrier at any time after calibration, and the search runs the same way at
+either rate. The testbenches change it 2 us before a message and see no data
+edge at the change.
+
+Chips are 1 us long, and the sample still falls at the centre of each chip
+plus 0.5 us. The data for a chip must therefore arrive less than 1 us after
+the chip starts at the transmitter, including the coil's envelope time
+constant. The edge delay for a fall 1 us after a rise is given in the table
+below (``edge_delay_1us``). At 5 V and 20 MHz the carrier ripple at hp is
+about twice that with rate_logic low (``ripple_500k``).
 
 Special cases
 -------------

@@ -954,3 +954,83 @@ Pattern lead after release
    2.2 us over the corners). The shorter lead saves run time and also tests
    a message that follows the search closely.
 
+
+500 kb/s mode
+-------------
+
+The mode was chosen on the model before anything was drawn. Each corner's
+model took the parameters fitted by the last sign-off run on the extracted
+core, and each case scaled the fitted Rf Cf, the low-pass sections or the
+comparator's charge (a lower charge stands for more bias). The edge is a
+fall 1 us after a rise, 20 MHz, 1 V, from a 50 ohm source. The pattern is
+the 64-chip pattern (seed 1) at 500 kb/s with the coil (Q = 30), sampled at
+each chip's centre plus 0.5 us.
+
+================================== =========== ===================== =============
+Case                               Edge ss_hot Chip errors tt /      ss_hot, -3 /
+                                   (ns)        ss_cold / ss_hot /    +3 mV left
+                                               ff_hot                after trim
+================================== =========== ===================== =============
+Rate low                           790         0 / 3 / 10 / 0
+Rf Cf halved                       561         0 / 1 / 7 / 0         7 / 4
+Rf Cf and both sections halved     376         0 / 0 / 0 / 0         0 / 1
+The same and half the charge       326         0 / 0 / 0 / 0         0 / 0
+================================== =========== ===================== =============
+
+Rate high therefore shortens Rf and both low-pass sections, and the
+comparator stays as it is. A transistor run before the layout was changed
+(``edge_500k`` at ss_hot with ``--schematic``) gave the fall 1 us after a
+rise at 318.8 ns at 1 V and 253.6 ns at 5 V, with 0.66 and 2.06 mV of
+ripple at hp.
+
+Low-pass taps out of reach
+   The first plan shorted one half of each low-pass resistor. Their taps lie
+   under the hold capacitors, fenced by the hold bar and the mid wiring on
+   the first and second metal, and the kit allows no second via under a
+   capacitor. Each section instead has an equal resistor in parallel
+   through a transmission gate (R4 and R5, W 1, L 85 and 60). Both sit
+   under the right hold capacitor, with the gates and their inverter in a
+   tier below it. The feedback resistor keeps its tap, because its bottom
+   joints can be reached once hp crosses over the segments on the second
+   metal.
+
+A message lost at ss_hot with Rf halved
+   On the extracted core, ``system_500k`` at ss_hot lost the first high
+   chip of the 12-chip message, whose data rose 1.017 us after the chip
+   started, 17 ns past the sampling point. The fall 1 us after a rise was
+   398.8 ns there (``edge_500k``). To compare the remedies, the model was
+   refitted with rate high at ss_hot and its sampling point moved earlier
+   until the 64-chip pattern or the 12-chip message lost a chip.
+
+   ============================== ===================================
+   Change on the model            First sample delay that loses a chip
+   ============================== ===================================
+   As drawn, Rf halved            450 ns
+   Second section at two thirds   425 ns
+   Charge at 0.7                  400 ns
+   Rf Cf at 0.75                  350 ns
+   Charge at 0.5                  350 ns
+   Rf Cf at 0.6                   275 ns
+   ============================== ===================================
+
+   The tap moved from 62 to 86 of the 125 segments, so rate high leaves
+   39 segments, 0.31 of Rf. On the extracted core the fall 1 us after a
+   rise at ss_hot went from 398.8 to 317.8 ns, and ``system_500k`` decodes
+   the message at every corner with the weakest hp excursion at 24.6 mV
+   (ss_hot) against 19.4 mV before. The model with rate high decodes the
+   64-chip pattern with -3 and +3 mV left after trim at every corner.
+
+Ripple at hp with rate high
+   At ff_hot, 5 V and 20 MHz the ripple at hp is 5.53 mV peak to peak with
+   rate high against 2.49 mV with rate low (``edge_500k``, extracted core).
+   With R5's gate removed from the extracted netlist it was 3.80 mV, so the
+   second section passes about a third of it. Both sections stay switched,
+   because the second section's share of the latency margin is about 75 ns
+   on the model at ss_hot. The own row ``ripple_500k`` bounds the ripple at
+   6 mV, so that half of it plus the 2 mV design offset stays inside half
+   the lowest hysteresis at any crossing (10.2 mV).
+
+Rate-low figures after the change
+   R4, R5 and the gates load hold, mid and env with rate low. At ss_hot on
+   the extracted core, ``edge`` at 1 V and 20 MHz moved from 334.2 to
+   337.3 ns (delay) and from 501.6 to 505.0 ns (a fall 2 us after a rise).

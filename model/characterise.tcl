@@ -606,7 +606,12 @@ proc characterise::model_run {parameters arguments} {
         error "the model is not built ($model): run make model"
     }
     set plusargs {}
+    set given {}
     foreach {name value} [concat $parameters $arguments] {
+        if {$name in $given} {
+            error "model_run: $name given twice"
+        }
+        lappend given $name
         lappend plusargs +$name=$value
     }
     if {[catch {exec $model {*}$plusargs 2>@1} output]} {
@@ -659,12 +664,12 @@ proc characterise::sweeps {modes} {
             progress "sweeping $sweep, rate $mode"
             foreach value $values {
                 set changed $parameters
-                set arguments [list mode decode pattern prbs chips 64 seed 1 rate_bps $rate_bps]
+                set arguments [dict create mode decode pattern prbs chips 64 seed 1 rate_bps $rate_bps]
                 switch -- $sweep {
-                    depth_pct {lappend arguments depth [expr {$value / 100.0}]}
-                    carrier_mhz {lappend arguments fc_hz [expr {$value * 1e6}]}
-                    input_v {lappend arguments vin_pk $value}
-                    rate_kbps {lappend arguments rate_bps [expr {$value * 1e3}]}
+                    depth_pct {dict set arguments depth [expr {$value / 100.0}]}
+                    carrier_mhz {dict set arguments fc_hz [expr {$value * 1e6}]}
+                    input_v {dict set arguments vin_pk $value}
+                    rate_kbps {dict set arguments rate_bps [expr {$value * 1e3}]}
                     hysteresis_mv {dict set changed hyst_mv $value}
                     offset_after_trim_mv {set changed [forced_offset $parameters $value]}
                 }

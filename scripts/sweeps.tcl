@@ -125,6 +125,7 @@ set terminal pngcairo size 900,360 font ",10"
 set output "@IMAGE@"
 set multiplot layout 1,2 title "Chip errors in 64 chips at 250 kb/s, model (make sweeps)"
 set ylabel "chip errors"
+set yrange [-0.5:1<*]
 set grid
 set key top right
 set xlabel "modulation index (%)"
