@@ -14,7 +14,7 @@ proc sawdem::rect {layer x1 y1 x2 y2} {
 # Paint a rectangle and label it as a port
 proc sawdem::pin {name layer x1 y1 x2 y2} {
     set ports {ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic
-               trim0_logic hold_logic hyst_en_logic ibias vdd vss}
+               trim0_logic hold_logic hyst_en_logic rate_logic tx_logic ibias vdd vss}
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make [expr {[lsearch $ports $name] + 1}]
@@ -179,7 +179,7 @@ proc sawdem::draw {} {
     # Core pins on second metal, local heights
     set core_pins {vref 100.075 hold 101.275 hyst_en 102.475 trim4 103.675 trim3 104.875
                    trim2 106.075 trim1 107.275 trim0 108.475 data 109.675 ibias 110.875
-                   a2 117.775 a1 130.175}
+                   rate 112.075 a2 118.975 a1 131.375}
     set pins {}
     foreach {net y} $core_pins {
         dict set pins $net [lindex [at $core -10 $y] 1]
@@ -187,15 +187,15 @@ proc sawdem::draw {} {
 
     # Interface buffers in one row below the channel, taps between pairs
     set row_y 20.0
-    lassign [row 266.0 $row_y {tap hold hyst_en tap trim4 trim3 tap trim2 trim1 tap trim0 comp tap}] \
-        edges row_end
+    lassign [row 266.0 $row_y {tap hold hyst_en tap trim4 trim3 tap trim2 trim1 tap trim0 comp tap \
+        rate tx tap}] edges row_end
     rect m1 255.6 [expr {$row_y - 0.24}] 266.0 [expr {$row_y + 0.24}]
     rect m1 258.6 [expr {$row_y + 2.48}] 266.0 [expr {$row_y + 2.96}]
     stack $vss_x $row_y 1 3
     stack $vdd_x [expr {$row_y + 2.72}] 1 3
 
     # Logic inputs down to the bottom edge, buffered controls up to the core
-    foreach net {hold hyst_en trim4 trim3 trim2 trim1 trim0} {
+    foreach net {hold hyst_en trim4 trim3 trim2 trim1 trim0 rate tx} {
         set edge [dict get $edges $net]
         lassign [buffer_pin $edge $row_y A 2] x y
         rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $y
@@ -215,7 +215,7 @@ proc sawdem::draw {} {
     pin data m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1
 
     # Columns to the core pins, rows on second metal
-    foreach net {vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias} {
+    foreach net {vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias rate} {
         set x [dict get $columns $net]
         set y [dict get $pins $net]
         set low [expr {$net eq "vref" ? [dict get $refy vref] : $net eq "ibias" ? 0.25 : $row_y + 1.87}]
