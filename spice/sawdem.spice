@@ -18,6 +18,10 @@ xcore a1 a2 hp sum vref hold hyst_en trim4 trim3 trim2 trim1 trim0 data ibias vd
 * Carrier clock
 xclock a1 a2 clk vdd vss sawdem_clksq
 
+* Back-channel load modulators
+xlmod1 ac1 tx vdd vss sawdem_lmod
+xlmod2 ac2 tx vdd vss sawdem_lmod
+
 * Logic interface
 xinterface clk data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_en_logic rate_logic tx_logic trim4 trim3 trim2 trim1 trim0 hold hyst_en rate tx vdd vss sawdem_interface
