@@ -447,6 +447,113 @@ proc measure::phase_margin {frequency gain phase} {
     return [dict create margin $margin unity $unity]
 }
 
+# Mean spacing of a carrier's rising crossings of a level
+proc measure::carrier_period {xs ys level from to} {
+    set rises [lmap x [crossings $xs $ys $level rise] {expr {$x >= $from && $x <= $to ? $x : [continue]}}]
+    if {[llength $rises] < 2} {
+        error "measure: fewer than two rising crossings of $level between $from and $to"
+    }
+    return [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+}
+
+# Carrier amplitude over a window of whole periods, from its rms about the mean
+proc measure::amplitude {xs ys from to} {
+    return [expr {sqrt(2.0) * [rms $xs $ys $from $to]}]
+}
+
+# Fall of an amplitude from low to high, in percent of low
+proc measure::change_pct {low high} {
+    if {$low <= 0} {
+        error "measure: the reference amplitude is $low, not positive"
+    }
+    return [expr {100.0 * (1.0 - $high / $low)}]
+}
+
+# List {end amplitude} for each whole period from from to to
+proc measure::period_amplitudes {xs ys from to period} {
+    set count [expr {int(($to - $from) / $period + 1e-9)}]
+    if {$count < 1} {
+        error "measure: no whole period of $period between $from and $to"
+    }
+    set found {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set end [expr {$from + $index * $period}]
+        lappend found [list $end [amplitude $xs $ys [expr {$end - $period}] $end]]
+    }
+    return $found
+}
+
+# Time from an edge until the amplitude stays within a fraction of its step
+# The step runs from the last period before the edge to the last period before
+# the next edge, so each edge is judged against the level it settles to.
+proc measure::settle_time {amplitudes edge next fraction} {
+    set before {}
+    set inside {}
+    foreach entry $amplitudes {
+        lassign $entry end value
+        if {$end <= $edge} {
+            set before $value
+        } elseif {$end <= $next} {
+            lappend inside $entry
+        }
+    }
+    if {$before eq "" || [llength $inside] < 2} {
+        error "measure: too few periods about the edge at $edge"
+    }
+    set final [lindex $inside end 1]
+    set band [expr {$fraction * abs($final - $before)}]
+    if {$band <= 0} {
+        error "measure: the amplitude does not change at the edge at $edge"
+    }
+    set settled ""
+    foreach entry $inside {
+        lassign $entry end value
+        if {abs($value - $final) > $band} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $end
+        }
+    }
+    return [expr {$settled - $edge}]
+}
+
+# Count clock periods that are missing or split: rising edges spaced more
+# than 1.5 or less than 0.5 of the carrier period
+proc measure::clock_gaps {xs ys level from to period} {
+    set rises [lmap x [crossings $xs $ys $level rise] {expr {$x >= $from && $x <= $to ? $x : [continue]}}]
+    if {[llength $rises] < 2} {
+        error "measure: fewer than two clock edges between $from and $to"
+    }
+    set gaps 0
+    foreach start [lrange $rises 0 end-1] end [lrange $rises 1 end] {
+        set length [expr {$end - $start}]
+        if {$length > 1.5 * $period || $length < 0.5 * $period} {
+            incr gaps
+        }
+    }
+    if {$to - [lindex $rises end] > 1.5 * $period} {
+        incr gaps
+    }
+    return $gaps
+}
+
+# Largest magnitude across any of a list of node pairs {a b}
+proc measure::largest_across {xs pairs from to} {
+    if {![llength $pairs]} {
+        error "measure: no node pairs"
+    }
+    set largest 0.0
+    foreach pair $pairs {
+        lassign $pair a b
+        if {[llength $a] != [llength $xs] || [llength $b] != [llength $xs]} {
+            error "measure: a node column differs in length from time"
+        }
+        set across [lmap value $a base $b {expr {$value - $base}}]
+        set largest [expr {max($largest, [peak_magnitude $xs $across $from $to])}]
+    }
+    return $largest
+}
+
 proc measure::report {name value} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         error "measure: $name is not a finite number: $value"

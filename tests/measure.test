@@ -481,6 +481,163 @@ test margin-short-column {a phase column shorter than frequency fails} -body {
     measure::phase_margin {1e3 1e4 1e5} {60 50 40} {0 -45}
 } -returnCodes error -match glob -result {*differ in length}
 
+# Carrier waveforms for the transmitter measurements
+proc carrier {amplitude offset frequency periods {points 50}} {
+    set xs {}
+    set ys {}
+    set count [expr {$periods * $points}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [expr {$index / ($frequency * $points)}]
+        lappend xs $x
+        lappend ys [expr {$offset + $amplitude * sin(2 * 3.141592653589793 * $frequency * $x)}]
+    }
+    return [list $xs $ys]
+}
+
+# Square clock of 50 ns, with chosen periods left out or split by a glitch
+proc square {periods {missing {}} {split {}}} {
+    set xs {}
+    set ys {}
+    for {set index 0} {$index < $periods} {incr index} {
+        set start [expr {$index * 50e-9}]
+        set high [expr {$index in $missing ? 0.0 : 1.8}]
+        set offsets {1e-9 24e-9 26e-9 49e-9}
+        set levels [list $high $high 0.0 0.0]
+        if {$index in $split} {
+            set offsets {1e-9 24e-9 26e-9 35e-9 36e-9 38e-9 39e-9 49e-9}
+            set levels {1.8 1.8 0.0 0.0 1.8 1.8 0.0 0.0}
+        }
+        foreach offset $offsets level $levels {
+            lappend xs [expr {$start + $offset}]
+            lappend ys $level
+        }
+    }
+    return [list $xs $ys]
+}
+
+# Amplitude steps of a tank with a 0.48 us envelope, one value per 50 ns period
+proc envelope {before after edge} {
+    set found {}
+    for {set index 1} {$index <= 80} {incr index} {
+        set end [expr {$index * 50e-9}]
+        set value [expr {$end <= $edge ? $before : $after + ($before - $after) * exp(-($end - $edge) / 0.48e-6)}]
+        lappend found [list $end $value]
+    }
+    return $found
+}
+
+test amplitude-known {a 2 V sine reads 2 V} -body {
+    lassign [carrier 2.0 0.0 20e6 10] xs ys
+    measure::amplitude $xs $ys 0 500e-9
+} -match near -result {2.0 0.002}
+
+test amplitude-offset {an offset does not count} -body {
+    lassign [carrier 1.5 0.7 20e6 10] xs ys
+    measure::amplitude $xs $ys 0 500e-9
+} -match near -result {1.5 0.002}
+
+test amplitude-empty {an empty window fails} -body {
+    lassign [carrier 1.5 0.0 20e6 10] xs ys
+    measure::amplitude $xs $ys 100e-9 100e-9
+} -returnCodes error -match glob -result {*empty window*}
+
+test change-known {1.0 V falling to 0.85 V is 15%} -body {
+    measure::change_pct 1.0 0.85
+} -match near -result {15.0 1e-9}
+
+test change-sign {a rise reads negative} -body {
+    measure::change_pct 0.85 1.0
+} -match near -result {-17.647 0.001}
+
+test change-no-reference {a zero reference fails} -body {
+    measure::change_pct 0.0 0.85
+} -returnCodes error -match glob -result {*not positive}
+
+test period-known {a 20 MHz carrier has a 50 ns period} -body {
+    lassign [carrier 1.0 0.0 20e6 10] xs ys
+    expr {[measure::carrier_period $xs $ys 0.0 10e-9 500e-9] * 1e9}
+} -match near -result {50.0 0.01}
+
+test period-flat {a carrier that never crosses fails} -body {
+    lassign [carrier 1.0 2.0 20e6 10] xs ys
+    measure::carrier_period $xs $ys 0.0 0 500e-9
+} -returnCodes error -match glob -result {*fewer than two rising crossings*}
+
+test period-amplitudes-count {ten periods give ten amplitudes of 1 V} -body {
+    lassign [carrier 1.0 0.0 20e6 10] xs ys
+    set found [measure::period_amplitudes $xs $ys 0 500e-9 50e-9]
+    list [llength $found] [format %.3f [lindex $found end 1]]
+} -result {10 1.000}
+
+test period-amplitudes-none {a window shorter than one period fails} -body {
+    lassign [carrier 1.0 0.0 20e6 10] xs ys
+    measure::period_amplitudes $xs $ys 0 40e-9 50e-9
+} -returnCodes error -match glob -result {*no whole period*}
+
+test settle-fall {a fall with a 0.48 us envelope settles to 10% in ln 10 times 0.48 us} -body {
+    expr {[measure::settle_time [envelope 1.0 0.85 1e-6] 1e-6 4e-6 0.1] * 1e6}
+} -match near -result {1.105 0.05}
+
+test settle-rise {a rise settles in the same time} -body {
+    expr {[measure::settle_time [envelope 0.85 1.0 1e-6] 1e-6 4e-6 0.1] * 1e6}
+} -match near -result {1.105 0.05}
+
+test settle-tighter {a 1% band takes twice as long} -body {
+    expr {[measure::settle_time [envelope 1.0 0.85 1e-6] 1e-6 4e-6 0.01] * 1e6}
+} -match near -result {2.21 0.1}
+
+test settle-no-step {an edge that moves nothing fails} -body {
+    measure::settle_time [envelope 1.0 1.0 1e-6] 1e-6 4e-6 0.1
+} -returnCodes error -match glob -result {*does not change*}
+
+test settle-no-periods {an edge past the amplitudes fails} -body {
+    measure::settle_time [envelope 1.0 0.85 1e-6] 5e-6 6e-6 0.1
+} -returnCodes error -match glob -result {*too few periods*}
+
+test gaps-none {a steady clock has no gaps} -body {
+    lassign [square 40] xs ys
+    measure::clock_gaps $xs $ys 0.9 0 2e-6 50e-9
+} -result 0
+
+test gaps-missing {one missing period is one gap} -body {
+    lassign [square 40 {20}] xs ys
+    measure::clock_gaps $xs $ys 0.9 0 2e-6 50e-9
+} -result 1
+
+test gaps-split {a glitch inside a period counts} -body {
+    lassign [square 40 {} {10}] xs ys
+    expr {[measure::clock_gaps $xs $ys 0.9 0 2e-6 50e-9] > 0}
+} -result 1
+
+test gaps-stopped {a clock that stops before the end counts} -body {
+    lassign [square 40 {36 37 38 39}] xs ys
+    expr {[measure::clock_gaps $xs $ys 0.9 0 2e-6 50e-9] > 0}
+} -result 1
+
+test gaps-no-clock {a flat clock fails} -body {
+    measure::clock_gaps {0 1e-6 2e-6} {0 0 0} 0.9 0 2e-6 50e-9
+} -returnCodes error -match glob -result {*fewer than two clock edges*}
+
+test across-larger-second {the larger of two pairs is taken, larger second} -body {
+    measure::largest_across {0 1 2} {{{0 3 0} {0 0 0}} {{0 5 0} {0 0 0}}} 0 2
+} -match near -result {5.0 1e-9}
+
+test across-larger-first {the larger of two pairs is taken, larger first} -body {
+    measure::largest_across {0 1 2} {{{0 5 0} {0 0 0}} {{0 3 0} {0 0 0}}} 0 2
+} -match near -result {5.0 1e-9}
+
+test across-sign {a negative difference counts by its size} -body {
+    measure::largest_across {0 1 2} {{{0 1 0} {0 7 0}}} 0 2
+} -match near -result {6.0 1e-9}
+
+test across-short {a short column fails} -body {
+    measure::largest_across {0 1 2} {{{0 1} {0 0 0}}} 0 2
+} -returnCodes error -match glob -result {*differs in length*}
+
+test across-none {no pairs fail} -body {
+    measure::largest_across {0 1 2} {} 0 2
+} -returnCodes error -match glob -result {*no node pairs*}
+
 # Reports
 test report-format {a figure prints as name = value} -body {
     measure::report delay_ns 312.5
