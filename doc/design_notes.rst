@@ -522,6 +522,66 @@ with in and dummy driven through the attenuator's output impedance. It
 reads 49.1 (ff_hot) to 53.1% (ss_cold) on the extraction, and its four
 runs take 8 s together (``clksq_duty_x``).
 
+Back-channel transmitter
+------------------------
+
+Each coil terminal carries one sawdem_lmod. With tx high it switches 1.6 pF
+onto the pad: CA and CB are 3.2 pF each (two kit units of 30 um by 26.7 um,
+because the kit's MIM generator stops at 30 um a side) in series from the
+pad to the switch node sw. sw reaches vss through two nfet_g5v0d10v5
+devices of W = 100 um (two 50 um fingers) in series: MU, a cascode with its
+gate on vdd, in an isolated p-well over a deep n-well on vdd with its body
+on its own source lo, and ML, the switch, in the substrate with its gate on
+tx. With tx low the drain junction restores sw to a swing from about
+-0.5 V up to twice the pad's peak less the share lost to the node's own
+capacitance, 10.3 V at 5.5 V. The plan's ratings are used: 10.5 V drain to
+source, drain to body and gate to drain, 5.5 V gate to source or body, and
+5 V on one MIM unit. The PDK on this machine holds the device models but not
+the kit's device documentation, so these ratings could not be read there.
+The models give the extended drain junction a breakdown of 11.7 V and the
+nfet_g5v0d10v5 junctions 12.6 V, so a rating excess would not show as a
+model failure.
+
+Stack with both gates on tx left MU the whole node
+   With both gates on tx, MU's body at lo and ML in the substrate, a
+   5.5 V carrier at 20 MHz at ff_hot left lo within 0.3 V of vss whatever
+   the phase at which tx fell: both devices are off, so lo settles where
+   their leakages balance, and MU carried 10.1 V from drain to source and
+   10.3 V from gate to drain (prototype deck of the block on the coil,
+   schematic, not a project bench). MU's gate now sits on vdd. While ML
+   conducts, MU is on as well. Once ML turns off, MU holds lo near vdd
+   less a threshold, so MU carries 7.4 V and ML 2.2 V
+   (``lmod_stress``, extraction, tt). Because MU conducts whenever sw
+   falls below lo, the restore also pulls sw down within a few carrier
+   periods after tx falls at any phase, and the 0 to 11.0 V swing held for
+   milliseconds does not arise. lo rises up to 0.27 V above vdd at the
+   carrier's peaks, which leaves the p-well to deep n-well junction short
+   of conduction.
+
+MIM middle node without a DC path
+   The node between CA and CB has no DC path. A resistor from it to either
+   side would put the whole 4.9 V that the restored switch node holds on
+   one unit, and one from the pad is ruled out (row F5 of the plan's
+   review). ngspice then found no operating point and fell back to a
+   transient one, which leaves latches in an unknown state. Every
+   configuration that simulates the block sets ``rshunt=1e12`` in its
+   spice options, so each node has 1 Tohm to ground.
+
+Depth on the bare tank
+   On a tank with the block alone the 1.6 pF gave only 5.9% at 1 V
+   (prototype, tt), because the coil model is tuned for 0.5 pF of load and
+   the block alone loads it less. On the whole circuit the receiver's own
+   load detunes the tank the other way with tx low, and the same
+   capacitance gives 15.3% at tt.
+
+Settling after a tx edge
+   The pad amplitude takes 1.4 to 1.6 us to come within 10% of its step,
+   longer than the 1.1 us that the coil's envelope time constant
+   (2Q/omega, 0.48 us at 20 MHz) alone would give, because the detuned
+   tank rings at the difference frequency while it settles. The bound of
+   ``lmod_settle`` is 1.8 us, so each 2 us chip is settled for its last
+   0.2 us.
+
 Logic and benches
 -----------------
 

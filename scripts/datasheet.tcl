@@ -29,6 +29,7 @@ set configs {
     sawdem_atten signoff/sawdem_atten.toml
     sawdem_ref signoff/sawdem_ref.toml
     sawdem_clksq signoff/sawdem_clksq.toml
+    sawdem_lmod signoff/sawdem_lmod.toml
 }
 
 # Curve runs: bench, corners and swept parameters
@@ -57,6 +58,10 @@ set sources {
     atten_ratio {extracted attenuator}
     ref_alone {extracted reference}
     clksq_duty {extracted squarer}
+    lmod_alone {extracted load modulator}
+    lmod_depth {extracted blocks}
+    lmod_stress {extracted blocks}
+    lmod_edges {extracted blocks}
     ip_system {extracted whole IP}
     model {real-number model, parameters from block runs on the extracted blocks}
     model_edge {real-number model, parameters from block runs on the extracted blocks}

@@ -14,7 +14,7 @@ Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follo
 
 ## Results
 
-Figures come from `signoff run` of signoff/sawdem.toml, signoff/sawdem_top.toml and the block configurations signoff/sawdem_core.toml, sawdem_atten.toml, sawdem_ref.toml and sawdem_clksq.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Every analog block is simulated from its extracted layout (capacitance only): the core (peak detector, high-pass amplifier, comparator and trim DAC), the attenuators, the reference and the clock squarer. The interface cells are the PDK's buf_2 from its netlists. The wiring between the blocks is extracted only in the whole IP's own configuration, signoff/sawdem_top.toml, whose row decodes the 8-chip pattern on the extracted top level. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
+Figures come from `signoff run` of signoff/sawdem.toml, signoff/sawdem_top.toml and the block configurations signoff/sawdem_core.toml, sawdem_atten.toml, sawdem_ref.toml, sawdem_clksq.toml and sawdem_lmod.toml at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Every analog block is simulated from its extracted layout (capacitance only): the core (peak detector, high-pass amplifier, comparator and trim DAC), the attenuators, the reference, the clock squarer and the load modulators. The interface cells are the PDK's buf_2 from its netlists. The wiring between the blocks is extracted only in the whole IP's own configuration, signoff/sawdem_top.toml, whose row decodes the 8-chip pattern on the extracted top level. The model rows come from the real-number model (model/sawdem_model.sv), whose parameters the model bench takes from block runs on the extracted core at the same corner, and the logic rows from the RTL and from sawdem_cal routed by the stock OpenROAD flow. The last column gives the worst corner or the range over the runs. [doc/datasheet.rst](doc/datasheet.rst) has every row with its minimum, typical and maximum, and a guide to using the IP.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -86,6 +86,7 @@ Each block drawn apart from the core has a configuration of its own, signoff/saw
 | sawdem_atten | layout/sawdem_atten.tcl | 254.0 x 54.5 um (13,843 um2) | five MIM units in one row about a common centroid, a dummy unit at each end | gain from the pad at 20 MHz, 0.1416 to 0.1427 (1/7 within 3%) | clean |
 | sawdem_ref | layout/sawdem_ref.tcl | 102.6 x 69.9 um (7,169 um2) | the divider as 16 units of 25 um between dummies with R1's halves at both ends of R2, the input pair ABBA between dummies, the loads side by side | phase margin with a load for the core and the attenuators, 95.7 to 97.1 deg (45 at least) | clean |
 | sawdem_clksq | layout/sawdem_clksq.tcl | 94.0 x 34.8 um (3,271 um2) | the input's coupling capacitor, bias resistor and first inverter on one side of the vss rail and the dummy load on a2 as their mirror image, so the two coil terminals see the same load | duty cycle at 40 MHz and 1 V, driven through the attenuator's output impedance, 49.1 to 53.1% (45 to 55) | clean |
+| sawdem_lmod | layout/sawdem_lmod.tcl | 94.5 x 66.0 um (6,237 um2) | the four MIM units in two columns, CA's pair on the pad side and CB's on the switch side, the cascode in its own deep n-well and the switch in a guard ring | switch node's swing with tx high, 5.5 V at 40 MHz on the pad, 0.17 to 0.44 V (0.5 V at most) | clean |
 
 The whole IP is 477.5 um by 215.0 um (102,662 um2), drawn by layout/sawdem.tcl from the blocks' streams and nine kit buffers (sky130_fd_sc_hd__buf_2) with their taps. The attenuators lie along the bottom and top edges with their pads on the edge, the reference and the clock squarer between them, and the core on the right. a1 and a2 run on metal4 from the attenuators' outputs to the squarer and to the core's left edge, above the reference and away from every other signal, and cross only the supplies and the attenuators' bias. A grounded metal4 sheet covers hp inside the core, from the comparator's input up to the high-pass. The bias, reference and control wiring runs in a channel between the left blocks and the core on metal2 and metal3, with the control buffers in one row at its foot, so every pin but clk_logic is on the bottom edge. Its configuration, signoff/sawdem_top.toml, holds DRC (KLayout and Magic), LVS (Netgen) against the blocks' netlists and spice/sawdem.spice, extraction, the LEF that Magic writes (build/layout/sawdem.lef) and one row on the whole extracted IP, the 8-chip pattern with the logic in d_cosim at every corner (bench `ip_system`). In its run by `signoff run signoff/sawdem_top.toml` the whole extracted IP decodes the pattern with no chip error at all four corners, the trim search ends 6.46 us after reset release, and the weakest hp excursion is 41.7 mV (ss_hot), where the `system` run on the blocks' own extractions gives 41.8 mV. Each corner takes about 95 CPU seconds.
 
@@ -140,9 +141,9 @@ Some runs are too long for CI and are recorded in doc/ instead:
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: sawdem_atten, sawdem_peak, sawdem_hpf, sawdem_ref, sawdem_comp, sawdem_trimdac, sawdem_clksq |
+| xschem/ | leaf cells: sawdem_atten, sawdem_peak, sawdem_hpf, sawdem_ref, sawdem_comp, sawdem_trimdac, sawdem_clksq, sawdem_lmod |
 | spice/ | sawdem_core (peak, hpf, comp, trimdac), sawdem (whole circuit with its interface cells), sawdem_logic (d_cosim) |
-| layout/ | Magic Tcl scripts that draw sawdem_core, sawdem_atten, sawdem_ref, sawdem_clksq and the top level, sawdem |
+| layout/ | Magic Tcl scripts that draw sawdem_core, sawdem_atten, sawdem_ref, sawdem_clksq, sawdem_lmod and the top level, sawdem |
 | rtl/ | sawdem_cal trim sequencer and its d_cosim wrapper |
 | model/ | real-number model of the analog path around sawdem_cal, and the model bench: its block decks and characterisation script |
 | flow/ | OpenROAD flow configuration, SDC and flow script for sawdem_cal |
@@ -161,6 +162,7 @@ Some runs are too long for CI and are recorded in doc/ instead:
 | clk_logic | out | squared carrier through a kit buffer, to the logic |
 | comp_logic | out | comparator output through a kit buffer, to the logic |
 | trim4_logic to trim0_logic, hold_logic, hyst_en_logic | in | logic outputs, buffered by kit cells into the analog blocks |
+| tx_logic | in | high switches 1.6 pF onto each coil terminal through a kit buffer (back-channel load modulation); data is not valid while it is high |
 | ibias | in | 10 uA bias current into a diode-connected NMOS |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
