@@ -1,5 +1,5 @@
 * sawdem transmitter device voltages at 5.5 V, tx turned off at eight phases
-.param vdd=1.8 vstress=1.98 vin_pk=5.5 fc=20e6
+.param vdd=1.8 vstress=1.98 vin_pk=5.7 fc=20e6
 .param settle=3u slot=2.5u on_time=0.5u tail=4u
 .param stop={settle+7*slot+on_time+7/(8*fc)+tail}
 
@@ -13,6 +13,8 @@ vbias_rail bias_rail 0 {vstress}
 ibias_source bias_rail ibias 10u
 
 * Coil, each pad through a probe of its current
+* The receiver's load detunes the tank by up to 3.4%, so the coil is driven
+* at 5.7 V to bring the pads to 5.5 V with tx low at every corner.
 vamp amp 0 1
 xcoil coil1 coil2 amp bench_coil carrier={fc} peak={vin_pk}
 vprobe1 coil1 ac1 0

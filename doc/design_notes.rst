@@ -534,7 +534,8 @@ gate on vdd, in an isolated p-well over a deep n-well on vdd with its body
 on its own source lo, and ML, the switch, in the substrate with its gate on
 tx. With tx low the drain junction restores sw to a swing from about
 -0.5 V up to twice the pad's peak less the share lost to the node's own
-capacitance, 10.3 V at 5.5 V. The plan's ratings are used: 10.5 V drain to
+capacitance, 9.8 to 9.9 V with 5.5 V on the pads (``lmod_stress``,
+extraction, every corner). The plan's ratings are used: 10.5 V drain to
 source, drain to body and gate to drain, 5.5 V gate to source or body, and
 5 V on one MIM unit. The PDK on this machine holds the device models but not
 the kit's device documentation, so these ratings could not be read there.
@@ -550,13 +551,14 @@ Stack with both gates on tx left MU the whole node
    10.3 V from gate to drain (prototype deck of the block on the coil,
    schematic, not a project bench). MU's gate now sits on vdd. While ML
    conducts, MU is on as well. Once ML turns off, MU holds lo near vdd
-   less a threshold, so MU carries 7.4 V and ML 2.2 V
-   (``lmod_stress``, extraction, tt). Because MU conducts whenever sw
+   less a threshold, so MU carries 7.7 V and ML 2.3 V at most
+   (``lmod_stress``, extraction, every corner). Because MU conducts whenever sw
    falls below lo, the restore also pulls sw down within a few carrier
    periods after tx falls at any phase, and the 0 to 11.0 V swing held for
-   milliseconds does not arise. lo rises up to 0.27 V above vdd at the
-   carrier's peaks, which leaves the p-well to deep n-well junction short
-   of conduction.
+   milliseconds does not arise. lo rises up to 0.30 V above vdd at the
+   carrier's peaks (ff_hot), which leaves the p-well to deep n-well
+   junction short of conduction. The extraction holds that junction as a
+   capacitance only.
 
 MIM middle node without a DC path
    The node between CA and CB has no DC path. A resistor from it to either
@@ -572,7 +574,8 @@ Depth on the bare tank
    (prototype, tt), because the coil model is tuned for 0.5 pF of load and
    the block alone loads it less. On the whole circuit the receiver's own
    load detunes the tank the other way with tx low, and the same
-   capacitance gives 15.3% at tt.
+   capacitance gives 12.4 (ff_hot) to 18.5% (ss_hot) at 1 V and 20 MHz
+   (``lmod_depth``, extraction).
 
 Settling after a tx edge
    The pad amplitude takes 1.4 to 1.6 us to come within 10% of its step,

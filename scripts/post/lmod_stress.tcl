@@ -28,6 +28,13 @@ measure::main {
         dict lappend pairs lower_gs [list $tx $ground]
     }
 
+    # Show the pads' own peak, which sets the stress
+    set pad_peak 0.0
+    foreach side {1 2} {
+        set pad_peak [expr {max($pad_peak, [measure::peak_magnitude $time [measure::column $waves ac$side] $from $to])}]
+    }
+    measure::report pad_peak_v $pad_peak
+
     # Take the largest over the whole run, every turn-off phase included
     puts "lmod_stress: largest voltages from [format %.1f [expr {$from * 1e6}]] to [format %.1f [expr {$to * 1e6}]] us"
     measure::report mim_max_v [measure::largest_across $time [dict get $pairs mim] $from $to]
