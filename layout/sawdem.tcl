@@ -110,7 +110,7 @@ proc sawdem::buffer_pin {edge y which top} {
 # Draw the top cell in the running Magic session
 proc sawdem::draw {} {
     variable cells
-    foreach block {sawdem_atten sawdem_ref sawdem_clksq sawdem_core} {
+    foreach block {sawdem_atten sawdem_ref sawdem_clksq sawdem_core sawdem_lmod} {
         gds read ../$block.gds
     }
     gds read $cells
@@ -122,6 +122,10 @@ proc sawdem::draw {} {
     set ref [place sawdem_ref 151.42 63.5 sideways]
     set clksq [place sawdem_clksq 10 80 sideways]
     set core [place sawdem_core 300 0]
+
+    # Load modulators left of the attenuators, pads towards them
+    set lmod2 [place sawdem_lmod -106.0 0 sideways]
+    set lmod1 [place sawdem_lmod -106.0 150.175 sideways]
 
     # Supply trunks down the channel, ports at the bottom edge
     set vss_x 256.0
@@ -241,9 +245,13 @@ proc sawdem::draw {} {
     rect m4 [expr {$cx - 0.25}] [expr {$cy - 0.25}] [expr {$cx + 0.25}] [expr {$cy + 0.25}]
     rect m4 [expr {$cx - 0.25}] $cy [expr {$cx + 0.25}] [expr {$ay + 0.25}]
     rect m4 [expr {$ax - 0.25}] [expr {$ay - 0.25}] [expr {$cx + 0.25}] [expr {$ay + 0.25}]
+    # The clock leaves on first metal under the modulators' wiring, out to the left edge
     lassign [buffer_pin $edge $clk_y X 2] x y
     rect m2 0 [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
-    pin clk_logic m2 0 [expr {$y - 0.2}] 0.8 [expr {$y + 0.2}]
+    via via1 0.3 $y
+    rect m1 -108.5 [expr {$y - 0.2}] 0.3 [expr {$y + 0.2}]
+    via via1 -108.1 $y
+    pin clk_logic m2 -108.5 [expr {$y - 0.2}] -107.7 [expr {$y + 0.2}]
 
     # Squarer and clock buffer supplies: second metal from the trunks under the band
     rect m2 6.3 56.8 257 57.8
@@ -268,6 +276,56 @@ proc sawdem::draw {} {
     pin ac1 m3 72 [expr {$y - 1}] 76 $y
     lassign [at $atten2 74 -8] x y
     pin ac2 m3 72 $y 76 [expr {$y + 1}]
+
+    # Modulator pads along the edges to the attenuators' pads
+    # The pad wires keep 4 um from the attenuators' capacitors.
+    foreach {block tab_y edge_y} [list $lmod2 [lindex [at $atten2 74 -8] 1] 2.75 \
+        $lmod1 [lindex [at $atten1 74 -8] 1] 212.75] {
+        lassign [at $block -35.0 0.0] px py
+        via via3 $px $py 0.6 1.2
+        rect m3 [expr {$px - 0.6}] [expr {$py - 1.0}] -2.0 [expr {$py + 1.0}]
+        rect m3 -4.0 [expr {min($py, $edge_y) - 1.0}] -2.0 [expr {max($py, $edge_y) + 1.0}]
+        rect m3 -4.0 [expr {$edge_y - 1.25}] 72.5 [expr {$edge_y + 1.25}]
+    }
+
+    # Modulator vss: a fourth-metal strap along the bottom edge to the vss trunk
+    lassign [at $lmod2 58.0 -32.5] x2 y2
+    lassign [at $lmod1 58.0 -32.5] x1 y1
+    rect m4 [expr {$x2 - 1.0}] 0.3 257.0 2.8
+    via via3 $x2 [expr {$y2 + 0.5}] 0.4 0.6
+    via via3 $vss_x 1.55 1.2 1.2
+    rect m3 [expr {$x1 - 0.3}] 139.5 [expr {$x1 + 0.3}] $y1
+    via via3 $x1 140.0 0.4 0.6
+    rect m4 [expr {$x1 - 1.0}] 139.0 -7.0 141.0
+    rect m4 -9.0 0.3 -7.0 141.0
+
+    # Modulator tx: from the buffer up beside the row, along under the reference, down the left channel
+    lassign [buffer_pin [dict get $edges tx] $row_y X 3] bx by
+    rect m3 [expr {$bx - 0.25}] $by [expr {$bx + 0.25}] 62.75
+    via via2 $bx 62.5
+    rect m2 12.0 62.3 [expr {$bx + 0.2}] 62.7
+    via via2 12.0 62.5
+    rect m3 -5.5 62.25 12.25 62.75
+    via via2 -5.25 62.5
+    lassign [at $lmod2 54.0 -32.6] tx2 ty2
+    lassign [at $lmod1 54.0 -32.6] tx1 ty1
+    rect m2 -5.5 [expr {$ty2 - 0.3}] -5.0 146.3
+    rect m2 [expr {$tx2 - 0.3}] [expr {$ty2 - 0.3}] -5.0 [expr {$ty2 + 0.3}]
+    rect m2 [expr {$tx1 - 0.3}] 145.7 -5.0 146.3
+    rect m2 [expr {$tx1 - 0.3}] 145.7 [expr {$tx1 + 0.3}] $ty1
+
+    # Modulator vdd: a column beyond their left edges to the squarer's vdd on second metal
+    set vdd_ys {}
+    foreach block [list $lmod2 $lmod1] {
+        lassign [at $block 58.5 32.5] x y
+        via via1 [expr {$x - 0.5}] $y
+        via via2 [expr {$x - 0.5}] $y
+        rect m3 -108.5 [expr {$y - 0.3}] [expr {$x - 0.3}] [expr {$y + 0.3}]
+        lappend vdd_ys $y
+    }
+    rect m3 -108.5 [lindex $vdd_ys 0] -107.5 [lindex $vdd_ys 1]
+    rect m3 -108.5 67.7 8.7 68.3
+    via via2 8.5 68.0
 
     # a2: from the lower attenuator's output to the squarer's dummy, then over the reference to the core
     # The pad signals keep to fourth metal and cross only supplies and the attenuator bias.
