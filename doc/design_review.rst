@@ -332,6 +332,136 @@ was built. No limit was eased.
        that data is valid from the rise of cal_done.
      - doc/datasheet.rst, pin table.
 
+Review of the 500 kb/s mode and the transmitter
+-----------------------------------------------
+
+The plan for the 500 kb/s mode and the back-channel transmitter was read
+once before it was filed (rows F1 to F5). The mode's changes chosen on the
+model, the transmitter's switch and the logic's hold-off were then read
+again, with only the specification and the revised plan, before the core
+layout was changed (rows G1 to G7). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - ss_hot, 20 MHz, 1 V, rate high, a fall 1 us after a rise with only
+       Rf Cf halved: the previous excursion still stands at about 0.4 of
+       the step, so the fall takes 530 to 720 ns and the latency on a
+       64-chip pattern passes the sample 0.5 us after a 1 us chip's
+       centre.
+     - Breaks edge_delay_1us, system_500k and stretch_rate.
+     - Rate high also halves both low-pass sections, chosen on the model
+       (doc/design_notes.rst, 500 kb/s mode), and Rf is cut to 0.31 of its
+       length. The transistor edge run at ss_hot gave 318.8 ns before the
+       layout was changed.
+     - ``edge_delay_1us`` (317.8 ns at ss_hot, extracted core),
+       ``system_500k`` at every corner, ``stretch_rate`` and
+       ``model_decode_12_500k`` on the model.
+   * - F2
+     - Calibrated at 250 kb/s, idle carrier, rate switched high: a second
+       bleed unit would lower env by about 24 mV and step hp past the upper
+       threshold, so data rests low and the next high chip is lost.
+     - A wrong chip after the commonest mode change.
+     - No second bleed. The switched resistors carry no DC, so a rate
+       change moves no resting level.
+     - ``rate_change`` and ``rate_change_edges`` at tt and ss_hot, both
+       directions: no chip error and no data edge at the change.
+   * - F3
+     - 5.5 V pad, tx high: a single detuning MIM unit with one plate at
+       vss sees 5.5 V each cycle.
+     - Breaks the kit's MIM rating unseen.
+     - Two 3.2 pF capacitors in series, each of two kit units.
+     - ``lmod_mim_rating``: 2.73 to 2.77 V with tx turned off at eight
+       phases.
+   * - F4
+     - 5.5 V pad, tx falls at the pad's negative peak: the switch node
+       swings from 0 to 11.0 V, above the 10.5 V drain rating, and a tx
+       source locked to the carrier turns off at one phase only.
+     - Breaks the g5v0d10v5 drain rating, and a row could pass falsely.
+     - Two g5v0d10v5 devices in series, the upper one a cascode (see G1).
+       The node now resets within a few carrier periods at any turn-off
+       phase.
+     - ``lmod_upper_ds`` and ``lmod_upper_db`` (7.76 V at most) and the
+       other rating rows of ``lmod_stress``, eight turn-off phases.
+   * - F5
+     - Resistive option, tx low: the switch drain follows the pad below
+       -0.6 V and conducts, costing 2 to 5% of amplitude, so tx changes it
+       by only 6 to 8%.
+     - Breaks the 10% row and loads the tank with tx low.
+     - The capacitor only, with no resistor from the pad.
+     - ``lmod_depth`` (12.4% at least at 1 V) and ``lmod_junction``
+       (0.058 uA at most, against 1 uA).
+   * - G1
+     - Both switch gates on tx: with tx low the upper device's gate sits at
+       0 V while its drain reaches 10.3 to 11.0 V, over the 10.5 V rating
+       from gate to drain, and the node between the devices has no defined
+       level.
+     - Over-stresses the upper device for milliseconds.
+     - The upper device's gate is on vdd, so the node between the devices
+       rests near vdd less a threshold. Its body is its source, in an
+       isolated p-well over a deep n-well on vdd.
+     - ``lmod_upper_gd`` (7.95 V at most) and ``lmod_upper_gs``.
+   * - G2
+     - A pad's 1.6 pF counted against the whole 100 pF: if the tank
+       capacitor sat across the two terminals, each pad's load would act
+       in series with the other's and tx would change the amplitude by
+       only about 4%.
+     - Would break the 10% row.
+     - The coil model has one tank from each terminal to vss
+       (benches/coil.spice), so each pad's 1.6 pF detunes its own tank.
+     - ``lmod_depth`` at 1 and 5 V, 20 and 40 MHz, with the bench's coil.
+   * - G3
+     - A W 1 gate that shorts half of a low-pass resistor is 2 to 5 kohm
+       at ss_hot and up to 28 kohm at ss_cold with the envelope near 1 V,
+       so the sections are not halved.
+     - Uses up latency margin, most at high input levels.
+     - Each low-pass section has an equal resistor switched in parallel
+       through a W 2 gate, whose resistance adds to the parallel branch
+       only. The model takes its rate-high parameters from block runs with
+       rate high.
+     - ``model_agreement_500k`` (3.7 to 7.4%), and ``edge_500k`` at 5 V and
+       ss_cold (201 ns, outside CI).
+   * - G4
+     - With Rf, R2 and R3 halved the model loses one of 64 chips at ss_hot
+       with +3 mV left after trim, inside the 3 mV offset row.
+     - A part that passes the offset row could lose chips at 500 kb/s.
+     - Rf is cut to 0.31 of its length (the tap moved from 62 to 86 of
+       its 125 segments), after ``system_500k`` also lost a chip at
+       ss_hot on the extracted core.
+     - ``model_decode_500k_neg3`` and ``model_decode_500k_pos3`` at every
+       corner.
+   * - G5
+     - Shorter sections pass more carrier ripple to hp, up to about 10 mV
+       at 5 V with rate high, against 9 mV of hysteresis and 3 mV of
+       offset.
+     - Risks false data edges on the idle carrier at 5 V.
+     - Measured at 5.53 mV at ff_hot, 5 V and 20 MHz, 1.7 mV of it through
+       the second section. Own row ``ripple_500k`` at 6 mV, so that half
+       the ripple and the 2 mV design offset stay within half the lowest
+       hysteresis at any crossing (10.2 mV).
+     - ``ripple_500k`` at every corner.
+   * - G6
+     - The rate rows cost more than the 1,200 CPU s given, about 1,770 s
+       at the target cost of a whole-circuit run.
+     - The CI budget.
+     - The rows are kept apart for clarity, and their cost is measured and
+       written in the README's CI table.
+     - ``.ci/run`` bench times.
+   * - G7
+     - Ten ticks at 40 MHz is exactly 4 us, and tx seen only at tick edges
+       lets the search start 3.65 us after tx falls, inside a message.
+     - Claim false, no chip lost.
+     - The search waits for 11 ticks of tx low, and tx passes two
+       synchronising flops.
+     - ``logic_bench``: tx gaps of exactly 4 us at 40 MHz.
+
 Departure from the specification's search condition
    The specification holds the high-pass output at the reference while
    the search runs. With gain in the high-pass, hp is held at the
