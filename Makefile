@@ -140,9 +140,13 @@ demo: all
 	-signoff sim signoff/sawdem.toml system --corner tt --out $(BUILD)/demo
 	@test -s $(BUILD)/demo/spec/system/tt/system.txt || { echo "demo: the system run left no waveforms"; exit 1; }
 
-# Datasheet plot from the typical whole-circuit run (needs gnuplot)
+# Datasheet plots from typical runs of the whole circuit and the transmitter (needs gnuplot)
 plots: demo
+	-signoff sim signoff/sawdem.toml system_500k --corner tt --out $(BUILD)/demo_500k
+	-signoff sim signoff/sawdem.toml lmod_edges --corner tt --out $(BUILD)/demo_lmod
 	tclsh scripts/plot_system.tcl $(BUILD)/demo/spec/system/tt doc/system_tt.png
+	tclsh scripts/plot_system.tcl $(BUILD)/demo_500k/spec/system_500k/tt doc/system_500k_tt.png
+	tclsh scripts/plot_lmod.tcl $(BUILD)/demo_lmod/spec/lmod_edges/tt doc/lmod_edges_tt.png
 
 # Runs outside CI, recorded in doc/
 # Corners run CROSSING_CORNERS at a time, each with JOBS simulations

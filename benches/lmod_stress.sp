@@ -1,15 +1,15 @@
 * sawdem transmitter device voltages at 5.5 V, tx turned off at eight phases
-.param vdd=1.8 vstress=1.98 vin_pk=5.7 fc=20e6
+.param vdd=1.98 vin_pk=5.7 fc=20e6
 .param settle=3u slot=2.5u on_time=0.5u tail=4u
 .param stop={settle+7*slot+on_time+7/(8*fc)+tail}
 
 .include ../spice/sawdem.spice
 .include coil.spice
 
-* Supply at its highest, whatever the corner
-vsupply supply 0 {vstress}
+* Supply, which the rows hold at its highest at every corner
+vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-vbias_rail bias_rail 0 {vstress}
+vbias_rail bias_rail 0 {vdd}
 ibias_source bias_rail ibias 10u
 
 * Coil, each pad through a probe of its current
@@ -21,26 +21,26 @@ vprobe1 coil1 ac1 0
 vprobe2 coil2 ac2 0
 
 * Hold low, trim at mid-code, hysteresis on, rate low
-vtrim4 trim4_logic 0 {vstress}
+vtrim4 trim4_logic 0 {vdd}
 vtrim3 trim3_logic 0 0
 vtrim2 trim2_logic 0 0
 vtrim1 trim1_logic 0 0
 vtrim0 trim0_logic 0 0
 vhold hold_logic 0 0
-vhyst hyst_en_logic 0 {vstress}
+vhyst hyst_en_logic 0 {vdd}
 vrate rate_logic 0 0
 
 * tx on for 0.5 us in each 2.5 us slot, each turn-off an eighth of a carrier
 * period later in the cycle than the one before
 vtx tx_logic 0 pwl(0 0
-+ {settle} 0 {settle+1n} {vstress} {settle+on_time} {vstress} {settle+on_time+1n} 0
-+ {settle+1*slot} 0 {settle+1*slot+1n} {vstress} {settle+1*slot+on_time+1/(8*fc)} {vstress} {settle+1*slot+on_time+1/(8*fc)+1n} 0
-+ {settle+2*slot} 0 {settle+2*slot+1n} {vstress} {settle+2*slot+on_time+2/(8*fc)} {vstress} {settle+2*slot+on_time+2/(8*fc)+1n} 0
-+ {settle+3*slot} 0 {settle+3*slot+1n} {vstress} {settle+3*slot+on_time+3/(8*fc)} {vstress} {settle+3*slot+on_time+3/(8*fc)+1n} 0
-+ {settle+4*slot} 0 {settle+4*slot+1n} {vstress} {settle+4*slot+on_time+4/(8*fc)} {vstress} {settle+4*slot+on_time+4/(8*fc)+1n} 0
-+ {settle+5*slot} 0 {settle+5*slot+1n} {vstress} {settle+5*slot+on_time+5/(8*fc)} {vstress} {settle+5*slot+on_time+5/(8*fc)+1n} 0
-+ {settle+6*slot} 0 {settle+6*slot+1n} {vstress} {settle+6*slot+on_time+6/(8*fc)} {vstress} {settle+6*slot+on_time+6/(8*fc)+1n} 0
-+ {settle+7*slot} 0 {settle+7*slot+1n} {vstress} {settle+7*slot+on_time+7/(8*fc)} {vstress} {settle+7*slot+on_time+7/(8*fc)+1n} 0)
++ {settle} 0 {settle+1n} {vdd} {settle+on_time} {vdd} {settle+on_time+1n} 0
++ {settle+1*slot} 0 {settle+1*slot+1n} {vdd} {settle+1*slot+on_time+1/(8*fc)} {vdd} {settle+1*slot+on_time+1/(8*fc)+1n} 0
++ {settle+2*slot} 0 {settle+2*slot+1n} {vdd} {settle+2*slot+on_time+2/(8*fc)} {vdd} {settle+2*slot+on_time+2/(8*fc)+1n} 0
++ {settle+3*slot} 0 {settle+3*slot+1n} {vdd} {settle+3*slot+on_time+3/(8*fc)} {vdd} {settle+3*slot+on_time+3/(8*fc)+1n} 0
++ {settle+4*slot} 0 {settle+4*slot+1n} {vdd} {settle+4*slot+on_time+4/(8*fc)} {vdd} {settle+4*slot+on_time+4/(8*fc)+1n} 0
++ {settle+5*slot} 0 {settle+5*slot+1n} {vdd} {settle+5*slot+on_time+5/(8*fc)} {vdd} {settle+5*slot+on_time+5/(8*fc)+1n} 0
++ {settle+6*slot} 0 {settle+6*slot+1n} {vdd} {settle+6*slot+on_time+6/(8*fc)} {vdd} {settle+6*slot+on_time+6/(8*fc)+1n} 0
++ {settle+7*slot} 0 {settle+7*slot+1n} {vdd} {settle+7*slot+on_time+7/(8*fc)} {vdd} {settle+7*slot+on_time+7/(8*fc)+1n} 0)
 
 xdut ac1 ac2 data clk_logic comp_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + hold_logic hyst_en_logic rate_logic tx_logic ibias vdd 0 sawdem

@@ -6,7 +6,8 @@ high, from the coil terminals of a wireless-power receiver. It takes the carrier
 5 V peak on each terminal and 20 to 40 MHz, and gives the data chips at a
 logic-level output. It also squares the carrier into a clock for its own trim
 logic, sawdem_cal, which trims the comparator offset after every reset, so you
-need no trim at test. The IP is built on SKY130.
+need no trim at test. A load modulator on each coil terminal sends data back to the transmitter
+when tx_logic is high. The IP is built on SKY130.
 
 Operating conditions
 --------------------
@@ -64,12 +65,17 @@ carrier from a1 into a clock, and it stays still until a carrier arrives.
           |                                                                          |    hyst_en_logic
           |                  a1 -- clksq ------------------------------------ buf ---+--- clk_logic
           |                                                                          |
+          |                    peak, hpf: 500 kb/s switches -------------- buf ------+--- rate_logic
+          |                                                                          |
+   ac1 ---+-- lmod --+                                                               |
+   ac2 ---+-- lmod --+-- tx ---------------------------------------------- buf ------+--- tx_logic
+          |                                                                          |
           +--------------------------------------------------------------------------+
 
    clk_logic  ---> clk        sawdem_cal    trim[4:0] ---> trim4..0_logic
    comp_logic ---> comp_out                 hold      ---> hold_logic
-   rst_n      ---> rst_n                    hyst_en   ---> hyst_en_logic
-                                            cal_done
+   tx_logic   ---> tx                       hyst_en   ---> hyst_en_logic
+   rst_n      ---> rst_n                    cal_done
 
 The analog blocks and the logic meet only through kit standard cells
 (sky130_fd_sc_hd__buf_2), which are placed inside sawdem.
@@ -78,7 +84,7 @@ Pins
 ----
 
 The top cell is sawdem (spice/sawdem.spice, layout/sawdem.tcl). Its abstract is
-build/layout/sawdem.lef, 477.5 um by 215.0 um, where each pin's place is given.
+build/layout/sawdem.lef, 586.0 um by 216.2 um, where each pin's place is given.
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +132,12 @@ build/layout/sawdem.lef, 477.5 um by 215.0 um, where each pin's place is given.
      - bottom, metal2
      - Low for 250 kb/s, high for 500 kb/s. Change it only on the
        unmodulated carrier, 2 us or more before the next message.
+   * - tx_logic
+     - input
+     - bottom, metal2
+     - High switches 1.6 pF from each coil terminal to vss (back-channel
+       load modulation). data is not valid while it is high. Connect the
+       same signal to tx of sawdem_cal.
    * - ibias
      - input
      - bottom, metal3
@@ -291,6 +303,31 @@ constant. The edge delay for a fall 1 us after a rise is given in the table
 below (``edge_delay_1us``). At 5 V and 20 MHz the carrier ripple at hp is
 about twice that with rate_logic low (``ripple_500k``).
 
+Back-channel transmitter
+------------------------
+
+Each coil terminal carries a load modulator, sawdem_lmod. With tx_logic high
+it connects two 3.2 pF MIM capacitors in series (1.6 pF) from the pad to vss,
+which detunes the coil's tank and lowers the carrier amplitude at the pads by
+12% or more at 1 V peak, 20 and 40 MHz (``lmod_depth``). The transmitter
+reads this change as load modulation. The switch is a g5v0d10v5 cascode whose
+upper device has its gate on vdd and sits in its own isolated p-well, so no
+device sees more than 8 V at 5.5 V peak on the pads, with tx turned off at
+any phase of the carrier (``lmod_stress``). With tx_logic low the capacitor
+floats on the switch's drain junction, which draws less than 0.1 uA from the pad
+(``lmod_junction``).
+
+After each tx_logic edge the pad amplitude settles within 1.6 us
+(``lmod_settle``), so a 250 kb/s back-channel chip of 2 us is steady for its
+last 0.4 us. The clock keeps running within its duty-cycle limits while
+tx_logic is high (``lmod_duty``).
+
+While tx_logic is high, the receiver sees its own modulation, so data is not
+valid and you must ignore it. sawdem_cal holds off the trim search while tx is
+high and restarts a search in progress (see Trim after reset), so a search
+that is due waits for the back-channel message to end. Keep tx_logic low while
+a forward message is expected.
+
 Special cases
 -------------
 
@@ -380,6 +417,12 @@ Each curve names the run that made it.
    * - Whole circuit at tt (system_tt.png)
      - ``make plots``, the ``system`` bench at tt
      - extracted core
+   * - Whole circuit at 500 kb/s, tt (system_500k_tt.png)
+     - ``make plots``, the ``system_500k`` bench at tt
+     - extracted core
+   * - Transmitter at tt (lmod_edges_tt.png)
+     - ``make plots``, the ``lmod_edges`` bench at tt
+     - extracted blocks
    * - Core layout (sawdem_core_layout.png)
      - ``make layout-plot``
      - layout
@@ -403,6 +446,10 @@ absent as it is.
 .. image:: datasheet_supply.png
 
 .. image:: system_tt.png
+
+.. image:: system_500k_tt.png
+
+.. image:: lmod_edges_tt.png
 
 .. image:: sawdem_core_layout.png
 

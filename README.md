@@ -1,16 +1,19 @@
 # sawdem
 
-sawdem is the in-band data demodulator of a wireless-power receiver on SKY130. It recovers 250 kb/s Manchester ASK at a modulation index of 20% from a coil carrying a 20 to 40 MHz carrier of 1 to 5 V peak at each terminal, and squares the carrier into a clock for the trim logic. After power-on reset the logic trims the comparator offset by a successive-approximation search during the first unmodulated carrier interval.
+sawdem is the in-band data demodulator of a wireless-power receiver on SKY130. It recovers 250 kb/s Manchester ASK, or 500 kb/s with rate_logic high, at a modulation index of 20% from a coil carrying a 20 to 40 MHz carrier of 1 to 5 V peak at each terminal, and squares the carrier into a clock for the trim logic. After power-on reset the logic trims the comparator offset by a successive-approximation search during the first unmodulated carrier interval. A load modulator on each coil terminal sends data back to the transmitter while tx_logic is high.
 
 ```
  ac1 ─┬─ atten ── a1 ──┐                                   trim[4:0], hold, hyst_en
       │                ├─ peak ── env ── hpf ── hp ── comp ─┬──────── data
  ac2 ─┼─ atten ── a2 ──┘   (SF x2, bleed,  (gain -4,  │     │
       │                     2 x RC low-pass) one pole) vref ─ ref  └─ comp_out ─┐
-      └── a1 ── clksq ── clk ──────────────────────────────────────── cal (SV logic, /16)
+      ├── a1 ── clksq ── clk ──────────────────────────────────────── cal (SV logic, /16)
+      └── lmod x2 (1.6 pF switched to vss) ── tx ────────────────────── tx_logic (also to cal)
 ```
 
 Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follower peak detector and two RC low-pass sections give the envelope. An active high-pass, a one-stage amplifier with a gain of -4 set by a ratio of MIM units and a single pole, turns each envelope edge into a pulse about a buffered mid-rail reference at hp. hp moves against the envelope, so it drives the comparator's inverting input, and the comparator's hysteresis holds the chip level between pulses. While the trim search runs, hp rests at the reference plus the amplifier's own offset, so the search nulls both offsets (a departure from the specification's wording, explained in [doc/design_review.rst](doc/design_review.rst)). A 5-bit current DAC trims the comparator offset. The carrier squarer is a self-biased inverter with a Schmitt stage, so it stays still until a carrier arrives.
+
+With rate_logic high, transmission gates give each low-pass section an equal resistor in parallel and cut the high-pass feedback resistor to 0.31 of its length, so 1 us chips reach the comparator in time for a sample at each chip's centre plus 0.5 us. No resting level moves, so the rate can change on the idle carrier. Each load modulator (sawdem_lmod) switches two 3.2 pF MIM capacitors in series from its pad to vss through a g5v0d10v5 cascode, which detunes the coil's tank and lowers the pad amplitude by 12% or more. The trim logic holds off its search while tx_logic is high.
 
 ## Results
 
