@@ -301,7 +301,7 @@ plus 0.5 us. The data for a chip must therefore arrive less than 1 us after
 the chip starts at the transmitter, including the coil's envelope time
 constant. The edge delay for a fall 1 us after a rise is given in the table
 below (``edge_delay_1us``). At 5 V and 20 MHz the carrier ripple at hp is
-about twice that with rate_logic low (``ripple_500k``).
+about two and a half times that with rate_logic low (``ripple_500k``).
 
 Back-channel transmitter
 ------------------------

@@ -49,8 +49,8 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``power``: mean supply current with a 40 MHz carrier, bias input included
      - at most 260
-     - 110
-     - 110 to 113
+     - 109
+     - 109 to 113
      - 113
      - uA
      - ``system_40m``, extracted blocks
@@ -58,32 +58,32 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
    * - ``edge_delay``: envelope step at the pads to the data output, the slower of rise and fall
      - at most 700
      - 116
-     - 154 to 216
-     - 334
+     - 155 to 217
+     - 336
      - ns
      - ``edge``, extracted blocks
      - met
    * - ``edge_asymmetry``: magnitude of rise delay less fall delay
      - at most 200
-     - 3.28
-     - 32.4 to 50.7
-     - 90.4
+     - 2.11
+     - 31.6 to 51.2
+     - 90.9
      - ns
      - ``edge``, extracted blocks
      - met
    * - ``offset``: magnitude of the threshold midpoint after the trim search, fixed-seed mismatch
      - at most 3
-     - 0.0291
-     - 0.0291 to 1.22
-     - 1.22
+     - 0.0171
+     - 0.0171 to 1.42
+     - 1.42
      - mV
      - ``offset``, extracted blocks
      - met
    * - ``offset_untrimmed_sigma``: spread of the threshold midpoint before trim; bound by the goal trim_cover_sigma
      - none
-     - 1.45
-     - 1.45
-     - 1.45
+     - 1.19
+     - 1.19
+     - 1.19
      - mV
      - ``offset``, extracted blocks
      - measured (stretch)
@@ -97,9 +97,9 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``trim_cover_sigma`` (goal): spec.trim_range / spec.offset_untrimmed_sigma
      - at least 4
-     - 7.56
+     - 9.22
      -
-     - 7.56
+     - 9.22
      -
      - from the rows above
      - met
@@ -114,7 +114,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
    * - ``clock_duty``: high time over period of the recovered clock
      - 45 to 55
      - 48.7
-     - 49.9 to 51.0
+     - 49.8 to 51.0
      - 53.1
      - %
      - ``clock``, extracted blocks
@@ -129,33 +129,33 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``ref_stability``: phase margin of the mid-rail reference buffer with its load
      - at least 45
+     - 93.0
      - 93.1
-     - 93.1
-     - 94.8
+     - 94.4
      - deg
      - ``ref_loop``, extracted blocks
      - met
    * - ``hpf_stability``: phase margin of the high-pass amplifier's loop with its input network and the comparator as load, decode
      - at least 45
-     - 121
-     - 124
-     - 124
+     - 119
+     - 122
+     - 123
      - deg
      - ``hpf_loop``, extracted blocks
      - met
    * - ``hpf_hold_stability``: phase margin of the high-pass amplifier as a follower through its reset switch, during the search
      - at least 45
-     - 114
-     - 114
-     - 118
+     - 113
+     - 113
+     - 115
      - deg
      - ``hpf_loop``, extracted blocks
      - met
    * - ``model_agreement``: model edge delay against the transistors at the same corner, worse of rise and fall
      - at most 15
-     - 4.34
-     - 6.91
-     - 6.91
+     - 4.08
+     - 6.05
+     - 6.05
      - %
      - ``model``, real-number model, parameters from block runs on the extracted blocks
      - met
@@ -170,11 +170,11 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
    * - ``stretch_rate``: model at 500 kb/s
      - at most 0
      - 0
-     - 1
-     - 10
+     - 0
+     - 0
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted blocks
-     - unmet (stretch)
+     - met (stretch)
    * - ``logic_bench``: self-checking bench around the model, Verilator
      - at most 0
      - 0
@@ -201,9 +201,9 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``logic_slack``: worst setup or hold slack at the slow and fast corners, 5% derate
      - at least 0
-     - 0.161
-     - 0.161
-     - 0.161
+     - 0.163
+     - 0.163
+     - 0.163
      - ns
      - ``logic_flow``, routed logic (OpenROAD)
      - met
@@ -250,7 +250,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
    * - ``hp_edge_budget``: weakest hp excursion past its resting level at a chip change, 20 MHz, 1 V peak: twice half the largest static hysteresis over the corners (17.0 mV, ss_hot) plus 3 mV of offset
      - at least 23.0
      - 41.8
-     - 44.6
+     - 44.7
      - 46.4
      - mV
      - ``system``, extracted blocks
@@ -265,9 +265,9 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``hp_edge_budget_12``: weakest hp excursion past its resting level at a chip change of the 12-chip message, 20 MHz, 1 V peak, with the budget of hp_edge_budget
      - at least 23.0
-     - 35.5
-     - 41.9
-     - 41.9
+     - 35.3
+     - 41.7
+     - 41.7
      - mV
      - ``system``, extracted blocks
      - met
@@ -281,17 +281,57 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``edge_delay_2us``: envelope step at the pads to data, for a fall 2 us after a rise (Manchester's shortest interval)
      - at most 700
-     - 184
-     - 247 to 323
-     - 502
+     - 186
+     - 250 to 325
+     - 505
      - ns
      - ``edge``, extracted blocks
      - met
+   * - ``edge_delay_1us``: rate high, 20 MHz, 1 V peak: envelope step at the pads to data for a fall 1 us after a rise, so the data of a 1 us chip is valid by its sampling point with the coil's envelope delay
+     - at most 450
+     - 154
+     - 201
+     - 317
+     - ns
+     - ``edge_500k``, extracted blocks
+     - met
+   * - ``ripple_500k``: rate high, 5 V peak, 20 MHz: carrier ripple at hp, peak to peak; half of it and the 2 mV design offset stay within half of the lowest hysteresis at any crossing (10.2 mV)
+     - at most 6
+     - 1.56
+     - 3.08
+     - 5.70
+     - mV
+     - ``edge_500k``, extracted blocks
+     - met
+   * - ``system_500k``: whole circuit and logic, rate high from power-up, 20 MHz, 1 V peak, 20% index, the 12-chip message of bits 0 1 1 0 0 1 in 1 us chips: chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``system_500k``, extracted blocks
+     - met
+   * - ``rate_change``: whole circuit and logic, 20 MHz, 1 V peak, calibrated at one rate, rate changed on the idle carrier 2 us before bits 1 0 0 1 sent at the other rate, both directions: chip errors
+     - at most 0
+     - 0
+     - 0 to 0
+     - 0
+     - chips
+     - ``rate_change``, extracted blocks
+     - met
+   * - ``rate_change_edges``: data edges from the rate change on the idle carrier to the first chip, both directions
+     - at most 0
+     - 0
+     - 0 to 0
+     - 0
+     - edges
+     - ``rate_change``, extracted blocks
+     - met
    * - ``offset_design``: magnitude of the threshold midpoint after the trim search, fixed-seed mismatch; the design's own bound inside the limit's 3 mV
      - at most 2
-     - 0.0291
-     - 0.0291 to 1.22
-     - 1.22
+     - 0.0171
+     - 0.0171 to 1.42
+     - 1.42
      - mV
      - ``offset``, extracted blocks
      - met
@@ -303,6 +343,126 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - uA
      - ``system``, extracted blocks
      - met
+   * - ``lmod_depth``: fall of the pad amplitude when tx rises, whole circuit on the Q 30 coil, 1 V peak, the smaller of the two pads
+     - at least 10
+     - 12.4
+     - 15.4 to 15.8
+     - 19.3
+     - %
+     - ``lmod_depth``, extracted blocks
+     - met
+   * - ``lmod_duty``: high time over period of clk_logic with tx high, whole circuit on the Q 30 coil
+     - 45 to 55
+     - 48.4
+     - 49.9 to 50.0
+     - 53.9
+     - %
+     - ``lmod_depth``, extracted blocks
+     - met
+   * - ``lmod_depth_5v``: fall of the pad amplitude when tx rises, whole circuit on the Q 30 coil, 5 V peak, the smaller of the two pads
+     - at least 10
+     - 13.3
+     - 16.3 to 16.8
+     - 20.3
+     - %
+     - ``lmod_depth``, extracted blocks
+     - met
+   * - ``lmod_mim_rating``: largest voltage across one detuning MIM unit, 5.5 V on the pads, vdd 1.98 V, tx turned off at eight phases of the carrier
+     - at most 5.0
+     - 2.73
+     - 2.75
+     - 2.77
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_upper_ds``: largest drain to source voltage of the cascode device MU, the same run
+     - at most 10.5
+     - 7.71
+     - 7.74
+     - 7.76
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_upper_db``: largest drain to body voltage of MU, whose isolated p-well is its source, the same run
+     - at most 10.5
+     - 7.71
+     - 7.74
+     - 7.76
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_upper_gd``: largest gate to drain voltage of MU, within the extended drain's rating, the same run
+     - at most 10.5
+     - 7.79
+     - 7.89
+     - 7.96
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_upper_gs``: largest gate to source and body voltage of MU, across its 5 V gate oxide, the same run
+     - at most 5.5
+     - 2.62
+     - 2.71
+     - 2.80
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_lower_ds``: largest drain to source voltage of the switch ML, the same run
+     - at most 10.5
+     - 2.19
+     - 2.24
+     - 2.29
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_lower_db``: largest drain to body voltage of ML, body on vss, the same run
+     - at most 10.5
+     - 2.19
+     - 2.24
+     - 2.29
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_lower_gd``: largest gate to drain voltage of ML, the same run
+     - at most 10.5
+     - 2.19
+     - 2.24
+     - 2.29
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_lower_gs``: largest gate to source and body voltage of ML, the same run
+     - at most 5.5
+     - 1.98
+     - 1.98
+     - 1.98
+     - V
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_junction``: mean current into either pad over 20 carrier periods, tx low and settled, 5.5 V, 20 MHz: 1 uA takes at most 11 uW from the tank, under 0.1% of its loss at 5.5 V
+     - at most 1
+     - 0.0384
+     - 0.0469
+     - 0.0739
+     - uA
+     - ``lmod_stress``, extracted blocks
+     - met
+   * - ``lmod_settle``: pad amplitude within 10% of its step after each tx edge, Manchester chips of 2 us, 20 MHz, 1 V peak: settled 0.2 us before the chip ends, where the far end samples it
+     - at most 1.8
+     - 1.55
+     - 1.55
+     - 1.60
+     - us
+     - ``lmod_edges``, extracted blocks
+     - met
+   * - ``lmod_clock_gaps``: clk_logic periods missing or split through the tx edges of lmod_settle
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - periods
+     - ``lmod_edges``, extracted blocks
+     - met
    * - ``model_decode``: model, coil Q 30, 20 MHz, 1 V peak, 20% index, the 8-chip pattern after calibration: chip errors
      - at most 0
      - 0
@@ -313,9 +473,9 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - met
    * - ``model_edge_delay``: model, 50-ohm source, 20 MHz, 1 V peak: envelope step to data, the slower of rise and fall
      - at most 700
-     - 195
-     - 266
-     - 407
+     - 200
+     - 268
+     - 414
      - ns
      - ``model_edge``, real-number model, parameters from block runs on the extracted blocks
      - met
@@ -359,27 +519,59 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - chips
      - ``model``, real-number model, parameters from block runs on the extracted blocks
      - met
+   * - ``model_agreement_500k``: model with rate high against the transistors, same corner: edge delay error, the larger of rise and fall
+     - at most 15
+     - 3.51
+     - 3.51
+     - 7.59
+     - %
+     - ``model``, real-number model, parameters from block runs on the extracted blocks
+     - met
+   * - ``model_decode_12_500k``: model, rate high, coil Q 30, 20 MHz, 1 V peak, 20% index, the 12-chip message at 500 kb/s: chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted blocks
+     - met
+   * - ``model_decode_500k_neg3``: model, rate high, coil Q 30, 20 MHz, 1 V peak, 20% index, the 64-chip pattern (seed 1) at 500 kb/s with the offset left after trim forced to -3 mV: chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted blocks
+     - met
+   * - ``model_decode_500k_pos3``: model, rate high, coil Q 30, 20 MHz, 1 V peak, 20% index, the 64-chip pattern (seed 1) at 500 kb/s with the offset left after trim forced to +3 mV: chip errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - chips
+     - ``model``, real-number model, parameters from block runs on the extracted blocks
+     - met
    * - ``logic_supply``: mean supply current of the routed trim logic at 40 MHz, 1.8 V, default switching activity; bound by the goal power_with_logic_ua
      - none
-     - 60.8
-     - 60.8
-     - 60.8
+     - 45.0
+     - 45.0
+     - 45.0
      - uA
      - ``logic_flow``, routed logic (OpenROAD)
      - measured (stretch)
    * - ``power_with_logic_ua`` (goal): spec.power + spec.logic_supply
      - at most 260
-     - 174
+     - 158
      -
-     - 174
+     - 158
      -
      - from the rows above
      - met
    * - ``trim_cover_sigma_design`` (goal): spec.trim_range / spec.offset_untrimmed_sigma
      - at least 5
-     - 7.56
+     - 9.22
      -
-     - 7.56
+     - 9.22
      -
      - from the rows above
      - met
@@ -429,9 +621,9 @@ Figures from ``signoff run signoff/sawdem_core.toml`` at the locked corners tt, 
      - Status
    * - ``edge_delay``: envelope step at a1 and a2, through the attenuators' output impedance, to data; the slower of rise and fall
      - at most 700
-     - 164
-     - 214
-     - 332
+     - 166
+     - 216
+     - 335
      - ns
      - ``core_edge``, extracted core
      - met
@@ -514,6 +706,32 @@ Figures from ``signoff run signoff/sawdem_clksq.toml`` at the locked corners tt,
      - ``clksq_duty``, extracted squarer
      - met
 
+Rows of signoff/sawdem_lmod.toml
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures from ``signoff run signoff/sawdem_lmod.toml`` at the locked corners tt, ss_cold, ss_hot, ff_hot. Min and max are taken over every corner, swept parameter and mismatch sample of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 8 10 8 6 17 12
+
+   * - Row
+     - Limit
+     - Min
+     - Typical (tt)
+     - Max
+     - Unit
+     - Bench and netlist
+     - Status
+   * - ``switch_hold``: largest swing of the switch node with tx high, 5.5 V at 40 MHz on the pad, 2.2 mA through the detuning units: within 0.5 V of vss, so the tank sees the whole 1.6 pF
+     - at most 0.5
+     - 0.173
+     - 0.204
+     - 0.435
+     - V
+     - ``lmod_alone``, extracted load modulator
+     - met
+
 Layout checks
 ~~~~~~~~~~~~~
 
@@ -530,28 +748,28 @@ From ``signoff run`` of each block configuration and of the whole IP's, on their
      - no violation
    * - LVS, sawdem
      - pass
-     - 290 devices and 15 ports match
+     - 327 devices and 17 ports match
    * - PEX, sawdem
      - pass
-     - 4082 fF and 0 resistors of wiring in build/signoff/sawdem_top/netlists/sawdem.spice
+     - 5431 fF and 0 resistors of wiring in build/signoff/sawdem_top/netlists/sawdem.spice
    * - LEF, sawdem
      - pass
      - 0 pieces of metal under no PIN or OBS
    * - sawdem area
      - recorded
-     - 102662 um2
+     - 126679 um2
    * - DRC, sawdem_core
      - pass
      - no violation
    * - LVS, sawdem_core
      - pass
-     - 187 devices and 16 ports match
+     - 200 devices and 17 ports match
    * - PEX, sawdem_core
      - pass
-     - 2317 fF and 0 resistors of wiring in build/signoff/sawdem_core/netlists/sawdem_core.spice
+     - 2451 fF and 0 resistors of wiring in build/signoff/sawdem_core/netlists/sawdem_core.spice
    * - sawdem_core area
      - recorded
-     - 38158 um2
+     - 38371 um2
    * - DRC, sawdem_atten
      - pass
      - no violation
@@ -588,6 +806,18 @@ From ``signoff run`` of each block configuration and of the whole IP's, on their
    * - sawdem_clksq area
      - recorded
      - 3271 um2
+   * - DRC, sawdem_lmod
+     - pass
+     - no violation
+   * - LVS, sawdem_lmod
+     - pass
+     - 6 devices and 4 ports match
+   * - PEX, sawdem_lmod
+     - pass
+     - 526.8 fF and 0 resistors of wiring in build/signoff/sawdem_lmod/netlists/sawdem_lmod.spice
+   * - sawdem_lmod area
+     - recorded
+     - 6237 um2
 
 .. noise estimate
 

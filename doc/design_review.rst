@@ -361,7 +361,7 @@ layout was changed (rows G1 to G7). No limit was eased.
        (doc/design_notes.rst, 500 kb/s mode), and Rf is cut to 0.31 of its
        length. The transistor edge run at ss_hot gave 318.8 ns before the
        layout was changed.
-     - ``edge_delay_1us`` (317.8 ns at ss_hot, extracted core),
+     - ``edge_delay_1us`` (317.5 ns at ss_hot, extracted core),
        ``system_500k`` at every corner, ``stretch_rate`` and
        ``model_decode_12_500k`` on the model.
    * - F2
@@ -397,7 +397,7 @@ layout was changed (rows G1 to G7). No limit was eased.
      - Breaks the 10% row and loads the tank with tx low.
      - The capacitor only, with no resistor from the pad.
      - ``lmod_depth`` (12.4% at least at 1 V) and ``lmod_junction``
-       (0.058 uA at most, against 1 uA).
+       (0.074 uA at most, against 1 uA).
    * - G1
      - Both switch gates on tx: with tx low the upper device's gate sits at
        0 V while its drain reaches 10.3 to 11.0 V, over the 10.5 V rating
@@ -407,7 +407,7 @@ layout was changed (rows G1 to G7). No limit was eased.
      - The upper device's gate is on vdd, so the node between the devices
        rests near vdd less a threshold. Its body is its source, in an
        isolated p-well over a deep n-well on vdd.
-     - ``lmod_upper_gd`` (7.95 V at most) and ``lmod_upper_gs``.
+     - ``lmod_upper_gd`` (7.96 V at most) and ``lmod_upper_gs``.
    * - G2
      - A pad's 1.6 pF counted against the whole 100 pF: if the tank
        capacitor sat across the two terminals, each pad's load would act
@@ -426,7 +426,7 @@ layout was changed (rows G1 to G7). No limit was eased.
        through a W 2 gate, whose resistance adds to the parallel branch
        only. The model takes its rate-high parameters from block runs with
        rate high.
-     - ``model_agreement_500k`` (3.7 to 7.4%), and ``edge_500k`` at 5 V and
+     - ``model_agreement_500k`` (3.5 to 7.6%), and ``edge_500k`` at 5 V and
        ss_cold (201 ns, outside CI).
    * - G4
      - With Rf, R2 and R3 halved the model loses one of 64 chips at ss_hot
@@ -442,8 +442,8 @@ layout was changed (rows G1 to G7). No limit was eased.
        at 5 V with rate high, against 9 mV of hysteresis and 3 mV of
        offset.
      - Risks false data edges on the idle carrier at 5 V.
-     - Measured at 5.53 mV at ff_hot, 5 V and 20 MHz, 1.7 mV of it through
-       the second section. Own row ``ripple_500k`` at 6 mV, so that half
+     - Measured at 5.70 mV at ff_hot, 5 V and 20 MHz, about a third of it
+       through the second section. Own row ``ripple_500k`` at 6 mV, so that half
        the ripple and the 2 mV design offset stay within half the lowest
        hysteresis at any crossing (10.2 mV).
      - ``ripple_500k`` at every corner.

@@ -46,6 +46,9 @@ set sources {
     system_forced {extracted blocks}
     hpf_loop {extracted blocks}
     edge {extracted blocks}
+    edge_500k {extracted blocks}
+    system_500k {extracted blocks}
+    rate_change {extracted blocks}
     offset {extracted blocks}
     trim {extracted blocks}
     hyst {extracted blocks}

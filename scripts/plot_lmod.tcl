@@ -19,7 +19,7 @@ close $channel
 # Draw two panels
 puts "plot: writing $image"
 set script [string map [list @DATA@ $data_file @IMAGE@ $image] {
-set terminal pngcairo size 1200,450 font ",10"
+set terminal pngcairo size 1200,450 font ",10" noenhanced
 set output "@IMAGE@"
 set multiplot layout 2,1
 set lmargin 10
@@ -27,6 +27,7 @@ set grid
 set ylabel "ac1 (V)"
 plot "@DATA@" using 1:2 with lines lw 0.5 notitle
 set ylabel "tx_logic (V)"
+set yrange [-0.2:2.0]
 set xlabel "time (us)"
 plot "@DATA@" using 1:3 with lines notitle
 unset multiplot
