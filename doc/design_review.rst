@@ -278,7 +278,10 @@ was built. No limit was eased.
        faults 61 s, 609 s in all, with both configurations at
        ``SIGNOFF PASS``. With every block drawn and the whole IP extracted
        the last clean-clone run took 4,233 CPU s of benches, 79 s of
-       faults and 738 s in all, every configuration at ``SIGNOFF PASS``. Each moved run is compared with the one before it
+       faults and 738 s in all, every configuration at ``SIGNOFF PASS``.
+       With the 500 kb/s mode and the transmitter it took 7,356 CPU s of
+       benches, 122 s of faults and 1,217 s in all, every configuration at
+       ``SIGNOFF PASS``. Each moved run is compared with the one before it
        in doc/design_notes.rst.
    * - H2
      - The trim range of 11.2 mV at ss_cold over an untrimmed sigma of
