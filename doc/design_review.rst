@@ -312,7 +312,10 @@ was built. No limit was eased.
      - doc/crossings.rst, written from that run alone (extracted core,
        the other blocks from their schematics). None of its 96 entries is
        missed. The lowest hysteresis is 10.2 mV and the lowest duty cycle
-       45.7%, both at fs, 1.62 V and 85 C.
+       45.7%, both at fs, 1.62 V and 85 C. With the 500 kb/s mode and the
+       transmitter the crossing runs also hold ``edge_500k`` and
+       ``lmod_stress``, every block extracted: none of 192 entries is
+       missed, with the same lowest hysteresis and duty cycle.
    * - H4
      - The 12-chip message of ``system_12`` and of the model's row, the
        first bits of x^7 + x^6 + 1 from seed 1, is six 0 bits (chips 0 1 0
