@@ -299,8 +299,10 @@ was built. No limit was eased.
        core): 10.98 mV over 1.24 mV is 8.8 sigma, and the offset after
        trim is 1.24 mV at most. A second draw of 30 samples (``--seed 2``)
        gave a sigma of 1.45 mV (7.5 sigma) and 1.48 mV after trim. In the
-       last sign-off run, with every block drawn, the sigma is 1.45 mV
-       (7.6 sigma) and the offset after trim 1.22 mV at most.
+       sign-off run with every block drawn, the sigma is 1.45 mV
+       (7.6 sigma) and the offset after trim 1.22 mV at most. With the
+       500 kb/s switches in the core the draws change, and the last run
+       gives 1.19 mV (9.2 sigma) and 1.42 mV.
    * - H3
      - After the high-pass amplifier was added only ``hyst`` and ``clock``
        ran again at the crossings of the specification's ranges, so
