@@ -835,27 +835,27 @@ Estimates from ``signoff sim benches/datasheet.toml noise`` (``.noise``, extract
      - ff_hot
    * - Trip point, hp less vref, hysteresis off
      - mV
-     - 0.518
-     - -0.204
+     - 0.519
+     - -0.202
      - 0.583
-     - 1.09
+     - 1.10
    * - Gain from hp to the comparator output at 1 kHz
      - V/V
-     - 26589
-     - 42114
-     - 21417
-     - 14547
+     - 26608
+     - 42140
+     - 21468
+     - 14558
    * - Noise bandwidth of that gain
      - MHz
      - 1.03
-     - 0.593
-     - 1.17
-     - 1.32
+     - 0.592
+     - 1.16
+     - 1.31
    * - Input noise density at 1 kHz
      - nV/rtHz
      - 437
      - 436
-     - 476
+     - 475
      - 431
    * - Input noise density at 1 MHz
      - nV/rtHz
@@ -867,12 +867,12 @@ Estimates from ``signoff sim benches/datasheet.toml noise`` (``.noise``, extract
      - uV rms
      - 54.8
      - 47.2
-     - 64.1
+     - 64.0
      - 60.4
    * - High-pass and envelope path at hp, through the same band
      - uV rms
-     - 129
-     - 94.4
+     - 130
+     - 94.7
      - 148
      - 157
    * - Both together
@@ -880,7 +880,7 @@ Estimates from ``signoff sim benches/datasheet.toml noise`` (``.noise``, extract
      - 141
      - 106
      - 161
-     - 168
+     - 169
    * - Density at hp at 1 kHz (4kTR of the high-pass resistor)
      - nV/rtHz
      - 178
