@@ -705,19 +705,41 @@ proc characterise::edge_blocks {} {
     return [dict merge $parameters $thresholds [delay $thresholds]]
 }
 
+# Run a script in the caller with the decks' rate input at value, then low again
+proc characterise::at_rate {value script} {
+    variable rate
+    set rate $value
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set rate 0
+    }
+}
+
 # Refit the envelope path with rate high
 #
 # Rate high shortens Rf and both low-pass sections and nothing else, so the
 # other blocks keep their rate-low parameters.
 proc characterise::rate_high {parameters} {
-    variable rate
-    set rate 1
-    try {
-        set changed [envelope]
-    } finally {
-        set rate 0
+    return [dict merge $parameters [at_rate 1 envelope]]
+}
+
+# Compare the model's edge delays with a transistor edge run at a rate
+#
+# The figures' names carry suffix, so both rates report side by side.
+proc characterise::edge_agreement {parameters rate_value suffix} {
+    variable edge_timing
+    set transistor [at_rate $rate_value [list edge_run $edge_timing]]
+    set edge [model_edge $parameters]
+    set errors {}
+    foreach name {rise_ns fall_ns} {
+        set measured [dict get $transistor $name]
+        set modelled [figure $edge $name]
+        measure::report transistor_$name$suffix $measured
+        measure::report model_$name$suffix $modelled
+        lappend errors [expr {abs($modelled - $measured) / $measured * 100}]
     }
-    return [dict merge $parameters $changed]
+    measure::report delay_error${suffix}_pct [tcl::mathfunc::max {*}$errors]
 }
 
 # Run the model's edge steps at the times of the transistor edge run
@@ -754,7 +776,6 @@ proc characterise::message {path} {
 # Model bench: every block, the transistor edge comparison and the decode rows
 proc characterise::main {} {
     variable root
-    variable edge_timing
     global env
     setup
 
@@ -765,17 +786,7 @@ proc characterise::main {} {
     }
 
     # Compare edge delays with the transistors
-    set transistor [edge_run $edge_timing]
-    set edge [model_edge $parameters]
-    set errors {}
-    foreach name {rise_ns fall_ns} {
-        set measured [dict get $transistor $name]
-        set modelled [figure $edge $name]
-        measure::report transistor_$name $measured
-        measure::report model_$name $modelled
-        lappend errors [expr {abs($modelled - $measured) / $measured * 100}]
-    }
-    measure::report delay_error_pct [tcl::mathfunc::max {*}$errors]
+    edge_agreement $parameters 0 ""
 
     # Decode on the model
     set locked [model_run $parameters {mode decode pattern locked}]
@@ -804,23 +815,7 @@ proc characterise::main {} {
             measure::report ${name}_500k $value
         }
     }
-    variable rate
-    set rate 1
-    try {
-        set transistor [edge_run $edge_timing]
-    } finally {
-        set rate 0
-    }
-    set edge [model_edge $fast]
-    set errors {}
-    foreach name {rise_ns fall_ns} {
-        set measured [dict get $transistor $name]
-        set modelled [figure $edge $name]
-        measure::report transistor_${name}_500k $measured
-        measure::report model_${name}_500k $modelled
-        lappend errors [expr {abs($modelled - $measured) / $measured * 100}]
-    }
-    measure::report delay_error_500k_pct [tcl::mathfunc::max {*}$errors]
+    edge_agreement $fast 1 _500k
 
     # Decode at 500 kb/s with rate high, and with the offset forced either way
     set arguments {mode decode pattern prbs chips 64 seed 1 rate_bps 500e3}
@@ -828,7 +823,6 @@ proc characterise::main {} {
     foreach {name value} {chip_errors_500k_neg3 -3 chip_errors_500k_pos3 3} {
         measure::report $name [figure [model_run [forced_offset $fast $value] $arguments] chip_errors]
     }
-    set message [join [message [file join $root benches message_12.spice]] ""]
     measure::report chip_errors_12_500k [figure [model_run $fast \
         [list mode decode pattern given chip_list $message rate_bps 500e3]] chip_errors]
 

@@ -461,9 +461,14 @@ proc measure::phase_margin {frequency gain phase} {
     return [dict create margin $margin unity $unity]
 }
 
+# Crossings of a level in one direction, from from to to inclusive
+proc measure::crossings_between {xs ys level edge from to} {
+    return [lmap x [crossings $xs $ys $level $edge] {expr {$x >= $from && $x <= $to ? $x : [continue]}}]
+}
+
 # Mean spacing of a carrier's rising crossings of a level
 proc measure::carrier_period {xs ys level from to} {
-    set rises [lmap x [crossings $xs $ys $level rise] {expr {$x >= $from && $x <= $to ? $x : [continue]}}]
+    set rises [crossings_between $xs $ys $level rise $from $to]
     if {[llength $rises] < 2} {
         error "measure: fewer than two rising crossings of $level between $from and $to"
     }
@@ -534,7 +539,7 @@ proc measure::settle_time {amplitudes edge next fraction} {
 # Count clock periods that are missing or split: rising edges spaced more
 # than 1.5 or less than 0.5 of the carrier period
 proc measure::clock_gaps {xs ys level from to period} {
-    set rises [lmap x [crossings $xs $ys $level rise] {expr {$x >= $from && $x <= $to ? $x : [continue]}}]
+    set rises [crossings_between $xs $ys $level rise $from $to]
     if {[llength $rises] < 2} {
         error "measure: fewer than two clock edges between $from and $to"
     }
