@@ -3,10 +3,9 @@
 * ip_system, each of which sets its chip time and drives rate_logic. Supply
 * up in 1 us, reset released 3 us later, and the deck's chips sent lead
 * after release, which leaves each deck about 2.5 us after the search at its
-* carrier. The clock
-* starts within 2.4 us of the supply at ss_cold, and the release at 4 us is a
-* whole number of carrier periods from the earlier one at 6 us, at 20 and
-* 40 MHz, so the search sees the carrier at the same phase.
+* carrier. The clock starts within 2.4 us of the supply at ss_cold, and the
+* release at 4 us is a whole number of carrier periods from the earlier one
+* at 6 us, at 20 and 40 MHz, so the search sees the carrier at the same phase.
 
 .include ../spice/sawdem.spice
 .include ../spice/sawdem_logic.spice
