@@ -206,6 +206,7 @@ proc sawdem::draw {} {
         pin ${net}_logic m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1
         lassign [buffer_pin $edge $row_y X 3] x y
         dict set columns $net $x
+        dict set outputs $net [list $x $y]
     }
 
     # Comparator output down through its buffer, and out as data
@@ -300,7 +301,7 @@ proc sawdem::draw {} {
     rect m4 -9.0 0.3 -7.0 141.0
 
     # Modulator tx: from the buffer up beside the row, along under the reference, down the left channel
-    lassign [buffer_pin [dict get $edges tx] $row_y X 3] bx by
+    lassign [dict get $outputs tx] bx by
     rect m3 [expr {$bx - 0.25}] $by [expr {$bx + 0.25}] 62.75
     via via2 $bx 62.5
     rect m2 12.0 62.3 [expr {$bx + 0.2}] 62.7
