@@ -6,7 +6,11 @@
 
 set config benches/crossings.toml
 set benches {hyst trim startup clock_late ref_loop hpf_loop overdrive lmod_stress}
-set stepped {edge clock edge_500k}
+set stepped {edge clock}
+
+# Groups of benches run together, each with its options
+# edge_500k keeps its rows' own points, so its ripple is taken at 5 V.
+set groups [list $benches {} $stepped {--at vin_pk=1.0 --at fc=2e7} {edge_500k} {}]
 set corners {
     ss_cold_nominal "ss, 1.62 V, -40 C, passives typical"
     ff_hot_low      "ff, 1.62 V, 85 C, passives low"
@@ -20,11 +24,11 @@ set corners {
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 3}]
 
 # Run every bench at one corner, each group into a folder of its own
-proc run_corner {config corner benches stepped jobs} {
+proc run_corner {config corner groups jobs} {
     set out [file join build crossings $corner]
     file delete -force $out
     puts "crossings: $corner"
-    foreach {group options} [list $benches {} $stepped {--at vin_pk=1.0 --at fc=2e7}] {
+    foreach {group options} $groups {
         # A missed row also ends signoff sim with a non-zero status, so the table decides
         catch {exec signoff sim $config {*}$group --corner $corner --samples 0 {*}$options -j $jobs \
                    --out [file join $out [lindex $group 0]] 2>@1} output
@@ -78,7 +82,7 @@ if {$mode eq "corner"} {
         puts stderr "crossings: usage: tclsh scripts/crossings.tcl corner NAME, with NAME one of [dict keys $corners]"
         exit 1
     }
-    run_corner $config $corner $benches $stepped $jobs
+    run_corner $config $corner $groups $jobs
     exit 0
 }
 if {$mode ni {all read}} {
@@ -92,9 +96,10 @@ set table {}
 set misses 0
 foreach {corner about} $corners {
     if {!$read_only} {
-        run_corner $config $corner $benches $stepped $jobs
+        run_corner $config $corner $groups $jobs
     }
-    foreach group [list [lindex $benches 0] [lindex $stepped 0]] {
+    foreach {group options} $groups {
+        set group [lindex $group 0]
         set found [rows [file join build crossings $corner $group]]
         if {![llength $found]} {
             lappend table [list $corner $about "runs from $group on" "" "run failed" ""]
