@@ -146,7 +146,7 @@ make check
 | all | | 176 | 7,356 | 7,500 |
 | faults, wall time | hysteresis_loads, logic_sense, bleed_long, rate_switch_phase, input_pair_swap, clamp_gate_drain | 6 | 122 | 240 |
 
-The 500 kb/s mode added 1,090 CPU s in its own benches and about 160 s in the model bench's rate-high fits. The transmitter's rows took 1,398 CPU s, 98 s over their share, and the two load modulators in every whole-circuit deck made the benches that were there about 410 CPU s slower (system, edge and ip_system). The sum stays within the 7,500 CPU s of the whole budget, which is about an hour on 2 cores.
+The 500 kb/s mode added 1,090 CPU s in its own benches and about 160 s in the model bench's rate-high fits. The transmitter's rows took 1,398 CPU s, 98 s over their share, and the two load modulators in every whole-circuit deck made the benches that were there about 410 CPU s slower (system, edge and ip_system). The sum stays within the 7,500 CPU s of the whole budget, which is about an hour on 2 cores. A later clean-clone run of the same benches, after changes that leave every figure as it was, printed 8,840 CPU s in 1,434 s. Benches that no change touched slowed by the same factor (offset from 540 to 717 s, logic_flow from 119 to 133 s), and a reference run of `hyst` at the four corners took 88 s against 60 s, so the host was slower then. The times are wall times of each run.
 
 Some runs are too long for CI and are recorded in doc/ instead:
 
