@@ -309,13 +309,18 @@ Back-channel transmitter
 Each coil terminal carries a load modulator, sawdem_lmod. With tx_logic high
 it connects two 3.2 pF MIM capacitors in series (1.6 pF) from the pad to vss,
 which detunes the coil's tank and lowers the carrier amplitude at the pads by
-12% or more at 1 V peak, 20 and 40 MHz (``lmod_depth``). The transmitter
-reads this change as load modulation. The switch is a g5v0d10v5 cascode whose
-upper device has its gate on vdd and sits in its own isolated p-well, so no
-device sees more than 8 V at 5.5 V peak on the pads, with tx turned off at
-any phase of the carrier (``lmod_stress``). With tx_logic low the capacitor
-floats on the switch's drain junction, which draws less than 0.1 uA from the pad
-(``lmod_junction``).
+12% or more at 1 V peak, 20 and 40 MHz (``lmod_depth``), on the testbench
+coil: a Q 30 tank of 100 pF on each terminal, tuned for 0.5 pF of load. The
+depth depends on the tank's capacitance and tuning, and a tank tuned to
+resonance with the IP attached gives less, so check it on your own coil. The
+transmitter reads this change as load modulation. The switch is a g5v0d10v5
+cascode whose upper device has its gate on vdd and sits in its own isolated
+p-well, so with vdd at 1.98 V no device sees more than 8 V at 5.5 V peak on
+the pads, with tx turned off at any phase of the carrier (``lmod_stress``).
+The runs hold vdd there only. A lower vdd, or a carrier on the pads before vdd
+is up, lowers the cascode's gate and so raises its gate to drain voltage. With
+tx_logic low the capacitor floats on the switch's drain junction, which draws
+less than 0.1 uA from the pad (``lmod_junction``).
 
 After each tx_logic edge the pad amplitude settles within 1.6 us
 (``lmod_settle``), so a 250 kb/s back-channel chip of 2 us is steady for its

@@ -343,7 +343,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - uA
      - ``system``, extracted blocks
      - met
-   * - ``lmod_depth``: fall of the pad amplitude when tx rises, whole circuit on the Q 30 coil, 1 V peak, the smaller of the two pads
+   * - ``lmod_depth``: fall of the pad amplitude when tx rises, whole circuit on the testbench coil (a Q 30 tank of 100 pF on each terminal, tuned for 0.5 pF of load; a tank tuned with the IP attached gives less), 1 V peak, the smaller of the two pads
      - at least 10
      - 12.4
      - 15.4 to 15.8
@@ -359,7 +359,7 @@ Figures from ``signoff run signoff/sawdem.toml`` at the locked corners tt, ss_co
      - %
      - ``lmod_depth``, extracted blocks
      - met
-   * - ``lmod_depth_5v``: fall of the pad amplitude when tx rises, whole circuit on the Q 30 coil, 5 V peak, the smaller of the two pads
+   * - ``lmod_depth_5v``: fall of the pad amplitude when tx rises, whole circuit on the testbench coil (a Q 30 tank of 100 pF on each terminal, tuned for 0.5 pF of load; a tank tuned with the IP attached gives less), 5 V peak, the smaller of the two pads
      - at least 10
      - 13.3
      - 16.3 to 16.8

@@ -339,6 +339,12 @@ was built. No limit was eased.
      - The pin table says where hp rests while hold_logic is high, and
        that data is valid from the rise of cal_done.
      - doc/datasheet.rst, pin table.
+   * - H6
+     - The depth was stated without its coil, and the 8 V stress figure
+       without its vdd of 1.98 V.
+     - Misleads an integrator.
+     - Both statements name their conditions.
+     - README, doc/datasheet.rst, Back-channel transmitter.
 
 Review of the 500 kb/s mode and the transmitter
 -----------------------------------------------

@@ -13,7 +13,7 @@ sawdem is the in-band data demodulator of a wireless-power receiver on SKY130. I
 
 Each coil terminal is divided by 7 in a MIM attenuator. A full-wave source-follower peak detector and two RC low-pass sections give the envelope. An active high-pass, a one-stage amplifier with a gain of -4 set by a ratio of MIM units and a single pole, turns each envelope edge into a pulse about a buffered mid-rail reference at hp. hp moves against the envelope, so it drives the comparator's inverting input, and the comparator's hysteresis holds the chip level between pulses. While the trim search runs, hp rests at the reference plus the amplifier's own offset, so the search nulls both offsets (a departure from the specification's wording, explained in [doc/design_review.rst](doc/design_review.rst)). A 5-bit current DAC trims the comparator offset. The carrier squarer is a self-biased inverter with a Schmitt stage, so it stays still until a carrier arrives.
 
-With rate_logic high, transmission gates give each low-pass section an equal resistor in parallel and cut the high-pass feedback resistor to 0.31 of its length, so 1 us chips reach the comparator in time for a sample at each chip's centre plus 0.5 us. No resting level moves, so the rate can change on the idle carrier. Each load modulator (sawdem_lmod) switches two 3.2 pF MIM capacitors in series from its pad to vss through a g5v0d10v5 cascode, which detunes the coil's tank and lowers the pad amplitude by 12% or more. The trim logic holds off its search while tx_logic is high.
+With rate_logic high, transmission gates give each low-pass section an equal resistor in parallel and cut the high-pass feedback resistor to 0.31 of its length, so 1 us chips reach the comparator in time for a sample at each chip's centre plus 0.5 us. No resting level moves, so the rate can change on the idle carrier. Each load modulator (sawdem_lmod) switches two 3.2 pF MIM capacitors in series from its pad to vss through a g5v0d10v5 cascode, which detunes the coil's tank and lowers the pad amplitude by 12% or more on the testbench coil, a Q 30 tank of 100 pF on each terminal tuned for 0.5 pF of load. The depth depends on the tank's capacitance and tuning, and a tank tuned to resonance with the IP attached gives less, so check it on your own coil. The trim logic holds off its search while tx_logic is high.
 
 ## Results
 
@@ -64,7 +64,7 @@ Figures come from `signoff run` of signoff/sawdem.toml, signoff/sawdem_top.toml 
 | chip errors and data edges when the rate changes on the idle carrier 2 us before bits 1 0 0 1 at the new rate, both directions (own rows rate_change, rate_change_edges) | 0 | 0 and 0 | tt and ss_hot |
 | model with rate high against the transistors (own row model_agreement_500k) | 15% at most | 7.6% | ff_hot |
 | model with rate high, the 12-chip message and 64 chips with -3 and +3 mV left after trim, at 500 kb/s (own rows) | 0 | 0 | every corner |
-| pad amplitude change from tx low to tx high, 1 V peak, 20 and 40 MHz (own row lmod_depth) | 10% at least | 12.4% | ff_hot, 20 MHz |
+| pad amplitude change from tx low to tx high on the testbench coil, 1 V peak, 20 and 40 MHz (own row lmod_depth) | 10% at least | 12.4% | ff_hot, 20 MHz |
 | the same at 5 V peak (own row lmod_depth_5v) | 10% at least | 13.3% | ff_hot, 20 MHz |
 | clock duty cycle with tx high, 1 and 5 V, 20 and 40 MHz (own row lmod_duty) | 45 to 55% | 48.4 to 53.9% | ff_hot to ss_cold |
 | largest voltage on one detuning MIM unit, 5.5 V on the pads, vdd 1.98 V, tx turned off at eight phases (own row lmod_mim_rating) | 5.0 V at most | 2.77 V | ff_hot |
